@@ -1,0 +1,61 @@
+# ----------------------------------------------------------------------------
+# Makefile  Donbia build, simulation and sign-off
+# ----------------------------------------------------------------------------
+
+SIGNOFF  ?= signoff
+NGSPICE  ?= ngspice
+IVERILOG ?= iverilog
+CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+VVP      := build/ldo_ctrl.vvp
+RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
+
+.PHONY: all sim test tools rtl clean
+
+all: rtl
+
+# ============================================================================
+# Tool checks
+# ============================================================================
+
+tools:
+	@test -n "$$PDK_ROOT" || { echo "error: PDK_ROOT is not set (the sky130A kit is needed)"; exit 1; }
+	@test -d "$$PDK_ROOT/sky130A" || { echo "error: no sky130A kit under PDK_ROOT=$$PDK_ROOT"; exit 1; }
+	@command -v $(NGSPICE) >/dev/null || { echo "error: ngspice is not installed"; exit 1; }
+	@command -v $(IVERILOG) >/dev/null || { echo "error: Icarus Verilog (iverilog) is not installed"; exit 1; }
+	@command -v vvp >/dev/null || { echo "error: Icarus Verilog (vvp) is not installed"; exit 1; }
+	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
+
+# ============================================================================
+# Controller for d_cosim
+# ============================================================================
+
+rtl: tools $(VVP)
+
+$(VVP): $(RTL)
+	@mkdir -p build
+	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# ============================================================================
+# Whole regulator at typical
+# ============================================================================
+
+sim: rtl
+	$(SIGNOFF) sim signoff/donbia.toml startup --corner tt
+	$(SIGNOFF) sim signoff/donbia.toml regulation --corner tt
+
+# ============================================================================
+# Sign-off of every configuration
+# ============================================================================
+
+test: rtl
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  echo "== $(SIGNOFF) run $$config"; \
+	  $(SIGNOFF) run $$config || status=1; \
+	done; \
+	echo "== signoff/pending"; \
+	cat signoff/pending; \
+	exit $$status
+
+clean:
+	rm -rf build

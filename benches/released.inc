@@ -1,0 +1,38 @@
+* ----------------------------------------------------------------------------
+* released.inc  regulator with its loop released and a fixed code
+* ----------------------------------------------------------------------------
+* The benches that need no start-up hold the controls from bench sources,
+* CAL, EQ and HOLD low and the trim code at mid-scale. The amplifier output
+* ea_out and the buffer input ea_in are left for the bench to join.
+
+* supply and reference through their source impedances
+Vsrc  src   0     DC {vdd} AC {vin_ac}
+Rsrc  src   vin   0.1
+Vref0 ref0  0     0.6
+Rref  ref0  vref  1k
+Cref  vref  0     1p
+
+* controls released, code 100000
+Vlow  low   0     0
+Rcal  low   cal   1k
+Req   low   eq    1k
+Rhold low   hold  1k
+Rt0   low   t0    1k
+Rt1   low   t1    1k
+Rt2   low   t2    1k
+Rt3   low   t3    1k
+Rt4   low   t4    1k
+Rt5   vin   t5    1k
+
+Xbias vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
+Xcore vin 0 vref fb vout ea_out ea_in gate threshold ib_amp ib_trim ib_buf
++     cal eq hold t0 t1 t2 t3 t4 t5 core
+Xpass vin gate vout pass
+Xdiv  vout fb 0 divider
+Cw_gate gate 0 100f
+Cw_vout vout 0 500f
+Cw_fb   fb   0 20f
+
+* output capacitor
+Cout  vout  esr   1u
+Resr  esr   0     20m

@@ -1,0 +1,50 @@
+* ----------------------------------------------------------------------------
+* stability.sp  regulation loop gain, broken at EA_OUT
+* ----------------------------------------------------------------------------
+* Middlebrook's double injection at EA_OUT breaks the divider and Cc paths
+* together while the loop stays closed at DC. T = (Tv Ti - 1)/(Tv + Ti + 2).
+
+.param iload = 1m
+.param vac = 1 iac = 0 vin_ac = 0
+.include benches/released.inc
+
+* loop probe
+Vinj  ea_in ea_out DC 0 AC {vac}
+Iinj  0     ea_out DC 0 AC {iac}
+
+* load
+Iload vout  0     {iload}
+
+.control
+op
+let v_out = v(vout)
+let v_gate = v(gate)
+let v_ea = v(ea_out)
+let v_th = v(threshold)
+echo "vout_v = $&v_out"
+echo "gate_v = $&v_gate"
+echo "ea_out_v = $&v_ea"
+echo "threshold_v = $&v_th"
+
+ac dec 20 10 100meg
+let tv = -v(ea_out)/v(ea_in)
+alterparam vac = 0
+alterparam iac = 1
+reset
+ac dec 20 10 100meg
+let ti = (1 + i(vinj))/(-i(vinj))
+let tv2 = ac1.tv
+let loop = (tv2*ti - 1)/(tv2 + ti + 2)
+let loop_db = vdb(loop)
+let loop_ph = 180/pi*cph(loop)
+meas ac fu when loop_db=0 fall=1
+meas ac ph_u find loop_ph at=fu
+let pm = 180 + ph_u
+let dc_db = loop_db[0]
+let dc_ph = loop_ph[0]
+echo "phase_margin_deg = $&pm"
+echo "unity_gain_hz = $&fu"
+echo "loop_gain_dc_db = $&dc_db"
+echo "loop_phase_dc_deg = $&dc_ph"
+.endc
+.end
