@@ -1,11 +1,13 @@
 * ----------------------------------------------------------------------------
 * ldo_bench.inc  whole regulator with its controller and bench sources
 * ----------------------------------------------------------------------------
-* The input ramps from 0 to vdd in 10 us, EN follows the input from the end
-* of the ramp, and the 1 MHz clock runs from time zero. The bench sets tramp
-* and loads vout.
+* The input ramps from 0 to vdd in tramp, EN rises at the end of the ramp and
+* may fall at toff and rise again at ton, and the 1 MHz clock runs from time
+* zero. The bench loads vout.
 
 .include blocks/ldo.sp
+
+.param tramp = 10u toff = 1 ton = 1.1
 
 Vsrc  src   0     PWL(0 0 {tramp} {vdd})
 Rsrc  src   vin   0.1
@@ -16,7 +18,7 @@ Cref  vref  0     1p
 * clock and enable, 5 ns edges through 1 kOhm
 Vclk  clk0  0     PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
 Rclk  clk0  clk   1k
-Ven   en0   0     PWL(0 0 {tramp} 0 {tramp+5n} {vdd})
+Ven   en0   0     PWL(0 0 {tramp} 0 {tramp+5n} {vdd} {toff} {vdd} {toff+5n} 0 {ton} 0 {ton+5n} {vdd})
 Ren   en0   en    1k
 
 Xldo  vin 0 vout vref clk en ready t0 t1 t2 t3 t4 t5 ldo

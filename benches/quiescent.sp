@@ -4,7 +4,6 @@
 * Taken from a transient, because a failed operating point would leave the
 * latch metastable. The latch is idle once the code is held.
 
-.param tramp = 10u
 .include benches/ldo_bench.inc
 
 .control

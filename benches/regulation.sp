@@ -4,7 +4,6 @@
 * The load only steps upward, because an overshoot at 50 uA drains at about
 * 55 mV/ms. Each level is read over the last 5 us of its plateau.
 
-.param tramp = 10u
 .include benches/ldo_bench.inc
 Rload vout  0     24k
 Istep vout  0     PWL(0 0 120u 0 120.1u 150u 160u 150u 160.1u 950u

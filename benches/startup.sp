@@ -4,7 +4,6 @@
 * Settling is taken from the start of the input ramp to the last time the
 * output is outside 1 % of its final value.
 
-.param tramp = 10u
 .include benches/ldo_bench.inc
 Rload vout  0     1.2k
 

@@ -1,0 +1,27 @@
+* ----------------------------------------------------------------------------
+* restart.sp  EN low for 15 us under 20 mA, then calibrated again
+* ----------------------------------------------------------------------------
+* The output falls about 20 mV/us while the search runs, so a Cc plate left
+* floating would pull current out of the folding node and shift the code.
+
+.include benches/ldo_bench.inc
+.param toff = 100u ton = 115u
+Rload vout  0     60
+
+.control
+tran 10n 200u 0 50n
+let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
+meas tran code_first find code_vec at=99u
+meas tran code_again find code_vec at=199u
+meas tran vout_before find v(vout) at=99u
+meas tran vout_final avg v(vout) from=190u to=200u
+meas tran vout_min min v(vout) from=100u to=200u
+let code_shift = abs(code_again - code_first)
+let vout_error_mv = 1000*abs(vout_final - 1.2)
+echo "vout_error_mv = $&vout_error_mv"
+echo "code_first = $&code_first"
+echo "code_again = $&code_again"
+echo "code_shift = $&code_shift"
+echo "vout_min_v = $&vout_min"
+.endc
+.end
