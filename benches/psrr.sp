@@ -8,6 +8,16 @@ Vjoin ea_in ea_out 0
 Iload vout  0     20m
 
 .control
+op
+let v_out = v(vout)
+let v_gate = v(gate)
+let v_ea = v(ea_out)
+let v_th = v(threshold)
+echo "vout_v = $&v_out"
+echo "gate_v = $&v_gate"
+echo "ea_out_v = $&v_ea"
+echo "threshold_v = $&v_th"
+
 ac dec 20 100 10meg
 let rej = -vdb(vout)
 meas ac psrr_100k find rej at=100k

@@ -5,6 +5,8 @@
 * CAL, EQ and HOLD low and the trim code at mid-scale. The amplifier output
 * ea_out and the buffer input ea_in are left for the bench to join.
 
+.include blocks/core.sp
+
 * supply and reference through their source impedances
 Vsrc  src   0     DC {vdd} AC {vin_ac}
 Rsrc  src   vin   0.1
@@ -23,10 +25,11 @@ Rt2   low   t2    1k
 Rt3   low   t3    1k
 Rt4   low   t4    1k
 Rt5   vin   t5    1k
+Rrdy  vin   ready 1k
 
 Xbias vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
-Xcore vin 0 vref fb vout ea_out ea_in gate threshold ib_amp ib_trim ib_buf
-+     cal eq hold t0 t1 t2 t3 t4 t5 core
+Xcore vin 0 vref fb ea_out ea_in gate threshold ib_amp ib_trim ib_buf
++     cal eq hold ready t0 t1 t2 t3 t4 t5 core
 Xpass vin gate vout pass
 Xdiv  vout fb 0 divider
 Cw_gate gate 0 100f

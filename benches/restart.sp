@@ -1,8 +1,9 @@
 * ----------------------------------------------------------------------------
 * restart.sp  EN low for 15 us under 20 mA, then calibrated again
 * ----------------------------------------------------------------------------
-* The output falls about 20 mV/us while the search runs, so a Cc plate left
-* floating would pull current out of the folding node and shift the code.
+* The output falls about 20 mV/us while the search runs. Nothing that follows
+* VOUT may reach the folding node during CAL, or the code found again moves
+* away from the cold-start code.
 
 .include benches/ldo_bench.inc
 .param toff = 100u ton = 115u

@@ -7,8 +7,8 @@
 .subckt ldo VIN VSS VOUT VREF CLK EN READY T0 T1 T2 T3 T4 T5
 
 Xbias  VIN VSS VREF IB_AMP IB_TRIM IB_BUF BIAS_OK bias
-Xcore  VIN VSS VREF FB VOUT EA_OUT EA_OUT GATE THRESHOLD IB_AMP IB_TRIM IB_BUF
-+      CAL EQ HOLD T0 T1 T2 T3 T4 T5 core
+Xcore  VIN VSS VREF FB EA_OUT EA_OUT GATE THRESHOLD IB_AMP IB_TRIM IB_BUF
++      CAL EQ HOLD READY T0 T1 T2 T3 T4 T5 core
 Xpass  VIN GATE VOUT pass
 Xdiv   VOUT FB VSS divider
 Xlatch VIN VSS EA_OUT THRESHOLD STROBE DECISION latch

@@ -1,0 +1,116 @@
+* ----------------------------------------------------------------------------
+* error_amp.sp  folded-cascode error amplifier
+* ----------------------------------------------------------------------------
+.subckt error_amp VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB CAL EQ READY
+
+* ============================================================================
+* Control inverters
+* ============================================================================
+XICP  cal_n      CAL        VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.244 as=0.244 pd=2.26  ps=2.26
+XICN  cal_n      CAL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XIEP  eq_n       EQ         VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.244 as=0.244 pd=2.26  ps=2.26
+XIEN  eq_n       EQ         VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XIRP  ready_n    READY      VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.244 as=0.244 pd=2.26  ps=2.26
+XIRN  ready_n    READY      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ============================================================================
+* Bias
+* ============================================================================
+XPB   IB         IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ reference diode, 1 uA from the bias block
+XPT   tail       IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=48   l=2    nf=6  ad=13.92 as=13.92 pd=96.58 ps=96.58 $ 6x, 7 uA, fingers as wide as XPB
+
+* sink bias
+XPS   bias_n     IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=4          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ half of IB
+XNS   bias_n     bias_n     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one finger of the folding sinks
+
+* nfet cascode bias
+* The foot device sits in triode and sets the folding nodes near 0.13 V, so
+* EA_OUT keeps its gain down to 0.3 V.
+XPN   cascode_n  IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=8          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ quarter of IB
+XNCT  cascode_n  cascode_n  foot_n     VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ current density of XNC1
+XNCB  foot_n     cascode_n  VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=5          ad=0.122 as=0.122 pd=1.42  ps=1.42  $ sets the folding-node voltage
+
+* pfet cascode bias
+* The foot device leaves the mirror about 0.25 V of drain headroom, so EA_OUT
+* keeps its gain up to VIN - 0.4 V.
+XNP   cascode_p  bias_n     VSS        VSS  sky130_fd_pr__nfet_01v8     w=4    l=3          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ about 0.3 uA
+XPCT  cascode_p  cascode_p  foot_p     VIN  sky130_fd_pr__pfet_01v8_lvt w=4    l=1          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ current density of XPC1
+XPCB  foot_p     cascode_p  VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2          ad=0.122 as=0.122 pd=1.42  ps=1.42  $ sets the mirror drain voltage
+
+* ============================================================================
+* Input selection
+* ============================================================================
+* CAL high ties the FB-side gate to VREF and leaves FB open.
+XSFN  FB         cal_n      fb_gate    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSFP  FB         CAL        fb_gate    VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSRN  VREF       CAL        fb_gate    VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSRP  VREF       cal_n      fb_gate    VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35       ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* ============================================================================
+* Amplifier
+* ============================================================================
+* input pair
+* FB drives the diode side of the mirror, so EA_OUT rises with FB.
+XP1   FOLD_REF   fb_gate    tail       tail sky130_fd_pr__pfet_01v8_lvt w=240  l=0.5  nf=24 ad=69.6  as=69.6  pd=480.6 ps=480.6 $ weak inversion for gm, 120 um2 for offset
+XP2   FOLD_OUT   VREF       tail       tail sky130_fd_pr__pfet_01v8_lvt w=240  l=0.5  nf=24 ad=69.6  as=69.6  pd=480.6 ps=480.6 $ matched to XP1
+
+* folding sinks
+XN1   FOLD_REF   bias_n     VSS        VSS  sky130_fd_pr__nfet_01v8     w=72   l=3    nf=9  ad=20.88 as=20.88 pd=144.6 ps=144.6 $ 9x XNS, room for the whole trim current
+XN2   FOLD_OUT   bias_n     VSS        VSS  sky130_fd_pr__nfet_01v8     w=72   l=3    nf=9  ad=20.88 as=20.88 pd=144.6 ps=144.6 $ matched to XN1
+
+* nfet cascodes
+XNC1  THRESHOLD  cascode_n  FOLD_REF   VSS  sky130_fd_pr__nfet_01v8     w=5    l=1          ad=1.45  as=1.45  pd=10.58 ps=10.58 $ about 1 uA, long for gain
+XNC2  EA_OUT     cascode_n  FOLD_OUT   VSS  sky130_fd_pr__nfet_01v8     w=5    l=1          ad=1.45  as=1.45  pd=10.58 ps=10.58
+
+* cascoded mirror load
+XPM1  mirror_ref THRESHOLD  VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=6    l=4          ad=1.74  as=1.74  pd=12.58 ps=12.58 $ strong inversion, THRESHOLD near mid-range
+XPM2  mirror_out THRESHOLD  VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=6    l=4          ad=1.74  as=1.74  pd=12.58 ps=12.58
+XPC1  THRESHOLD  cascode_p  mirror_ref VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58 $ wide for a low saturation voltage
+XPC2  EA_OUT     cascode_p  mirror_out VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58
+
+* ============================================================================
+* Equalizer
+* ============================================================================
+XEQN  EA_OUT     EQ         THRESHOLD  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42  $ minimum size, little load on EA_OUT
+XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* ============================================================================
+* Compensation
+* ============================================================================
+* A series Rz-Cz from EA_OUT to VIN turns the amplifier output resistive
+* (Rz) above the zero 1/(2 pi Rz Cz) = 2.7 kHz, so the loop cut at EA_OUT
+* falls at 20 dB a decade through its crossing, from about 9 kHz at 50 uA to
+* 1.15 MHz at 20 mA at tt, below the gate pole (1.2 MHz at 50 uA, 10 MHz at
+* 20 mA). The plate goes to VIN, so EA_OUT and the pass gate follow a ripple
+* on VIN.
+* The network is opened during CAL, so the search sees EA_OUT alone. Its
+* plate is held near the light-load level of EA_OUT until READY, because the
+* output's rise would otherwise drag it far away and leave a tail of several
+* millivolts that decays with Rz Cz (60 us).
+XRZ1  rz_top     rz_1      VSS  sky130_fd_pr__res_high_po w=0.35 l=134 $ eight 125 kOhm segments, Rz = 1 MOhm
+XRZ2  rz_1       rz_2      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XRZ3  rz_2       rz_3      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XRZ4  rz_3       rz_4      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XRZ5  rz_4       rz_5      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XRZ6  rz_5       rz_6      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XRZ7  rz_6       rz_7      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XRZ8  rz_7       cz_plate  VSS  sky130_fd_pr__res_high_po w=0.35 l=134
+XCZ1  cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ two 30 pF plates, Cz = 60 pF
+XCZ2  cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+
+* network switch, closed out of CAL
+XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 10 kOhm against Rz
+XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
+
+* plate hold until READY
+* Two diodes copy the pass device at light load and the buffer's follower, so
+* the plate waits near the EA_OUT that the loop will need. Loading THRESHOLD
+* with Cz instead slowed the mirror and spoiled the search.
+XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass current density near 1 mA
+XZF   cz_hold    cz_hold   zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2          ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as the follower, well on its source
+XZB   cz_hold    bias_n    zb_foot    VSS    sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one sink finger, 0.5 uA
+XZE   zb_foot    ready_n   VSS        VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off once READY
+XZHN  cz_hold    ready_n   cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XZHP  cz_hold    READY     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+.ends error_amp

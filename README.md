@@ -1,0 +1,115 @@
+# Donbia
+
+Donbia is a 1.2 V low-dropout regulator for the core rail of an inference-accelerator tile in SKY130. It
+regulates from a 1.5 to 1.95 V input into a 1 uF output capacitor (20 mOhm ESR) and trims the offset of its
+own error amplifier at every start-up, so the output is within 15 mV of 1.2 V. The pass device is driven by a
+buffer with load-tracking shunt feedback (buffer impedance attenuation): a replica of the pass device sets
+the buffer's pull-up current, so the gate pole rises with the load.
+
+## 1. Block diagram
+
+The amplifier, trim DAC and buffer form the core (blocks/core.sp). The controller runs the trim search and
+reaches the analog blocks through kit buffer cells powered from VIN.
+
+```
+                  CAL, EQ                    HOLD
+                     │                         │
+  VREF ──────► ┌─────▼─────┐  EA_OUT   ┌───────▼────┐  GATE  ┌──────┐
+               │ error_amp ├──┬───────►│ bia_buffer ├───────►│ pass ├──┬──► VOUT
+  FB ────────► │ folded    │  │        │ follower,  │        └──────┘  │
+               │ cascode   │  Rz       │ shunt,     │                  │
+               └─▲───┬───┬─┘  │        │ replica    │            ┌─────▼─────┐
+    folding nodes│   │   │    Cz─ VIN  └────────────┘            │ divider   │
+               ┌─┴───┴┐ ┌▼──────┐ THRESHOLD                      │ R1=R2, Cff│
+  TRIM[5:0] ──►│ trim │ │ latch │◄── CLK and STROBE_EN           └─────┬─────┘
+               │ _dac │ └───┬───┘                                      │
+               └──────┘     │ DECISION                                 └──► FB
+                        ┌───▼──────┐
+  CLK, EN ─────────────►│ ldo_ctrl ├──► TRIM[5:0], CAL, EQ, HOLD, STROBE_EN, READY
+  BIAS_OK ─────────────►└──────────┘
+  bias ──► currents for error_amp, trim_dac, bia_buffer, and BIAS_OK
+```
+
+The blocks are listed below, one subcircuit a file.
+
+| Block      | File                 | Contents                                                                 |
+|------------|----------------------|--------------------------------------------------------------------------|
+| bias       | blocks/bias.sp       | beta multiplier, start-up, current outputs, power-on detector (BIAS_OK)   |
+| error_amp  | blocks/error_amp.sp  | lvt folded cascode, CAL input switch, EQ switch, Rz-Cz compensation       |
+| trim_dac   | blocks/trim_dac.sp   | six binary cells steering a unit of IB/60 between the folding nodes      |
+| bia_buffer | blocks/bia_buffer.sp | follower, K = 8 shunt, pull-down assist, 1/250 pass replica, HOLD pull-up |
+| pass       | blocks/pass.sp       | pfet_01v8_lvt, 1900 um at L 0.5 um                                        |
+| divider    | blocks/divider.sp    | res_high_po 120 kOhm legs, 1 pF Cff                                       |
+| latch      | blocks/latch.sp      | StrongARM comparator with NAND output latch                              |
+| control    | blocks/control.sp    | d_cosim controller (rtl/ldo_ctrl.sv), bridges, kit buf_2 and and2_1 cells |
+
+## 2. Results at typical
+
+The figures below are from the schematic at tt (1.8 V, 27 C), each made by
+`signoff sim signoff/donbia.toml BENCH --corner tt` with the bench named in the table. The start-up and
+regulation benches run the whole regulator with its controller through d_cosim. Corners, mismatch and the
+drawn core are not covered yet (section 4).
+
+| Row               | Bench        | Figure at tt                          | Limit           |
+|-------------------|--------------|---------------------------------------|-----------------|
+| function_tt       | startup      | 0.58 mV output error, code 31         | at most 15 mV   |
+| startup           | startup      | 47.3 us at 1.5 V input                | at most 80 us   |
+| vout_calibrated   | regulation   | 2.46 mV, 50 uA to 10 mA, 1.5 V input  | at most 15 mV   |
+| dropout           | dropout      | 112 mV at 20 mA                       | at most 250 mV  |
+| phase_margin      | stability    | 58.7 deg (20 mA) to 85.2 deg (500 uA) | at least 45 deg |
+| load_step         | load_step    | 8.49 mV                               | at most 60 mV   |
+| quiescent_current | quiescent    | 26.7 uA                               | at most 60 uA   |
+| trim_step         | trim         | 0.518 mV, span ±16.0 mV               | at most 0.8 mV  |
+| psrr              | psrr         | 58.1 dB at 100 kHz, 20 mA             | at least 30 dB  |
+| buffer_stability  | buffer_loop  | 87.2 deg (50 uA), 90.5 deg (20 mA)    | at least 45 deg |
+| bias_startup      | bias_startup | 7.2 us                                | at most 20 us   |
+| por_en_tied       | en_tied      | 0.54 mV, EN tied to VIN, 100 us ramp  | at most 15 mV   |
+| restart_error     | restart      | 1.85 mV at 20 mA                      | at most 15 mV   |
+| restart_code      | restart      | 0 codes (31 cold, 31 after restart)   | at most 1 code  |
+
+The last three rows are the project's own, from the second review of the plan (doc/design_review.rst).
+
+Every bench was also run once at ss_cold, ss_hot and ff_hot with `signoff sim signoff/donbia.toml BENCH
+--corner CORNER`. Every row was met there on the schematic. The tightest figures are listed below.
+
+| Row             | Corner  | Figure                  |
+|-----------------|---------|-------------------------|
+| phase_margin    | ff_hot  | 47.3 deg at 50 uA       |
+| function        | ss_cold | 5.89 mV                 |
+| vout_calibrated | ff_hot  | 7.2 mV                  |
+| startup         | ss_cold | 52.3 us                 |
+| dropout         | ss_cold | 135 mV                  |
+| load_step       | ff_hot  | 14.5 mV                 |
+| psrr            | ss_hot  | 42.4 dB                 |
+| trim_step       | ff_hot  | 0.597 mV                |
+
+The quiescent current, which the specification sets at typical, read 67.2 uA at ss_cold in the same runs.
+
+## 3. Use
+
+The whole regulator at typical, with its controller, is simulated by
+
+```
+make sim
+```
+
+which prints the output error after start-up and over the load range. The sign-off of every configuration
+in signoff/ is run by
+
+```
+make test
+```
+
+which builds the controller from source, runs `signoff run` on each configuration and prints
+signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog and the
+`signoff` command, and stop at once with a message naming whichever is missing. `.ci/run` calls `make test`.
+
+The project needs the `signoff` command, which judges every row of the specification. Its last line
+decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is listed in
+signoff/pending with its reason.
+
+## 4. Not built yet
+
+The drawn and extracted core, its configuration of kind analog, the real-number model with its mismatch and
+load-step benches, the controller's own testbench and its OpenROAD flow, and the four planted faults are not
+built yet. Each is listed in signoff/pending, which CI prints.
