@@ -47,8 +47,8 @@ The blocks are listed below, one subcircuit a file.
 
 The figures below are from the schematic at tt (1.8 V, 27 C), each made by
 `signoff sim signoff/donbia.toml BENCH --corner tt` with the bench named in the table. The start-up and
-regulation benches run the whole regulator with its controller through d_cosim. Corners, mismatch and the
-drawn core are not covered yet (section 4).
+regulation benches run the whole regulator with its controller through d_cosim. Mismatch and the drawn core
+are not covered yet (section 4).
 
 | Row               | Bench        | Figure at tt                          | Limit           |
 |-------------------|--------------|---------------------------------------|-----------------|
