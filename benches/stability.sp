@@ -1,8 +1,8 @@
 * ----------------------------------------------------------------------------
 * stability.sp  regulation loop gain, broken at EA_OUT
 * ----------------------------------------------------------------------------
-* Middlebrook's double injection at EA_OUT breaks the divider and Cc paths
-* together while the loop stays closed at DC. T = (Tv Ti - 1)/(Tv + Ti + 2).
+* Middlebrook's double injection at EA_OUT breaks the divider path and the Rz-Cz
+* network together while the loop stays closed at DC. T = (Tv Ti - 1)/(Tv + Ti + 2).
 
 .param iload = 1m
 .param vac = 1 iac = 0 vin_ac = 0
