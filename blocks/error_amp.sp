@@ -63,7 +63,7 @@ XNC1  THRESHOLD  cascode_n  FOLD_REF   VSS  sky130_fd_pr__nfet_01v8     w=5    l
 XNC2  EA_OUT     cascode_n  FOLD_OUT   VSS  sky130_fd_pr__nfet_01v8     w=5    l=1          ad=1.45  as=1.45  pd=10.58 ps=10.58
 
 * cascoded mirror load
-XPM1  mirror_ref THRESHOLD  VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=6    l=4          ad=1.74  as=1.74  pd=12.58 ps=12.58 $ strong inversion, THRESHOLD near mid-range
+XPM1  mirror_ref THRESHOLD  VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=6    l=4          ad=1.74  as=1.74  pd=12.58 ps=12.58 $ strong inversion for matching
 XPM2  mirror_out THRESHOLD  VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=6    l=4          ad=1.74  as=1.74  pd=12.58 ps=12.58
 XPC1  THRESHOLD  cascode_p  mirror_ref VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58 $ wide for a low saturation voltage
 XPC2  EA_OUT     cascode_p  mirror_out VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58
@@ -84,8 +84,8 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * 20 mA). The plate goes to VIN, so EA_OUT and the pass gate follow a ripple
 * on VIN.
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
-* plate is held near the light-load level of EA_OUT until READY, because the
-* output's rise would otherwise drag it far away and leave a tail of several
+* plate is held near the level of EA_OUT at about 1 mA until READY, because the
+* output's rise would otherwise drag it far away and leave a tail of a few
 * millivolts that decays with Rz Cz (60 us).
 XRZ1  rz_top     rz_1      VSS  sky130_fd_pr__res_high_po w=0.35 l=134 $ eight 125 kOhm segments, Rz = 1 MOhm
 XRZ2  rz_1       rz_2      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
@@ -99,11 +99,11 @@ XCZ1  cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ two 30 pF pl
 XCZ2  cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=122 l=122
 
 * network switch, closed out of CAL
-XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 10 kOhm against Rz
+XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz
 XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
 
 * plate hold until READY
-* Two diodes copy the pass device at light load and the buffer's follower, so
+* Two diodes copy the pass device near 1 mA and the buffer's follower, so
 * the plate waits near the EA_OUT that the loop will need. Loading THRESHOLD
 * with Cz instead slowed the mirror and spoiled the search.
 XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass current density near 1 mA
