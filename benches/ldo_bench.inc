@@ -1,15 +1,17 @@
 * ----------------------------------------------------------------------------
 * ldo_bench.inc  whole regulator with its controller and bench sources
 * ----------------------------------------------------------------------------
-* The input ramps from 0 to vdd in tramp, EN rises at the end of the ramp and
-* may fall at toff and rise again at ton, and the 1 MHz clock runs from time
-* zero. The bench loads vout.
+* The input ramps from 0 to vdd in tramp and may droop to vdroop from
+* tdroop, EN rises at the end of the ramp and may fall at toff and rise again
+* at ton, and the 1 MHz clock runs from time zero. The bench loads vout.
 
 .include blocks/ldo.sp
 
-.param tramp = 10u toff = 1 ton = 1.1
+.param tramp = 10u toff = 1 ton = 1.1 tdroop = 1 vdroop = 0
 
-Vsrc  src   0     PWL(0 0 {tramp} {vdd})
+* droop of 10 us fall, 20 us low and 10 us rise
+Vsrc  src   0     PWL(0 0 {tramp} {vdd} {tdroop} {vdd} {tdroop+10u} {vdroop}
++                     {tdroop+30u} {vdroop} {tdroop+40u} {vdd})
 Rsrc  src   vin   0.1
 Vref0 ref0  0     0.6
 Rref  ref0  vref  1k

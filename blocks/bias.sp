@@ -26,7 +26,11 @@ XMO1  IB_AMP  NG  VSS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58 as=
 XMO2  IB_TRIM NG  VSS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMO3  IB_BUF  NG  VSS   VSS  sky130_fd_pr__nfet_01v8     w=2    l=4  ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* input detector, VIN/2.33 against VREF, so BIAS_OK needs VIN above 1.4 V
+* input detector
+* VIN/2.33 against VREF, so BIAS_OK rises above 1.4 V. Once it is high the
+* switch shorts two upper segments, VIN/1.67 is compared instead, and BIAS_OK
+* falls only below about 1.0 V. A droop of VIN to the dropout input under full
+* load must not reset the controller and lose the trim code.
 XRD1  VIN   D1    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
 XRD2  D1    D2    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
 XRD3  D2    D3    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
@@ -34,6 +38,9 @@ XRD4  D3    VDET  VSS        sky130_fd_pr__res_high_po   w=0.35 l=256
 XRD5  VDET  D5    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
 XRD6  D5    D6    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
 XRD7  D6    VSS   VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
+XHN   D2    BIAS_OK VDET VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis switch, 2 kOhm against 476 kOhm
+XHP   D2    OKN   VDET  VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries it near 1 V, where XHN fades
+XCF   VDET  VSS              sky130_fd_pr__cap_mim_m3_1  w=32   l=32   $ 2 pF, 0.8 us with the divider, rides out glitches
 
 * comparator, held low until the bias runs
 XMC0  CS    PG    VIN   VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=2  ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 0.5 uA tail
