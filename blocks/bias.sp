@@ -38,7 +38,7 @@ XRD4  D3    VDET  VSS        sky130_fd_pr__res_high_po   w=0.35 l=256
 XRD5  VDET  D5    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
 XRD6  D5    D6    VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
 XRD7  D6    VSS   VSS        sky130_fd_pr__res_high_po   w=0.35 l=256 
-XHN   D2    BIAS_OK VDET VSS sky130_fd_pr__nfet_01v8_lvt w=1  l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis switch, 2 kOhm against 476 kOhm
+XHN   D2    BIAS_OK VDET VSS  sky130_fd_pr__nfet_01v8_lvt w=1    l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ hysteresis switch, 2 kOhm against 476 kOhm
 XHP   D2    OKN   VDET  VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ carries it near 1 V, where XHN fades
 XCF   VDET  VSS              sky130_fd_pr__cap_mim_m3_1  w=32   l=32   $ 2 pF, 0.8 us with the divider, rides out glitches
 
