@@ -2,7 +2,8 @@
 * en_tied.sp  start-up with EN tied to VIN and a slow input ramp
 * ----------------------------------------------------------------------------
 * EN never falls, so only the power-on detector resets the controller. The
-* 100 us ramp would let a sequence started at 1 V end below 1.5 V.
+* 100 us ramp would let a sequence started at 1 V end below 1.5 V. The output
+* is read about 150 us after READY, with the drift across the read window.
 
 .include blocks/ldo.sp
 
@@ -22,9 +23,12 @@ Resr  esr   0     20m
 Rload vout  0     1.2k
 
 .control
-tran 10n 200u 0 50n
-meas tran vout_final avg v(vout) from=190u to=200u
+tran 10n 320u 0 50n
+meas tran vout_final avg v(vout) from=300u to=320u
+meas tran vout_early avg v(vout) from=300u to=305u
+meas tran vout_late avg v(vout) from=315u to=320u
 let vout_error_mv = 1000*abs(vout_final - 1.2)
+let drift_mv_per_10us = 1000*abs(vout_late - vout_early)*10/15
 meas tran reset_release when v(xldo.bias_ok)=0.75 rise=1
 meas tran vin_at_release find v(vin) when v(xldo.bias_ok)=0.75 rise=1
 meas tran search_end when v(xldo.cal)=0.75 fall=1
@@ -34,6 +38,7 @@ let search_end_us = 1e6*search_end
 let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
 let code = code_vec[length(code_vec) - 1]
 echo "vout_error_mv = $&vout_error_mv"
+echo "drift_mv_per_10us = $&drift_mv_per_10us"
 echo "release_us = $&release_us"
 echo "vin_at_release_v = $&vin_at_release"
 echo "search_end_us = $&search_end_us"

@@ -2,34 +2,46 @@
 * regulation.sp  output error from 50 uA to 10 mA with the found code
 * ----------------------------------------------------------------------------
 * The load only steps upward, because an overshoot at 50 uA drains at about
-* 55 mV/ms. Each level is read over the last 5 us of its plateau.
+* 55 mV/ms. Each step leaves a tail that decays with Rz Cz, so every plateau
+* lasts 150 us and is read over its last 20 us, with the drift across that
+* window printed for the worst level.
 
 .include benches/ldo_bench.inc
 Rload vout  0     24k
-Istep vout  0     PWL(0 0 120u 0 120.1u 150u 160u 150u 160.1u 950u
-+                   200u 950u 200.1u 4.95m 240u 4.95m 240.1u 9.95m)
+Istep vout  0     PWL(0 0 250u 0 250.1u 150u 400u 150u 400.1u 950u
++                   550u 950u 550.1u 4.95m 700u 4.95m 700.1u 9.95m)
 
 .control
-tran 10n 280u 0 50n
-meas tran level_50u avg v(vout) from=115u to=120u
-meas tran level_200u avg v(vout) from=155u to=160u
-meas tran level_1m avg v(vout) from=195u to=200u
-meas tran level_5m avg v(vout) from=235u to=240u
-meas tran level_10m avg v(vout) from=275u to=280u
+tran 10n 850u 0 50n
 let worst = 0
-foreach level $&level_50u $&level_200u $&level_1m $&level_5m $&level_10m
-  let error = abs($level - 1.2)
+let drift = 0
+foreach end 250e-6 400e-6 550e-6 700e-6 850e-6
+  let from = $end - 20e-6
+  let early_end = $end - 15e-6
+  let late_from = $end - 5e-6
+  meas tran level avg v(vout) from=$&from to=$end
+  meas tran early avg v(vout) from=$&from to=$&early_end
+  meas tran late avg v(vout) from=$&late_from to=$end
+  let error = abs(level - 1.2)
   if error > worst
     let worst = error
   end
+  let shift = abs(late - early)
+  if shift > drift
+    let drift = shift
+  end
 end
 let vout_error_mv = 1000*worst
-meas tran gate_10m find v(xldo.gate) at=279u
-meas tran ea_10m find v(xldo.ea_out) at=279u
-meas tran th_10m find v(xldo.threshold) at=279u
+let drift_mv_per_10us = 1000*drift*10/15
+meas tran level_50u avg v(vout) from=230u to=250u
+meas tran level_10m avg v(vout) from=830u to=850u
+meas tran gate_10m find v(xldo.gate) at=849u
+meas tran ea_10m find v(xldo.ea_out) at=849u
+meas tran th_10m find v(xldo.threshold) at=849u
 let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
 let code = code_vec[length(code_vec) - 1]
 echo "vout_error_mv = $&vout_error_mv"
+echo "drift_mv_per_10us = $&drift_mv_per_10us"
 echo "vout_50u_v = $&level_50u"
 echo "vout_10m_v = $&level_10m"
 echo "trim_code = $&code"

@@ -3,23 +3,28 @@
 * ----------------------------------------------------------------------------
 * The output falls about 20 mV/us while the search runs. Nothing that follows
 * VOUT may reach the folding node during CAL, or the code found again moves
-* away from the cold-start code.
+* away from the cold-start code. The output is read 150 us after READY, with
+* the drift across the read window printed beside it.
 
 .include benches/ldo_bench.inc
 .param toff = 100u ton = 115u
 Rload vout  0     60
 
 .control
-tran 10n 200u 0 50n
+tran 10n 340u 0 50n
 let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
 meas tran code_first find code_vec at=99u
-meas tran code_again find code_vec at=199u
+meas tran code_again find code_vec at=339u
 meas tran vout_before find v(vout) at=99u
-meas tran vout_final avg v(vout) from=190u to=200u
-meas tran vout_min min v(vout) from=100u to=200u
+meas tran vout_final avg v(vout) from=320u to=340u
+meas tran vout_early avg v(vout) from=320u to=325u
+meas tran vout_late avg v(vout) from=335u to=340u
+meas tran vout_min min v(vout) from=100u to=340u
 let code_shift = abs(code_again - code_first)
 let vout_error_mv = 1000*abs(vout_final - 1.2)
+let drift_mv_per_10us = 1000*abs(vout_late - vout_early)*10/15
 echo "vout_error_mv = $&vout_error_mv"
+echo "drift_mv_per_10us = $&drift_mv_per_10us"
 echo "code_first = $&code_first"
 echo "code_again = $&code_again"
 echo "code_shift = $&code_shift"
