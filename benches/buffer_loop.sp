@@ -1,64 +1,82 @@
 * ----------------------------------------------------------------------------
-* buffer_loop.sp  buffer shunt-feedback loop and gate pole
+* buffer_loop.sp  buffer currents, gate pole and shunt-loop margin
 * ----------------------------------------------------------------------------
-* The buffer closes its own loops through GATE alone, so they are opened at
-* that node. A test current into GATE splits between the buffer (Y_buf) and
-* the pass gate with its wire (Y_pass, read in Vsplit). The closed-loop poles
-* are the zeros of Y_buf + Y_pass, so T = Y_buf / Y_pass is the return ratio.
+* The regulator runs closed at DC with its own amplifier, and the buffer is
+* split from the pass gate at GATE alone. A test current into GATE divides
+* between the buffer (Y_buf) and the pass gate with its wire (Y_pass, read in
+* Vsplit). The poles of GATE are the zeros of Y_buf + Y_pass, so
+* T = Y_buf / Y_pass is the return ratio there, and its crossing is the gate
+* pole.
 
 .param iload = 1m
+.include blocks/core.sp
 
-* supply and bias
-Vin    vin     0        {vdd}
-Vmeter vin     vin_buf  0
-Vref0  ref0    0        0.6
-Rref   ref0    vref     1k
+* supply and reference through their source impedances
+Vsrc  src   0     {vdd}
+Rsrc  src   vin   0.1
+Vref0 ref0  0     0.6
+Rref  ref0  vref  1k
+Cref  vref  0     1p
+
+* controls released, code 100000
+Vlow  low   0     0
+Rcal  low   cal   1k
+Req   low   eq    1k
+Rhold low   hold  1k
+Rt0   low   t0    1k
+Rt1   low   t1    1k
+Rt2   low   t2    1k
+Rt3   low   t3    1k
+Rt4   low   t4    1k
+Rt5   vin   t5    1k
+Rrdy  vin   ready 1k
+
+* regulator, pass gate split from the buffer
 Xbias  vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
-XLa    ib_amp  ib_amp   vin  vin  sky130_fd_pr__pfet_01v8_lvt  w=2  l=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
-XLt    ib_trim ib_trim  vin  vin  sky130_fd_pr__pfet_01v8_lvt  w=2  l=2  ad=0.58  as=0.58  pd=4.58  ps=4.58
-Vhold  hold    0        0
-
-* buffer and pass device, output held at 1.2 V
-Xbuf   vin_buf 0 ea_out gate hold ib_buf bia_buffer
-Vsplit gate    gate_p   0
+Xcore  vin 0 vref fb ea_out ea_out gate threshold ib_amp ib_trim ib_buf
++      cal eq hold ready t0 t1 t2 t3 t4 t5 core
+Vsplit gate   gate_p  0
 Xpass  vin gate_p vout pass
-Cwire  gate_p  0        100f
-Vout   vout    0        1.2
-Iload  vout    0        {iload}
+Xdiv   vout fb 0 divider
+Cw_gate gate_p 0 100f
+Cw_vout vout   0 500f
+Cw_fb   fb     0 20f
 
-* EA_OUT servo
-* It trims the pass current to iload within 20 nA at DC and cannot leave
-* 0 to vdd. The 1 GH and 1 F hold EA_OUT at AC ground from 10 Hz up.
-Bservo ea_set  0        V = {vdd}/2*(1 + tanh((0.9 - {vdd}/2 + 1e8*i(Vout))*2/{vdd}))
-Lservo ea_set  ea_out   1e9
-Cservo ea_out  0        1
+* output capacitor and load
+Cout  vout  esr   1u
+Resr  esr   0     20m
+Iload vout  0     {iload}
 
 * test current
-Itest  0       gate     DC 0 AC 1
+Itest 0     gate  DC 0 AC 1
 
-.save v(gate) v(ea_out) v(vout) i(vsplit) i(vmeter) i(vout)
-.save @m.xbuf.xpu.msky130_fd_pr__pfet_01v8_lvt[id] @m.xbuf.xrp2.msky130_fd_pr__pfet_01v8_lvt[id]
+* The operating point is searched from the regulated state, because at ss
+* with 20 mA a cold search can settle on the pass device off and VOUT far
+* below ground.
+.nodeset v(vout)=1.2 v(fb)=0.6 v(gate)=0.8 v(ea_out)=0.5
+
+.save v(gate) v(ea_out) v(vout) i(vsplit)
+.save @m.xcore.xbuf.xnd.msky130_fd_pr__nfet_01v8[id]
+.save @m.xcore.xbuf.xnad.msky130_fd_pr__nfet_01v8[id]
 
 .control
 op
 let gate_v = v(gate)
 let ea_out_v = v(ea_out)
-let servo_error_ua = i(vout)*1e6
-let buffer_ua = i(vmeter)*1e6
-let pullup_ua = (abs(@m.xbuf.xpu.msky130_fd_pr__pfet_01v8_lvt[id]) + abs(@m.xbuf.xrp2.msky130_fd_pr__pfet_01v8_lvt[id]))*1e6
-let iload_a = @iload[dc]
+let vout_v = v(vout)
 
+* follower and assist, each read in its own diode
+let follower_ua = @m.xcore.xbuf.xnd.msky130_fd_pr__nfet_01v8[id]*1e6
+let assist_ua = @m.xcore.xbuf.xnad.msky130_fd_pr__nfet_01v8[id]*1e6
+let diode_ua = follower_ua + assist_ua
+let follower_share = follower_ua/diode_ua
 echo "gate_v = $&gate_v"
 echo "ea_out_v = $&ea_out_v"
-echo "pullup_ua = $&pullup_ua"
-echo "buffer_ua = $&buffer_ua"
-echo "servo_error_ua = $&servo_error_ua"
-
-* the servo must have settled, otherwise no loop figure is printed
-set servo_ok = 1
-if abs(servo_error_ua) > 0.02*iload_a*1e6
-  set servo_ok = 0
-end
+echo "vout_v = $&vout_v"
+echo "follower_ua = $&follower_ua"
+echo "assist_ua = $&assist_ua"
+echo "diode_ua = $&diode_ua"
+echo "follower_share = $&follower_share"
 
 ac dec 40 10 1g
 let i_pass = i(vsplit)
@@ -66,33 +84,16 @@ let i_buf = 1 - i_pass
 let loop = i_buf/i_pass
 let loop_db = db(loop)
 let loop_ph = 180/pi*cph(loop)
-let z_rel = mag(v(gate))/mag(v(gate)[0])
 
-* a failed meas keeps the value set here
-let unity_gain_hz = -1
+* Fails here leave a negative figure, which the rows reject.
 let gate_pole_hz = -1
-let ph_u = 0
-meas ac unity_gain_hz when loop_db=0 fall=1
-meas ac gate_pole_hz when z_rel=0.7071 fall=1
-if unity_gain_hz > 0
-  meas ac ph_u find loop_ph at=unity_gain_hz
+let ph_u = -180
+meas ac gate_pole_hz when loop_db=0 fall=last
+if gate_pole_hz > 0
+  meas ac ph_u find loop_ph at=gate_pole_hz
 end
 let phase_margin_deg = 180 + ph_u
-
-if $servo_ok = 0
-  echo "buffer_loop: pass current not trimmed to iload, no figures"
-else
-  if unity_gain_hz < 0
-    echo "buffer_loop: no unity-gain crossing, no phase margin"
-  else
-    echo "phase_margin_deg = $&phase_margin_deg"
-    echo "unity_gain_hz = $&unity_gain_hz"
-  end
-  if gate_pole_hz < 0
-    echo "buffer_loop: no gate pole found"
-  else
-    echo "gate_pole_hz = $&gate_pole_hz"
-  end
-end
+echo "gate_pole_hz = $&gate_pole_hz"
+echo "phase_margin_deg = $&phase_margin_deg"
 .endc
 .end

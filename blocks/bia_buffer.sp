@@ -4,22 +4,18 @@
 .subckt bia_buffer VIN VSS EA_OUT GATE HOLD IB
 
 * fixed pull-up
-XPB    IB      IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ diode for the 1 uA bias sink
-XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58   $ 1 uA, sets the gate pole at no load
+XPB    IB      IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58    $ diode for the 1 uA bias sink
+XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58    $ 3 uA, gate pole 4 MHz at no load, follower near 0.3 uA
 
-* follower, its path opened by HOLD
-XSF    FOLLOW  EA_OUT  GATE    GATE  sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=2     ad=0.12  as=0.12  pd=1.42   ps=1.42   $ weak, so GATE reaches VIN-0.1 V at ff_hot
-XSW    FOLLOW  HOLD_N  DIODE   VSS   sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58   $ carries the follower current only
+* follower
+* Sized for 4 uA at tt, 20 mA with EA_OUT near 0.42 V. A wider follower
+* conducts more at fs, 85 C, where the ceiling pull-up must overcome it.
+XSF    FOLLOW  EA_OUT  GATE    GATE  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 0.53 V VSG at 4 uA, tt
+XSW    FOLLOW  HOLD_N  DIODE   VSS   sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ HOLD opens the follower path
 
-* pull-down assist
-* It feeds DIODE directly. Through XSW its current would lift FOLLOW above
-* GATE and run the follower backwards into GATE at low input.
-XPAS   ASSIST  HOLD    VIN     VIN   sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ HOLD switch, 40 mV drop at tt, EA_OUT 0.5 V
-XPA    DIODE   EA_OUT  ASSIST  VIN   sky130_fd_pr__pfet_01v8      w=10    l=0.5   ad=2.9   as=2.9   pd=20.58  ps=20.58  $ standard Vt, 17 uA at ss_cold, VIN 1.438 V, EA_OUT 0.2 V
-
-* diode and shunt, K = 8
-XND    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ unit of the shunt mirror
-XNS1   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58   $ eight units sink 126 uA at GATE 0.33 V, ss_cold
+* follower diode and shunt, K = 8
+XND    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the shunt mirror
+XNS1   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XNS2   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XNS3   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XNS4   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
@@ -28,16 +24,63 @@ XNS6   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5 
 XNS7   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
 XNS8   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
+* floor assist
+* A pair compares EA_OUT with FLOOR and steers a fixed tail into its own
+* diode and shunt. The tail does not follow the replica, because a tail that
+* rises as GATE falls closes a regenerative loop and latches GATE low. The
+* assist has its own diode, because lifting the follower's diode above GATE
+* runs the follower backwards into GATE at low input.
+XFP    FLOOR   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=2     ad=0.15  as=0.15  pd=1.58   ps=1.58    $ 0.5 uA
+XRF1   FLOOR   rf1     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125                                                    $ FLOOR 0.22 V at tt, 0.15 V at ss_cold
+XRF2   rf1     rf2     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
+XRF3   rf2     VSS     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
+XAT    ATAIL   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 8 uA at tt, 5 uA at ss_cold
+XA1    ADIODE  EA_OUT  ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ standard Vt, so ATAIL keeps ADIODE out of triode
+XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA1, turn-on at EA_OUT = FLOOR
+
+* assist diode and shunt, K = 24
+XNAD   ADIODE  ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the assist mirror
+XNA1    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 120 uA at GATE 0.35 V, ss_cold, above the 68 uA pull-up
+XNA2    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA3    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA4    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA5    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA6    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA7    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA8    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA9    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA10   GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA11   GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+XNA12   GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
+
+* ceiling pull-up
+* GATE must come within 14 mV of VIN at fs, 85 C, 1.95 V and 50 uA, where the
+* pass device leaks 44 uA. No follower that still works at tt under full
+* load can hold GATE there from the ceiling of EA_OUT, so a pair turns on a
+* pull-up once EA_OUT rises past CEIL, VIN less about 0.25 V.
+XCP    CBIAS   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=2     ad=0.15  as=0.15  pd=1.58   ps=1.58    $ 0.5 uA
+XCB    CBIAS   CBIAS   VSS     VSS   sky130_fd_pr__nfet_01v8      w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58
+XCS    CEIL    CBIAS   VSS     VSS   sky130_fd_pr__nfet_01v8      w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58    $ 0.5 uA through the CEIL resistor
+XRC1   VIN     rc1     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125                                                    $ CEIL at VIN - 0.24 V at tt, VIN - 0.32 V at ff_hot
+XRC2   rc1     rc2     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
+XRC3   rc2     CEIL    VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
+XCT    CTAIL   CBIAS   VSS     VSS   sky130_fd_pr__nfet_01v8      w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ 1 uA tail
+XC1    CDRV    EA_OUT  CTAIL   VSS   sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XC2    VIN     CEIL    CTAIL   VSS   sky130_fd_pr__nfet_01v8      w=2     l=0.5   ad=0.58  as=0.58  pd=4.58   ps=4.58
+XCD    CDRV    CDRV    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4     ad=0.12  as=0.12  pd=1.42   ps=1.42    $ long, so XCU gets a large VSG
+XCU    GATE    CDRV    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ works in triode, 35 uA at 14 mV, fs_hot
+
 * pass replica, mirrored into GATE
-XREP   REPN    GATE    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=7.6   l=0.5   ad=2.2   as=2.2   pd=15.8   ps=15.8   $ 1/250 of the pass device
-XRN1   REPN    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 1:1, 130 uA fits in 1.438 V
+XREP   REPN    GATE    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=7.6   l=0.5   ad=2.2   as=2.2   pd=15.8   ps=15.8    $ 1/250 of the pass device
+XRN1   REPN    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ 1:1, 130 uA fits in 1.438 V
 XRN2   REPP    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
-XRP1   REPP    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58  $ 1:1, lvt for headroom at GATE 0.35 V
-XRP2   GATE    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
+XRP1   REPP    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ lvt for headroom at GATE 0.35 V
+XRP2   GATE    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5   ad=0.73  as=0.73  pd=5.58   ps=5.58    $ half, pull-up Iload/500, gate pole 16 MHz at 20 mA
 
 * hold
-XIP    HOLD_N  HOLD    VIN     VIN   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58   $ local inverter
+XIP    HOLD_N  HOLD    VIN     VIN   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ local inverter
 XIN    HOLD_N  HOLD    VSS     VSS   sky130_fd_pr__nfet_01v8      w=0.5   l=0.15  ad=0.15  as=0.15  pd=1.58   ps=1.58
-XHU    GATE    HOLD_N  VIN     VIN   sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58   $ GATE within 50 mV of VIN in 10 ns
-XNC    DIODE   HOLD    VSS     VSS   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42   $ keeps the shunt off
+XHU    GATE    HOLD_N  VIN     VIN   sky130_fd_pr__pfet_01v8      w=4     l=0.15  ad=1.16  as=1.16  pd=8.58   ps=8.58    $ GATE within 50 mV of VIN in 10 ns
+XNC    DIODE   HOLD    VSS     VSS   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ keeps the follower shunt off
+XNAC   ADIODE  HOLD    VSS     VSS   sky130_fd_pr__nfet_01v8      w=0.42  l=0.15  ad=0.12  as=0.12  pd=1.42   ps=1.42    $ keeps the assist shunt off
 .ends bia_buffer
