@@ -50,9 +50,9 @@ Iload vout  0     {iload}
 * test current
 Itest 0     gate  DC 0 AC 1
 
-* The operating point is searched from the regulated state, because at ss
-* with 20 mA a cold search can settle on the pass device off and VOUT far
-* below ground.
+* operating point searched from the regulated state
+* A cold search at ss under load has failed to converge and left a false
+* point with VOUT far below ground.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)=0.8 v(ea_out)=0.5
 
 .save v(gate) v(ea_out) v(vout) i(vsplit)

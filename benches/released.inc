@@ -40,7 +40,7 @@ Cw_fb   fb   0 20f
 Cout  vout  esr   1u
 Resr  esr   0     20m
 
-* The operating point is searched from the regulated state, because at ss
-* under load a cold search can settle on a false state with VOUT far below
-* ground.
+* operating point searched from the regulated state
+* A cold search at ss under load has failed to converge and left a false
+* point with VOUT far below ground.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)=0.8 v(ea_out)=0.5
