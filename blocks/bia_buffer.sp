@@ -40,7 +40,7 @@ XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5 
 
 * assist diode and shunt, K = 24
 XNAD   ADIODE  ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the assist mirror
-XNA1    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ 120 uA at GATE 0.35 V, ss_cold, above the 68 uA pull-up
+XNA1    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58  $ GATE reaches 0.11 V at the ss_cold dropout point
 XNA2    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNA3    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNA4    GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58

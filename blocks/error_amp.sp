@@ -79,8 +79,8 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * ============================================================================
 * A series Rz-Cz from EA_OUT to VIN turns the amplifier output resistive
 * (Rz) above the zero 1/(2 pi Rz Cz) = 2.7 kHz, so the loop cut at EA_OUT
-* falls at 20 dB a decade through its crossing, from about 9 kHz at 50 uA to
-* 1.15 MHz at 20 mA at tt, below the gate pole (1.2 MHz at 50 uA, 10 MHz at
+* falls at 20 dB a decade through its crossing, from about 5 kHz at 50 uA to
+* 0.42 MHz at 20 mA at tt, below the gate pole (4 MHz at 50 uA, 16 MHz at
 * 20 mA). The plate goes to VIN, so EA_OUT and the pass gate follow a ripple
 * on VIN.
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
