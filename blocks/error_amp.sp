@@ -103,12 +103,15 @@ XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=
 XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
 
 * plate hold until READY
-* Two diodes copy the pass device near 1 mA and the buffer's follower, so
-* the plate waits near the EA_OUT that the loop will need. Loading THRESHOLD
-* with Cz instead slowed the mirror and spoiled the search.
-XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ pass current density near 1 mA
-XZF   cz_hold    cz_hold   zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2          ad=0.122 as=0.122 pd=1.42  ps=1.42  $ as the follower, well on its source
-XZB   cz_hold    bias_n    zb_foot    VSS    sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one sink finger, 0.5 uA
+* Two diodes copy the pass device near 1 mA and the buffer's follower at the
+* same current density, so the plate waits at the EA_OUT that the loop needs
+* at 1 mA. The sink is eight fingers, because the plate starts near VIN,
+* where Cz couples it during the input ramp, and must reach its level before
+* the search ends. Loading THRESHOLD with Cz instead slowed the mirror and
+* spoiled the search.
+XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32  as=2.32  pd=16.58 ps=16.58 $ pass current density near 1 mA
+XZF   cz_hold    cz_hold   zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5  nf=4  ad=9.28  as=9.28  pd=66.32 ps=66.32 $ eight followers, well on its source
+XZB   cz_hold    bias_n    zb_foot    VSS    sky130_fd_pr__nfet_01v8     w=64   l=3    nf=8  ad=18.56 as=18.56 pd=132.6 ps=132.6 $ eight sink fingers, 4 uA
 XZE   zb_foot    ready_n   VSS        VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off once READY
 XZHN  cz_hold    ready_n   cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 XZHP  cz_hold    READY     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
