@@ -17,7 +17,6 @@ meas tran v_high max v(vout) from=200u to=400u
 meas tran v_release_10u find v(vout) at=210u
 meas tran v_release_50u find v(vout) at=250u
 meas tran v_release_200u find v(vout) at=400u
-meas tran t_peak when v(vout)=v_high
 meas tran gate_release_10u find v(gate) at=210u
 meas tran v_heavy find v(vout) at=199u
 meas tran gate_heavy find v(gate) at=199u
@@ -32,7 +31,6 @@ let dev_up_mv = 1000*dev_up
 let release_10us_mv = 1000*(v_release_10u - v_before)
 let release_50us_mv = 1000*(v_release_50u - v_before)
 let release_200us_mv = 1000*(v_release_200u - v_before)
-let release_peak_us = 1e6*(t_peak - 200e-6)
 echo "peak_deviation_mv = $&peak_deviation_mv"
 echo "undershoot_mv = $&dev_down_mv"
 echo "overshoot_mv = $&dev_up_mv"
@@ -40,7 +38,6 @@ echo "gate_at_20ma_v = $&gate_heavy"
 echo "release_10us_mv = $&release_10us_mv"
 echo "release_50us_mv = $&release_50us_mv"
 echo "release_200us_mv = $&release_200us_mv"
-echo "release_peak_us = $&release_peak_us"
 echo "gate_release_10us_v = $&gate_release_10u"
 .endc
 .end

@@ -72,3 +72,55 @@ the search was 4.3 mV (`signoff sim signoff/donbia.toml startup --corner tt`), a
 (`signoff sim signoff/donbia.toml quiescent --corner tt`). The plate is now held until READY, 32 cycles
 after the search, so the output rises with a resistive amplifier load and the plate starts near its final
 level. The same runs give 0.58 mV and 26.7 uA.
+
+## 9. Wide follower alone against the pass leakage at fs, 85 C
+
+The first repaired buffer had a wide lvt follower (w=10 l=0.5) and no other pull-up near the top. At fs,
+85 C, 1.95 V and 50 uA the follower conducts at almost zero VSG, so GATE followed EA_OUT to its ceiling and
+stopped at 1.900 V, and the pass leakage lifted VOUT to 1.774 V (plain ngspice run of the buffer with the
+pass device and divider). A pair now turns on a pull-up (XCU) once EA_OUT rises past CEIL, VIN less about
+0.25 V. As a plain 40:1 mirror that pull-up gave only 4.4 uA with 14 mV across it (VOUT 1.223 V), so its
+gate is driven from a long diode and it works in triode with a large VSG.
+
+## 10. Floor assist that shared the follower's diode
+
+With the assist pair feeding the follower's nfet diode, the diode (0.67 to 0.72 V) rose above GATE (0.49 to
+0.60 V) and ran the follower backwards into GATE with 2.6 uA, and VOUT was 12 mV low at tt, 1.5 V, 20 mA.
+An lvt assist pair clamped its tail at FLOOR plus VSG (0.77 V) and left GATE stuck at 0.66 V. A FLOOR level
+from an nfet diode sat at 0.59 V at tt, where the assist took 8.9 of 10.7 uA at 20 mA. The assist is now a
+standard-Vt pair against a FLOOR of 0.22 V (tt) from res_high_po, with its own diode and K = 24 shunt.
+
+## 11. Assist tail from the replica latched GATE low
+
+A tail taken from the pass replica (a fifth of its current) rises as GATE falls, which closes a
+regenerative loop. The operating point failed at ss_cold from 1 to 10 mA, and the stability bench found
+false points with VOUT at -28 and -85 V (`signoff sim signoff/donbia.toml stability --corner ss_cold`); a
+sf, -20 C, 1.5 V crossing gave 39.9 degrees at 2 mA. The tail is now a fixed 8 uA mirrored from the bias.
+
+## 12. Plate hold too weak to leave VIN
+
+The plate of Cz starts near VIN, where Cz couples it during the input ramp, and a single 0.5 uA sink
+finger moved it at 8 mV/us. At ss_cold it was still at 1.2 V when the search ended, against the 0.33 V that
+the loop needs at 1 mA, and the output was 12.5 mV low at READY and settled at 69.8 us (`signoff sim
+signoff/donbia.toml startup --corner ss_cold`). A path of 375 kOhm from the plate to EA_OUT during SETTLE
+was tried too; it loaded the amplifier during the rise, which slowed the start-up to 74 us in one mismatch
+sample. The hold now sinks eight fingers (4 uA) through diodes that copy the pass device and the new
+follower at their 1 mA current density. The plate is within 20 mV of its level before READY, and the error
+at READY is below 1 mV at the four corners.
+
+## 13. Phase margin of the first drawn core
+
+The first floorplan spread the EA_OUT devices over three rows and routed every net that spans rows to a
+spine at the right edge. EA_OUT carried 58 fF and the node between the network switch and Rz 66 fF, which
+put the pole of Rz with that capacitance near the 1 MHz crossing at 20 mA: 37.9 degrees at tt (`signoff sim
+signoff/core.toml stability --corner tt`). All EA_OUT devices now sit in one row beside the Rz chain, with
+spines near their pins and free tracks beside EA_OUT, EA_IN and the network node. Removing each net's
+extracted capacitance in turn showed EA_OUT worth 3.8 degrees, the folding nodes 1.8, the network node 1.8
+and EA_IN 1.2.
+
+## 14. Trim units too far from their well taps
+
+Magic's LU.3 rule found 125 trim units more than 15 um from an n-tap, because the 17 um units had a tap
+strip below them only, and the gate contacts of the trim dummies sat 0.19 um from p-diffusion (licon.9,
+psdm.5a). A second tap strip was added above the drains and the contacts moved out to 0.24 um
+(`signoff run signoff/core.toml --only drc`).
