@@ -10,10 +10,4 @@ Xamp   VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB_AMP CAL EQ READY er
 Xtrim  VIN VSS IB_TRIM T0 T1 T2 T3 T4 T5 FOLD_OUT FOLD_REF trim_dac
 Xbuf   VIN VSS EA_IN GATE HOLD IB_BUF bia_buffer
 
-* wire load estimates, removed once the core is extracted
-Cw_ea    EA_OUT    VSS  20f
-Cw_eain  EA_IN     VSS  10f
-Cw_fo    FOLD_OUT  VSS  15f
-Cw_fr    FOLD_REF  VSS  15f
-Cw_th    THRESHOLD VSS  10f
 .ends core

@@ -1,0 +1,672 @@
+# ----------------------------------------------------------------------------
+# core.py  Donbia core layout, klayout.db script
+# ----------------------------------------------------------------------------
+import sys
+
+import klayout.db as db
+
+# ============================================================================
+# Layers and grid
+# ============================================================================
+
+LAYER = {
+    "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20),
+    "licon": (66, 44), "li": (67, 20), "mcon": (67, 44), "met1": (68, 20),
+    "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
+    "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
+    "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "polyres": (66, 13), "boundary": (235, 4),
+}
+LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+GRID = 0.005
+
+
+def snap(value):
+    return round(value / GRID) * GRID
+
+
+class Canvas:
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.top = self.layout.create_cell(name)
+        self.index = {key: self.layout.layer(*pair) for key, pair in {**LAYER, **{k + ".label": v for k, v in LABEL.items()}}.items()}
+
+    def box(self, layer, x1, y1, x2, y2):
+        x1, x2 = sorted((snap(x1), snap(x2)))
+        y1, y2 = sorted((snap(y1), snap(y2)))
+        self.top.shapes(self.index[layer]).insert(db.DBox(x1, y1, x2, y2))
+
+    def square(self, layer, x, y, size):
+        left, bottom = snap(x - size / 2), snap(y - size / 2)
+        self.top.shapes(self.index[layer]).insert(db.DBox(left, bottom, left + size, bottom + size))
+
+    def label(self, layer, text, x, y):
+        self.top.shapes(self.index[layer + ".label"]).insert(db.DText(text, snap(x), snap(y)))
+
+
+# ============================================================================
+# Rules in use (um)
+# ============================================================================
+
+CONTACT = 0.17          # licon and mcon
+MCON_PITCH = 0.36
+LICON_PITCH = 0.34
+VIA1 = 0.15
+VIA2 = 0.20
+VIA3 = 0.20
+PIN_WIDTH = 0.26        # met1 risers
+TRACK_WIDTH = 0.30      # met2 channel tracks
+TRACK_PITCH = 0.70
+SPINE_WIDTH = 0.40      # met3 spines
+SPINE_PITCH = 0.90
+ISLAND_GAP = 1.0        # diffusion to diffusion inside a well group
+GROUP_GAP = 3.0         # between well groups
+HEAD_LICON = 0.30       # gate contact above the diffusion edge
+TAP_HEIGHT = 0.41
+ISLAND_BASE = 0.90      # diffusion bottom above the tap strip bottom
+
+# ============================================================================
+# Device tables
+# ============================================================================
+# name: (kind, drain, gate, source, body, w, l), as in the block netlists.
+# Nets are block-local; PORTS maps them to nets of the core.
+
+AMP_PORTS = {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "EA_OUT": "EA_OUT",
+             "THRESHOLD": "THRESHOLD", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
+             "IB": "IB_AMP", "CAL": "CAL", "EQ": "EQ", "READY": "READY"}
+AMP = {
+    # control inverters
+    "XICP": ("pfet", "cal_n",     "CAL",       "VIN",        "VIN",    0.84, 0.15),
+    "XICN": ("nfet", "cal_n",     "CAL",       "VSS",        "VSS",    0.42, 0.15),
+    "XIEP": ("pfet", "eq_n",      "EQ",        "VIN",        "VIN",    0.84, 0.15),
+    "XIEN": ("nfet", "eq_n",      "EQ",        "VSS",        "VSS",    0.42, 0.15),
+    "XIRP": ("pfet", "ready_n",   "READY",     "VIN",        "VIN",    0.84, 0.15),
+    "XIRN": ("nfet", "ready_n",   "READY",     "VSS",        "VSS",    0.42, 0.15),
+    # bias
+    "XPB":  ("plvt", "IB",        "IB",        "VIN",        "VIN",    8,    2),
+    "XPT":  ("plvt", "tail",      "IB",        "VIN",        "VIN",    48,   2),
+    "XPS":  ("plvt", "bias_n",    "IB",        "VIN",        "VIN",    8,    4),
+    "XNS":  ("nfet", "bias_n",    "bias_n",    "VSS",        "VSS",    8,    3),
+    "XPN":  ("plvt", "cascode_n", "IB",        "VIN",        "VIN",    8,    8),
+    "XNCT": ("nfet", "cascode_n", "cascode_n", "foot_n",     "VSS",    1,    1),
+    "XNCB": ("nfet", "foot_n",    "cascode_n", "VSS",        "VSS",    0.42, 5),
+    "XNP":  ("nfet", "cascode_p", "bias_n",    "VSS",        "VSS",    4,    3),
+    "XPCT": ("plvt", "cascode_p", "cascode_p", "foot_p",     "VIN",    4,    1),
+    "XPCB": ("plvt", "foot_p",    "cascode_p", "VIN",        "VIN",    0.42, 2),
+    # input selection
+    "XSFN": ("nfet", "FB",        "cal_n",     "fb_gate",    "VSS",    1,    0.15),
+    "XSFP": ("plvt", "FB",        "CAL",       "fb_gate",    "VIN",    1,    0.35),
+    "XSRN": ("nfet", "VREF",      "CAL",       "fb_gate",    "VSS",    1,    0.15),
+    "XSRP": ("plvt", "VREF",      "cal_n",     "fb_gate",    "VIN",    1,    0.35),
+    # amplifier
+    "XP1":  ("plvt", "FOLD_REF",  "fb_gate",   "tail",       "tail",   240,  0.5),
+    "XP2":  ("plvt", "FOLD_OUT",  "VREF",      "tail",       "tail",   240,  0.5),
+    "XN1":  ("nfet", "FOLD_REF",  "bias_n",    "VSS",        "VSS",    72,   3),
+    "XN2":  ("nfet", "FOLD_OUT",  "bias_n",    "VSS",        "VSS",    72,   3),
+    "XNC1": ("nfet", "THRESHOLD", "cascode_n", "FOLD_REF",   "VSS",    5,    1),
+    "XNC2": ("nfet", "EA_OUT",    "cascode_n", "FOLD_OUT",   "VSS",    5,    1),
+    "XPM1": ("plvt", "mirror_ref", "THRESHOLD", "VIN",       "VIN",    6,    4),
+    "XPM2": ("plvt", "mirror_out", "THRESHOLD", "VIN",       "VIN",    6,    4),
+    "XPC1": ("plvt", "THRESHOLD", "cascode_p", "mirror_ref", "VIN",    10,   1),
+    "XPC2": ("plvt", "EA_OUT",    "cascode_p", "mirror_out", "VIN",    10,   1),
+    # equalizer
+    "XEQN": ("nfet", "EA_OUT",    "EQ",        "THRESHOLD",  "VSS",    0.42, 0.15),
+    "XEQP": ("pfet", "EA_OUT",    "eq_n",      "THRESHOLD",  "VIN",    0.42, 0.15),
+    # compensation switch and plate hold
+    "XZSN": ("nfet", "EA_OUT",    "cal_n",     "rz_top",     "VSS",    1,    0.15),
+    "XZSP": ("pfet", "EA_OUT",    "CAL",       "rz_top",     "VIN",    1,    0.15),
+    "XZP":  ("plvt", "zp_mid",    "zp_mid",    "VIN",        "VIN",    1,    0.5),
+    "XZF":  ("plvt", "cz_hold",   "cz_hold",   "zp_mid",     "zp_mid", 0.42, 2),
+    "XZB":  ("nfet", "cz_hold",   "bias_n",    "zb_foot",    "VSS",    8,    3),
+    "XZE":  ("nfet", "zb_foot",   "ready_n",   "VSS",        "VSS",    1,    0.15),
+    "XZHN": ("nfet", "cz_hold",   "ready_n",   "cz_plate",   "VSS",    1,    0.15),
+    "XZHP": ("pfet", "cz_hold",   "READY",     "cz_plate",   "VIN",    1,    0.15),
+}
+# Rz segments (w, l) from rz_top to cz_plate, and the Cz plates (w, l)
+AMP_RZ = [(0.35, 134)] * 8
+AMP_CZ = [(122, 122)] * 2
+
+TRIM_PORTS = {"VIN": "VIN", "VSS": "VSS", "IB": "IB_TRIM", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
+              **{f"T{bit}": f"T{bit}" for bit in range(6)}}
+TRIM = {}
+for bit in range(6):
+    TRIM[f"XIP{bit}"] = ("pfet", f"t{bit}_n", f"T{bit}", "VIN", "VIN", 0.84, 0.15)
+    TRIM[f"XIN{bit}"] = ("nfet", f"t{bit}_n", f"T{bit}", "VSS", "VSS", 0.42, 0.15)
+    TRIM[f"XSO{bit}"] = ("plvt", "FOLD_OUT", f"t{bit}_n", f"cell{bit}", "VIN", 1, 0.35)
+    TRIM[f"XSR{bit}"] = ("plvt", "FOLD_REF", f"T{bit}", f"cell{bit}", "VIN", 1, 0.35)
+# unit array: units per cell, and the 60 reference units (diode XREF)
+TRIM_UNIT = (0.5, 16)
+TRIM_CELLS = {f"cell{bit}": 2 ** bit for bit in range(6)}
+TRIM_REFERENCE = 60
+
+BUF_PORTS = {"VIN": "VIN", "VSS": "VSS", "EA_OUT": "EA_IN", "GATE": "GATE", "HOLD": "HOLD", "IB": "IB_BUF"}
+BUF = {
+    "XPB":  ("plvt", "IB",     "IB",     "VIN",    "VIN",  1,    2),
+    "XPU":  ("plvt", "GATE",   "IB",     "VIN",    "VIN",  1,    2),
+    "XSF":  ("plvt", "FOLLOW", "EA_OUT", "GATE",   "GATE", 0.42, 2),
+    "XSW":  ("nfet", "FOLLOW", "HOLD_N", "DIODE",  "VSS",  2,    0.15),
+    "XPAS": ("pfet", "ASSIST", "HOLD",   "VIN",    "VIN",  4,    0.15),
+    "XPA":  ("pfet", "DIODE",  "EA_OUT", "ASSIST", "VIN",  10,   0.5),
+    "XND":  ("nfet", "DIODE",  "DIODE",  "VSS",    "VSS",  4,    0.5),
+    **{f"XNS{k}": ("nfet", "GATE", "DIODE", "VSS", "VSS", 4, 0.5) for k in range(1, 9)},
+    "XREP": ("plvt", "REPN",   "GATE",   "VIN",    "VIN",  7.6,  0.5),
+    "XRN1": ("nfet", "REPN",   "REPN",   "VSS",    "VSS",  5,    0.5),
+    "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",  5,    0.5),
+    "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",  5,    0.5),
+    "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",  5,    0.5),
+    "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",  1,    0.15),
+    "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",  0.5,  0.15),
+    "XHU":  ("pfet", "GATE",   "HOLD_N", "VIN",    "VIN",  4,    0.15),
+    "XNC":  ("nfet", "DIODE",  "HOLD",   "VSS",    "VSS",  0.42, 0.15),
+}
+
+
+def core_net(block, ports, net):
+    return ports.get(net, f"{block}_{net}")
+
+
+# ============================================================================
+# Islands: one diffusion with its fingers
+# ============================================================================
+# cols holds the net of each source or drain column, gates the net of each
+# finger between them, so devices that share a column share a diffusion.
+
+class Island:
+    def __init__(self, kind, width, length, cols, gates):
+        assert len(cols) == len(gates) + 1
+        self.kind, self.width, self.length = kind, width, length
+        self.cols, self.gates = cols, gates
+        self.sd = 0.5 if length >= 0.3 else 0.65
+
+    @property
+    def extent(self):
+        return len(self.gates) * self.length + len(self.cols) * self.sd
+
+    @property
+    def height(self):
+        return self.width + HEAD_LICON + CONTACT + 0.08
+
+
+def device(table, ports, block, name, fingers=1):
+    """One device as an island of its own, source columns outside."""
+    kind, drain, gate, source, _, width, length = table[name]
+    drain, gate, source = (core_net(block, ports, net) for net in (drain, gate, source))
+    cols = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+    return Island(kind, width / fingers, length, cols, [gate] * fingers)
+
+
+def paired(table, ports, block, pattern, dummy=None):
+    """Devices sharing their source, in units of two fingers around a drain.
+    pattern names the device of each unit; dummy adds a finger at each end."""
+    first = table[pattern[0]]
+    kind, source, width, length = first[0], core_net(block, ports, first[3]), first[5], first[6]
+    units = {name: pattern.count(name) for name in set(pattern)}
+    cols, gates = [source], []
+    for name in pattern:
+        entry = table[name]
+        assert entry[3] == first[3] and entry[5] == width and entry[6] == length
+        drain, gate = core_net(block, ports, entry[1]), core_net(block, ports, entry[2])
+        cols += [drain, source]
+        gates += [gate, gate]
+    finger_width = width / (2 * units[pattern[0]])
+    assert all(abs(table[name][5] / (2 * count) - finger_width) < 1e-9 for name, count in units.items())
+    if dummy:
+        cols, gates = [dummy] + cols + [dummy], [dummy] + gates + [dummy]
+    return Island(kind, finger_width, length, cols, gates)
+
+
+def merged(table, ports, block, left, right):
+    """Two single-finger devices that share one terminal, in one diffusion."""
+    a, b = table[left], table[right]
+    shared = {a[1], a[3]} & {b[1], b[3]}
+    assert len(shared) == 1 and a[0] == b[0] and a[5] == b[5] and a[6] == b[6]
+    middle = shared.pop()
+    outer_a = a[1] if a[3] == middle else a[3]
+    outer_b = b[1] if b[3] == middle else b[3]
+    nets = [core_net(block, ports, net) for net in (outer_a, middle, outer_b)]
+    return Island(a[0], a[5], a[6], nets, [core_net(block, ports, a[2]), core_net(block, ports, b[2])])
+
+
+def dummy_island(kind, width, length, rail):
+    return Island(kind, width, length, [rail, rail], [rail])
+
+
+# ============================================================================
+# Drawing of islands, groups and taps
+# ============================================================================
+
+def contact_column(canvas, x, bottom, top, via=False):
+    """licon column over a diffusion or tap, li over it, mcons when via."""
+    count = max(1, int((top - bottom - 0.08 - CONTACT) / LICON_PITCH) + 1)
+    first = (bottom + top) / 2 - (count - 1) * LICON_PITCH / 2
+    for k in range(count):
+        canvas.square("licon", x, first + k * LICON_PITCH, CONTACT)
+    low, high = first - CONTACT / 2 - 0.08, first + (count - 1) * LICON_PITCH + CONTACT / 2 + 0.08
+    if high - low < 0.36:
+        low, high = (low + high) / 2 - 0.18, (low + high) / 2 + 0.18
+    canvas.box("li", x - CONTACT / 2, low, x + CONTACT / 2, high)
+    if not via:
+        return low, high
+    mcons = max(1, int((high - low - CONTACT) / MCON_PITCH) + 1)
+    first = (low + high) / 2 - (mcons - 1) * MCON_PITCH / 2
+    for k in range(mcons):
+        canvas.square("mcon", x, first + k * MCON_PITCH, CONTACT)
+    return first - CONTACT / 2 - 0.06, first + (mcons - 1) * MCON_PITCH + CONTACT / 2 + 0.06
+
+
+def poly_head(canvas, x, y, poly_width):
+    """Gate contact centred at (x, y): poly, licon, li, mcon; met1 starts at the return value."""
+    canvas.box("poly", x - max(poly_width, 0.27) / 2, y - 0.165, x + max(poly_width, 0.27) / 2, y + 0.165)
+    canvas.square("licon", x, y, CONTACT)
+    canvas.box("li", x - CONTACT / 2, y - 0.165, x + CONTACT / 2, y + 0.165)
+    canvas.square("mcon", x, y, CONTACT)
+    canvas.box("npc", x - 0.185, y - 0.185, x + 0.185, y + 0.185)
+    return y - CONTACT / 2 - 0.06
+
+
+def draw_island(canvas, island, x0, y0, pins):
+    """Fingers run up from the diffusion at (x0, y0). Every column and gate gets a met1 riser pin."""
+    top = y0 + island.width
+    x = x0
+    centres = []
+    for k, net in enumerate(island.cols):
+        centres.append(("col", x + island.sd / 2, net))
+        x += island.sd
+        if k < len(island.gates):
+            centres.append(("gate", x + island.length / 2, island.gates[k]))
+            x += island.length
+    right = x
+    canvas.box("diff", x0, y0, right, top)
+    implant = "nsdm" if island.kind == "nfet" else "psdm"
+    canvas.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
+    if island.kind == "plvt":
+        canvas.box("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
+    head_y = top + HEAD_LICON + CONTACT / 2
+    for role, xc, net in centres:
+        if role == "col":
+            bottom, _ = contact_column(canvas, xc, y0 + 0.04, top - 0.04, via=True)
+            pins.append((xc, bottom, net))
+        else:
+            canvas.box("poly", xc - island.length / 2, y0 - 0.13, xc + island.length / 2, head_y)
+            pins.append((xc, poly_head(canvas, xc, head_y, island.length), net))
+    return right
+
+
+class Group:
+    """Islands in one well (or on the substrate) with their tap strip and its riser."""
+
+    def __init__(self, body, islands):
+        self.body, self.islands = body, islands
+        self.pwell = all(island.kind == "nfet" for island in islands)
+        assert self.pwell or all(island.kind != "nfet" for island in islands)
+
+    def width(self):
+        return 1.2 + sum(island.extent for island in self.islands) + ISLAND_GAP * (len(self.islands) - 1) + 0.3
+
+    def height(self):
+        return ISLAND_BASE + max(island.height for island in self.islands)
+
+    def draw(self, canvas, x0, base, pins):
+        x1 = x0 + self.width()
+        y0 = base + ISLAND_BASE
+        x = x0 + 1.2
+        for island in self.islands:
+            x = draw_island(canvas, island, x, y0, pins) + ISLAND_GAP
+        # tap strip
+        canvas.box("tap", x0, base, x1, base + TAP_HEIGHT)
+        canvas.box("psdm" if self.pwell else "nsdm", x0 - 0.125, base - 0.125, x1 + 0.125, base + TAP_HEIGHT + 0.125)
+        middle = base + TAP_HEIGHT / 2
+        count = int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1
+        for k in range(count):
+            canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, middle, CONTACT)
+        canvas.box("li", x0, middle - CONTACT / 2, x1, middle + CONTACT / 2)
+        canvas.square("mcon", x0 + 0.3, middle, CONTACT)
+        pins.append((x0 + 0.3, middle - CONTACT / 2 - 0.06, self.body))
+        if not self.pwell:
+            top = y0 + max(island.width for island in self.islands)
+            canvas.box("nwell", x0 - 0.4, base - 0.4, x1 + 0.4, top + 0.4)
+        return x1
+
+
+# ============================================================================
+# Trim unit array
+# ============================================================================
+# Units stand upright (W across, L up) under one gate poly. The cell units and
+# the reference units are spread in symmetric pairs about the centre unit,
+# which is the single unit of cell 0.
+
+def trim_order():
+    needed = {core_net("trim", TRIM_PORTS, "IB"): TRIM_REFERENCE // 2}
+    needed.update({f"trim_{cell}": units // 2 for cell, units in TRIM_CELLS.items() if units > 1})
+    given = dict.fromkeys(needed, 0)
+    side = []
+    for _ in range(sum(needed.values())):
+        net = min(needed, key=lambda one: ((given[one] + 0.5) / needed[one], -needed[one], one))
+        given[net] += 1
+        side.append(net)
+    return side[::-1] + ["trim_cell0"] + side
+
+
+class TrimArray:
+    pitch = 1.0
+
+    def __init__(self, rail):
+        self.rail = rail
+        self.order = trim_order()
+
+    def width(self):
+        return 1.3 + 1.5 + len(self.order) * self.pitch + 1.0 + 1.5
+
+    def height(self):
+        return 1.0 + 0.45 + TRIM_UNIT[1] + 0.45 + 1.3
+
+    def draw(self, canvas, x0, base, pins):
+        strip, length = TRIM_UNIT
+        x1 = x0 + self.width()
+        bottom = base + 1.0
+        gate_low, gate_high = bottom + 0.45, bottom + 0.45 + length
+        top = gate_high + 0.45
+        dummy_left = x0 + 1.3
+        first = dummy_left + 1.5
+        lefts = [first + k * self.pitch for k in range(len(self.order))]
+        dummy_right = lefts[-1] + strip + 1.0
+
+        # tap strip and source rail
+        canvas.box("tap", x0, base, x1, base + TAP_HEIGHT)
+        canvas.box("nsdm", x0 - 0.125, base - 0.125, x1 + 0.125, base + TAP_HEIGHT + 0.125)
+        middle = base + TAP_HEIGHT / 2
+        for k in range(int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1):
+            canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, middle, CONTACT)
+        canvas.box("li", x0, middle - CONTACT / 2, x1, middle + CONTACT / 2)
+        rail_y = bottom + 0.185
+        canvas.box("li", x0, rail_y - 0.125, dummy_right + strip + 0.3, rail_y + 0.125)
+        canvas.box("li", x0, middle, x0 + 0.3, rail_y)
+        canvas.square("mcon", x0 + 0.15, rail_y, CONTACT)
+        pins.append((x0 + 0.15, rail_y - CONTACT / 2 - 0.06, self.rail))
+
+        # A second tap strip over the drains keeps every unit within the
+        # latch-up distance of a well tap.
+        upper = top + 0.5
+        canvas.box("tap", x0, upper, x1, upper + TAP_HEIGHT)
+        canvas.box("nsdm", x0 - 0.125, upper - 0.125, x1 + 0.125, upper + TAP_HEIGHT + 0.125)
+        for k in range(int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1):
+            canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, upper + TAP_HEIGHT / 2, CONTACT)
+        canvas.box("li", x0, upper + TAP_HEIGHT / 2 - CONTACT / 2, x1, upper + TAP_HEIGHT / 2 + CONTACT / 2)
+        canvas.box("li", x0, rail_y, x0 + 0.3, upper + TAP_HEIGHT / 2)
+
+        # units and dummies
+        for left in [dummy_left] + lefts + [dummy_right]:
+            centre = left + strip / 2
+            canvas.box("diff", left, bottom, left + strip, top)
+            canvas.square("licon", centre, rail_y, CONTACT)
+            canvas.square("licon", centre, top - 0.185, CONTACT)
+        for left, net in zip(lefts, self.order):
+            centre = left + strip / 2
+            canvas.box("li", centre - CONTACT / 2, top - 0.37, centre + CONTACT / 2, top)
+            canvas.square("mcon", centre, top - 0.185, CONTACT)
+            pins.append((centre, top - 0.185 - CONTACT / 2 - 0.06, net))
+
+        # dummies: gate, drain and source on the rail
+        for left, outward in ((dummy_left, -1), (dummy_right, 1)):
+            centre = left + strip / 2
+            canvas.box("li", centre - CONTACT / 2, rail_y, centre + CONTACT / 2, top)
+            canvas.box("poly", left - 0.13, gate_low, left + strip + 0.13, gate_high)
+            head = centre + outward * (strip / 2 + 0.325)
+            canvas.box("poly", min(head, centre), gate_low, max(head, centre), gate_low + 0.45)
+            canvas.box("poly", head - 0.165, gate_low, head + 0.165, gate_low + 0.45)
+            canvas.square("licon", head, gate_low + 0.225, CONTACT)
+            canvas.box("npc", head - 0.185, gate_low + 0.04, head + 0.185, gate_low + 0.41)
+            canvas.box("li", min(head, centre) - CONTACT / 2, gate_low + 0.06, max(head, centre) + CONTACT / 2, gate_low + 0.39)
+
+        # shared gate with a contact at each end
+        canvas.box("poly", dummy_left + strip + 0.34, gate_low, dummy_right - 0.34, gate_high)
+        heads = (dummy_left + strip + 0.535, dummy_right - 0.535)
+        gate_net = core_net("trim", TRIM_PORTS, "IB")
+        for head in heads:
+            pins.append((head, poly_head(canvas, head, (gate_low + gate_high) / 2, 0.37), gate_net))
+
+        canvas.box("psdm", dummy_left - 0.125, bottom - 0.125, dummy_right + strip + 0.125, top + 0.125)
+        canvas.box("lvtn", dummy_left - 0.18, bottom - 0.18, dummy_right + strip + 0.18, top + 0.18)
+        canvas.box("nwell", x0 - 0.4, base - 0.4, x1 + 0.4, top + 1.3)
+        return x1
+
+
+# ============================================================================
+# Rz segments
+# ============================================================================
+# Horizontal res_high_po strips, stacked and joined head to head in li. Both
+# ends of the chain come out on the left, cz_plate beside the heads.
+
+class ResistorChain:
+    pitch = 2.0
+    head = 2.08
+
+    def __init__(self, segments, first, last):
+        self.segments, self.first, self.last = segments, first, last
+
+    def width(self):
+        return 2.0 + max(length for _, length in self.segments) + 2 * self.head + 0.8
+
+    def height(self):
+        return 0.8 + len(self.segments) * self.pitch
+
+    def draw(self, canvas, x0, base, pins):
+        left = x0 + 2.0
+        count = len(self.segments)
+        rows = []
+        for k, (width, length) in enumerate(self.segments):
+            y = base + 0.8 + (count - 1 - k) * self.pitch
+            right = left + 2 * self.head + length
+            canvas.box("poly", left, y, right, y + width)
+            canvas.box("polyres", left + self.head, y, right - self.head, y + width)
+            canvas.box("npc", left - 0.095, y - 0.095, right + 0.095, y + width + 0.095)
+            canvas.box("psdm", left - 0.11, y - 0.11, right + 0.11, y + width + 0.11)
+            canvas.box("licon", left + 0.08, y + 0.08, left + self.head, y + width - 0.08)
+            canvas.box("licon", right - self.head, y + 0.08, right - 0.08, y + width - 0.08)
+            canvas.box("li", left, y, left + self.head + 0.08, y + width)
+            canvas.box("li", right - self.head - 0.08, y, right, y + width)
+            rows.append((y, right))
+        top_y = rows[0][0] + 0.35
+        canvas.box("rpm", left - 0.2, rows[-1][0] - 0.46, max(right for _, right in rows) + 0.2, top_y + 0.46)
+
+        # head to head joints, alternating ends
+        for k in range(count - 1):
+            (upper, upper_right), (lower, lower_right) = rows[k], rows[k + 1]
+            at = (upper_right - self.head + 0.5) if k % 2 == 0 else left + 0.5
+            canvas.box("li", at, lower, at + 0.3, upper + 0.35)
+
+        # ends
+        y = rows[0][0] + 0.175
+        canvas.square("mcon", left + 1.6, y, CONTACT)
+        pins.append((left + 1.6, y - CONTACT / 2 - 0.06, self.first))
+        y = rows[-1][0] + 0.175
+        canvas.box("li", left - 1.4, y - 0.175, left, y + 0.175)
+        canvas.square("mcon", left - 1.2, y, CONTACT)
+        pins.append((left - 1.2, y - CONTACT / 2 - 0.06, self.last))
+        return x0 + self.width()
+
+
+# ============================================================================
+# Rows, channels and spines
+# ============================================================================
+# Every pin rises in met1 to a met2 track of its net in the channel above its
+# row. Nets that leave the row run on met3 spines right of the rows.
+
+class Row:
+    def __init__(self, name, blocks):
+        self.name, self.blocks = name, blocks
+
+
+def place_rows(canvas, rows, ports):
+    base = 0.0
+    placed = []
+    for row in rows:
+        pins, x = [], 0.0
+        for block in row.blocks:
+            x = block.draw(canvas, x, base, pins) + GROUP_GAP
+        top = base + max(block.height() for block in row.blocks) + 0.6
+        nets = sorted({net for _, _, net in pins})
+        tracks = {net: top + 0.3 + k * TRACK_PITCH for k, net in enumerate(nets)}
+        placed.append((row, pins, tracks, x))
+        base = top + 0.3 + len(nets) * TRACK_PITCH + 1.5
+    rows_in = {}
+    for row, pins, tracks, _ in placed:
+        for net in tracks:
+            rows_in.setdefault(net, []).append(row.name)
+    spined = sorted(net for net, names in rows_in.items() if len(names) > 1 or net in ports)
+    spined.sort(key=lambda net: (net == "VIN", net))
+    right = max(x for *_, x in placed) + 1.0
+    spine_x = {net: right + k * SPINE_PITCH for k, net in enumerate(spined)}
+
+    for row, pins, tracks, _ in placed:
+        for x, bottom, net in pins:
+            y = tracks[net]
+            canvas.box("met1", x - PIN_WIDTH / 2, bottom, x + PIN_WIDTH / 2, y + VIA1 / 2 + 0.085)
+            canvas.square("via1", x, y, VIA1)
+        for net, y in tracks.items():
+            xs = [x for x, _, one in pins if one == net]
+            low, high = min(xs) - 0.2, max(xs) + 0.2
+            if net in spine_x:
+                high = spine_x[net] + 0.3
+                canvas.square("via2", spine_x[net], y, VIA2)
+            canvas.box("met2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
+    spans = {}
+    for row, pins, tracks, _ in placed:
+        for net, y in tracks.items():
+            if net in spine_x:
+                low, high = spans.get(net, (y, y))
+                spans[net] = (min(low, y), max(high, y))
+    return spine_x, spans, base
+
+
+def draw_spines(canvas, spine_x, spans, reach):
+    for net, x in spine_x.items():
+        low, high = spans[net]
+        high = max(high, reach.get(net, high))
+        canvas.box("met3", x - SPINE_WIDTH / 2, low - 0.3, x + SPINE_WIDTH / 2, high + 0.3)
+
+
+# ============================================================================
+# Cz plates
+# ============================================================================
+# MIM plates stacked on the right. The met3 bottom plates are VIN and join the
+# VIN spine; the met4 top plates run left to cz_plate.
+
+def draw_plates(canvas, plates, x0, y0, vin_x, plate_x):
+    joints = []
+    y = y0
+    for width, length in plates:
+        canvas.box("met3", x0, y, x0 + width + 0.4, y + length + 0.4)
+        canvas.box("capm", x0 + 0.2, y + 0.2, x0 + 0.2 + width, y + 0.2 + length)
+        canvas.box("met4", x0 + 0.395, y + 0.395, x0 + width + 0.005, y + length + 0.005)
+        for i in range(20):
+            for j in range(20):
+                canvas.square("via3", x0 + 2.0 + 0.4 * i, y + length / 2 - 3.8 + 0.4 * j, VIA3)
+        middle = y + length / 2
+        canvas.box("met4", plate_x - 0.3, middle - 2.0, x0 + 1.0, middle + 2.0)
+        canvas.box("met3", vin_x - SPINE_WIDTH / 2, y + 1.0, x0 + 0.2, y + 5.0)
+        bar_top = y + 5.0
+        joints.append(middle)
+        y += length + 0.4 + 3.0
+    canvas.box("met4", plate_x - 0.3, min(joints) - 2.0, plate_x + 0.3, max(joints) + 2.0)
+    return bar_top, joints
+
+
+# ============================================================================
+# Floorplan
+# ============================================================================
+
+def amp(name, *args, **kwargs):
+    return device(AMP, AMP_PORTS, "amp", name, *args, **kwargs)
+
+
+def trim(name, *args, **kwargs):
+    return device(TRIM, TRIM_PORTS, "trim", name, *args, **kwargs)
+
+
+def buf(name, *args, **kwargs):
+    return device(BUF, BUF_PORTS, "buf", name, *args, **kwargs)
+
+
+def build():
+    canvas = Canvas("core")
+    rows = []
+
+    # trim DAC
+    rows.append(Row("trim array", [TrimArray("VIN")]))
+    rows.append(Row("trim switches", [
+        Group("VIN", [merged(TRIM, TRIM_PORTS, "trim", f"XSO{bit}", f"XSR{bit}") for bit in range(6)]
+              + [trim(f"XIP{bit}") for bit in range(6)]),
+        Group("VSS", [trim(f"XIN{bit}") for bit in range(6)]),
+    ]))
+
+    # amplifier, folding sinks and cascodes
+    # XN1/XN2 as units of two 9 um fingers, ABBA ABBA, so both centroids sit
+    # at the middle of the island.
+    rows.append(Row("folding", [
+        Group("VSS", [
+            paired(AMP, AMP_PORTS, "amp", ["XN1", "XN2", "XN2", "XN1", "XN1", "XN2", "XN2", "XN1"], dummy="VSS"),
+            amp("XNC1"), amp("XNC2"), amp("XNS"), amp("XZB"), amp("XNP"), amp("XNCT"), amp("XNCB"),
+        ]),
+        Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XZSN", "XSFN", "XSRN", "XEQN", "XICN", "XIEN", "XIRN")]),
+    ]))
+
+    # input pair, tail and mirror
+    # XP1/XP2 in units of two 10 um fingers, (ABBA) x 6, in their own well on
+    # tail; the end dummies are tied to tail because a VIN diffusion would
+    # forward-bias that well.
+    pair = ["XP1", "XP2", "XP2", "XP1"] * 6
+    mirror = ["XPM1", "XPM2", "XPM2", "XPM1"]
+    rows.append(Row("input pair", [
+        Group("amp_tail", [paired(AMP, AMP_PORTS, "amp", pair, dummy="amp_tail")]),
+        Group("VIN", [
+            paired(AMP, AMP_PORTS, "amp", mirror, dummy="VIN"),
+            amp("XPC1", 2), amp("XPC2", 2),
+            amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN"),
+        ]),
+    ]))
+    rows.append(Row("amplifier bias", [
+        Group("VIN", [amp(name) for name in ("XPCT", "XPCB", "XSFP", "XSRP", "XZSP", "XZP", "XZHP",
+                                              "XEQP", "XICP", "XIEP", "XIRP")]),
+        Group("amp_zp_mid", [amp("XZF")]),
+    ]))
+    rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
+
+    # buffer
+    # Shunt units stand alone and alternate, with the diode in the middle and
+    # a dummy at each end.
+    shunt = [buf(f"XNS{k}") for k in range(1, 5)] + [buf("XND")] + [buf(f"XNS{k}") for k in range(5, 9)]
+    shunt = [dummy_island("nfet", 4, 0.5, "VSS")] + shunt + [dummy_island("nfet", 4, 0.5, "VSS")]
+    rows.append(Row("buffer sinks", [
+        Group("VSS", shunt),
+        Group("VSS", [buf(name) for name in ("XRN1", "XRN2", "XSW", "XIN", "XNC")]),
+    ]))
+    rows.append(Row("buffer sources", [
+        Group("VIN", [buf(name) for name in ("XPB", "XPU", "XREP", "XRP1", "XRP2", "XPA", "XPAS", "XHU", "XIP")]),
+        Group("GATE", [buf("XSF")]),
+    ]))
+
+    ports = ["VIN", "VSS", "VREF", "FB", "EA_OUT", "EA_IN", "GATE", "THRESHOLD", "IB_AMP", "IB_TRIM", "IB_BUF",
+             "CAL", "EQ", "HOLD", "READY"] + [f"T{bit}" for bit in range(6)]
+    spine_x, spans, height = place_rows(canvas, rows, ports)
+
+    # plates right of the spines
+    plate_x0 = max(spine_x.values()) + 3.0
+    plate_top, joints = draw_plates(canvas, AMP_CZ, plate_x0, 0.0, spine_x["VIN"], spine_x["amp_cz_plate"])
+    reach = {"VIN": max(spans["VIN"][1], plate_top), "amp_cz_plate": max(joints)}
+    for middle in joints:
+        canvas.square("via3", spine_x["amp_cz_plate"], middle, VIA3)
+    spans["amp_cz_plate"] = (min(spans["amp_cz_plate"][0], min(joints)), spans["amp_cz_plate"][1])
+    spans["VIN"] = (min(spans["VIN"][0], 1.0), spans["VIN"][1])
+    draw_spines(canvas, spine_x, spans, reach)
+
+    for net in ports:
+        low, high = spans[net]
+        canvas.label("met3", net, spine_x[net], (low + high) / 2)
+    return canvas
+
+
+if __name__ == "__main__":
+    build().layout.write(sys.argv[1] if len(sys.argv) > 1 else "build/core.gds")
