@@ -492,35 +492,77 @@ class ResistorChain:
 # Rows, channels and spines
 # ============================================================================
 # Every pin rises in met1 to a met2 track of its net in the channel above its
-# row. Nets that leave the row run on met3 spines right of the rows.
+# row. A net on more than one row gets a met3 spine near the middle of its
+# pins; nothing else in the rows uses met3.
 
 class Row:
     def __init__(self, name, blocks):
         self.name, self.blocks = name, blocks
 
 
-def place_rows(canvas, rows, ports):
+class Routing:
+    def __init__(self):
+        self.rows = []          # (pins, tracks)
+        self.spine_x = {}
+        self.spans = {}
+        self.right = 0.0
+        self.height = 0.0
+
+
+def channel(nets, quiet):
+    """Track slots of a channel. A quiet net keeps an empty slot on each side."""
+    slots = []
+    for net in sorted(nets, key=lambda one: (one in quiet, one)):
+        if net in quiet:
+            slots += [None, net, None] if not slots or slots[-1] is not None else [net, None]
+        else:
+            slots.append(net)
+    return slots
+
+
+def place_rows(canvas, rows, forced_right, quiet):
+    routing = Routing()
     base = 0.0
-    placed = []
     for row in rows:
         pins, x = [], 0.0
         for block in row.blocks:
             x = block.draw(canvas, x, base, pins) + GROUP_GAP
+        routing.right = max(routing.right, x)
         top = base + max(block.height() for block in row.blocks) + 0.6
-        nets = sorted({net for _, _, net in pins})
-        tracks = {net: top + 0.3 + k * TRACK_PITCH for k, net in enumerate(nets)}
-        placed.append((row, pins, tracks, x))
-        base = top + 0.3 + len(nets) * TRACK_PITCH + 1.5
-    rows_in = {}
-    for row, pins, tracks, _ in placed:
-        for net in tracks:
-            rows_in.setdefault(net, []).append(row.name)
-    spined = sorted(net for net, names in rows_in.items() if len(names) > 1 or net in ports)
-    spined.sort(key=lambda net: (net == "VIN", net))
-    right = max(x for *_, x in placed) + 1.0
-    spine_x = {net: right + k * SPINE_PITCH for k, net in enumerate(spined)}
+        slots = channel({net for _, _, net in pins}, quiet)
+        tracks = {net: top + 0.3 + k * TRACK_PITCH for k, net in enumerate(slots) if net}
+        routing.rows.append((pins, tracks))
+        base = top + 0.3 + len(slots) * TRACK_PITCH + 1.5
+    routing.height = base
 
-    for row, pins, tracks, _ in placed:
+    # spines, sensitive nets first
+    rows_of, xs_of = {}, {}
+    for pins, tracks in routing.rows:
+        for net, y in tracks.items():
+            rows_of.setdefault(net, []).append(y)
+        for x, _, net in pins:
+            xs_of.setdefault(net, []).append(x)
+    spined = [net for net, ys in rows_of.items() if len(ys) > 1 or net in forced_right]
+    spined.sort(key=lambda net: (net not in forced_right, net not in quiet, net))
+    taken = []
+    edge = routing.right + 1.0
+    for net in spined:
+        low, high = min(rows_of[net]) - 0.3, max(rows_of[net]) + 0.3
+        if net in forced_right:
+            x = edge + forced_right.index(net) * SPINE_PITCH
+        else:
+            xs = sorted(xs_of[net])
+            want = round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
+            for step in range(1000):
+                x = want + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
+                if x > 1.0 and all(abs(x - other) > SPINE_PITCH - 0.01 or high + 0.6 < lo or low - 0.6 > hi
+                                   for other, lo, hi in taken):
+                    break
+        taken.append((x, low, high))
+        routing.spine_x[net] = x
+        routing.spans[net] = (low + 0.3, high - 0.3)
+
+    for pins, tracks in routing.rows:
         for x, bottom, net in pins:
             y = tracks[net]
             canvas.box("met1", x - PIN_WIDTH / 2, bottom, x + PIN_WIDTH / 2, y + VIA1 / 2 + 0.085)
@@ -528,24 +570,31 @@ def place_rows(canvas, rows, ports):
         for net, y in tracks.items():
             xs = [x for x, _, one in pins if one == net]
             low, high = min(xs) - 0.2, max(xs) + 0.2
-            if net in spine_x:
-                high = spine_x[net] + 0.3
-                canvas.square("via2", spine_x[net], y, VIA2)
+            if net in routing.spine_x:
+                low, high = min(low, routing.spine_x[net] - 0.3), max(high, routing.spine_x[net] + 0.3)
+                canvas.square("via2", routing.spine_x[net], y, VIA2)
             canvas.box("met2", low, y - TRACK_WIDTH / 2, high, y + TRACK_WIDTH / 2)
-    spans = {}
-    for row, pins, tracks, _ in placed:
-        for net, y in tracks.items():
-            if net in spine_x:
-                low, high = spans.get(net, (y, y))
-                spans[net] = (min(low, y), max(high, y))
-    return spine_x, spans, base
+    return routing
 
 
-def draw_spines(canvas, spine_x, spans, reach):
-    for net, x in spine_x.items():
-        low, high = spans[net]
-        high = max(high, reach.get(net, high))
+def draw_spines(canvas, routing, reach):
+    for net, x in routing.spine_x.items():
+        low, high = routing.spans[net]
+        low, high = min(low, reach.get(net, (low, high))[0]), max(high, reach.get(net, (low, high))[1])
         canvas.box("met3", x - SPINE_WIDTH / 2, low - 0.3, x + SPINE_WIDTH / 2, high + 0.3)
+
+
+def label_ports(canvas, routing, ports):
+    for net in ports:
+        if net in routing.spine_x:
+            low, high = routing.spans[net]
+            canvas.label("met3", net, routing.spine_x[net], (low + high) / 2)
+            continue
+        for pins, tracks in routing.rows:
+            if net in tracks:
+                x = min(x for x, _, one in pins if one == net)
+                canvas.label("met2", net, x, tracks[net])
+                break
 
 
 # ============================================================================
@@ -602,41 +651,45 @@ def build():
         Group("VSS", [trim(f"XIN{bit}") for bit in range(6)]),
     ]))
 
-    # amplifier, folding sinks and cascodes
+    # amplifier, folding sinks
     # XN1/XN2 as units of two 9 um fingers, ABBA ABBA, so both centroids sit
     # at the middle of the island.
+    folding = ["XN1", "XN2", "XN2", "XN1", "XN1", "XN2", "XN2", "XN1"]
     rows.append(Row("folding", [
-        Group("VSS", [
-            paired(AMP, AMP_PORTS, "amp", ["XN1", "XN2", "XN2", "XN1", "XN1", "XN2", "XN2", "XN1"], dummy="VSS"),
-            amp("XNC1"), amp("XNC2"), amp("XNS"), amp("XZB"), amp("XNP"), amp("XNCT"), amp("XNCB"),
-        ]),
-        Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XZSN", "XSFN", "XSRN", "XEQN", "XICN", "XIEN", "XIRN")]),
+        Group("VSS", [paired(AMP, AMP_PORTS, "amp", folding, dummy="VSS"),
+                      amp("XNS"), amp("XZB"), amp("XNP"), amp("XNCT"), amp("XNCB")]),
+        Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XSFN", "XSRN", "XICN", "XIEN", "XIRN")]),
     ]))
 
     # input pair, tail and mirror
     # XP1/XP2 in units of two 10 um fingers, (ABBA) x 6, in their own well on
-    # tail; the end dummies are tied to tail because a VIN diffusion would
+    # tail. The end dummies are tied to tail because a VIN diffusion would
     # forward-bias that well.
     pair = ["XP1", "XP2", "XP2", "XP1"] * 6
     mirror = ["XPM1", "XPM2", "XPM2", "XPM1"]
     rows.append(Row("input pair", [
         Group("amp_tail", [paired(AMP, AMP_PORTS, "amp", pair, dummy="amp_tail")]),
-        Group("VIN", [
-            paired(AMP, AMP_PORTS, "amp", mirror, dummy="VIN"),
-            amp("XPC1", 2), amp("XPC2", 2),
-            amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN"),
-        ]),
+        Group("VIN", [paired(AMP, AMP_PORTS, "amp", mirror, dummy="VIN"),
+                      amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN")]),
     ]))
     rows.append(Row("amplifier bias", [
-        Group("VIN", [amp(name) for name in ("XPCT", "XPCB", "XSFP", "XSRP", "XZSP", "XZP", "XZHP",
-                                              "XEQP", "XICP", "XIEP", "XIRP")]),
+        Group("VIN", [amp(name) for name in ("XPCT", "XPCB", "XSFP", "XSRP", "XZP", "XZHP", "XICP", "XIEP", "XIRP")]),
         Group("amp_zp_mid", [amp("XZF")]),
+    ]))
+
+    # output branch
+    # Every device on EA_OUT sits in this row around the n/p boundary, and the
+    # Rz chain starts right above, so EA_OUT and rz_top stay short. Both load
+    # the output pole Rz C(EA_OUT).
+    rows.append(Row("output", [
+        Group("VSS", [amp(name) for name in ("XNC1", "XNC2", "XEQN", "XZSN")]),
+        Group("VIN", [amp("XZSP"), amp("XEQP"), amp("XPC2", 2), amp("XPC1", 2)]),
     ]))
     rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
 
     # buffer
     # Shunt units stand alone and alternate, with the diode in the middle and
-    # a dummy at each end.
+    # a dummy at each end. XPA and XSF share EA_IN and sit side by side.
     shunt = [buf(f"XNS{k}") for k in range(1, 5)] + [buf("XND")] + [buf(f"XNS{k}") for k in range(5, 9)]
     shunt = [dummy_island("nfet", 4, 0.5, "VSS")] + shunt + [dummy_island("nfet", 4, 0.5, "VSS")]
     rows.append(Row("buffer sinks", [
@@ -644,27 +697,23 @@ def build():
         Group("VSS", [buf(name) for name in ("XRN1", "XRN2", "XSW", "XIN", "XNC")]),
     ]))
     rows.append(Row("buffer sources", [
-        Group("VIN", [buf(name) for name in ("XPB", "XPU", "XREP", "XRP1", "XRP2", "XPA", "XPAS", "XHU", "XIP")]),
+        Group("VIN", [buf(name) for name in ("XPB", "XPU", "XREP", "XRP1", "XRP2", "XPAS", "XHU", "XIP", "XPA")]),
         Group("GATE", [buf("XSF")]),
     ]))
 
     ports = ["VIN", "VSS", "VREF", "FB", "EA_OUT", "EA_IN", "GATE", "THRESHOLD", "IB_AMP", "IB_TRIM", "IB_BUF",
              "CAL", "EQ", "HOLD", "READY"] + [f"T{bit}" for bit in range(6)]
-    spine_x, spans, height = place_rows(canvas, rows, ports)
+    routing = place_rows(canvas, rows, ["amp_cz_plate", "VIN"], {"EA_OUT", "EA_IN", "amp_rz_top"})
 
     # plates right of the spines
-    plate_x0 = max(spine_x.values()) + 3.0
+    spine_x = routing.spine_x
+    plate_x0 = spine_x["VIN"] + 3.0
     plate_top, joints = draw_plates(canvas, AMP_CZ, plate_x0, 0.0, spine_x["VIN"], spine_x["amp_cz_plate"])
-    reach = {"VIN": max(spans["VIN"][1], plate_top), "amp_cz_plate": max(joints)}
     for middle in joints:
         canvas.square("via3", spine_x["amp_cz_plate"], middle, VIA3)
-    spans["amp_cz_plate"] = (min(spans["amp_cz_plate"][0], min(joints)), spans["amp_cz_plate"][1])
-    spans["VIN"] = (min(spans["VIN"][0], 1.0), spans["VIN"][1])
-    draw_spines(canvas, spine_x, spans, reach)
-
-    for net in ports:
-        low, high = spans[net]
-        canvas.label("met3", net, spine_x[net], (low + high) / 2)
+    reach = {"VIN": (1.0, plate_top), "amp_cz_plate": (min(joints), max(joints))}
+    draw_spines(canvas, routing, reach)
+    label_ports(canvas, routing, ports)
     return canvas
 
 
