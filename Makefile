@@ -5,13 +5,15 @@
 SIGNOFF  ?= signoff
 NGSPICE  ?= ngspice
 IVERILOG ?= iverilog
+PYTHON   ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP      := build/ldo_ctrl.vvp
 RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
+GDS      := build/core.gds
 
-.PHONY: all sim test tools rtl clean
+.PHONY: all sim test tools rtl layout picture clean
 
-all: rtl
+all: rtl layout
 
 # ============================================================================
 # Tool checks
@@ -24,6 +26,7 @@ tools:
 	@command -v $(IVERILOG) >/dev/null || { echo "error: Icarus Verilog (iverilog) is not installed"; exit 1; }
 	@command -v vvp >/dev/null || { echo "error: Icarus Verilog (vvp) is not installed"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
+	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
 
 # ============================================================================
 # Controller for d_cosim
@@ -34,6 +37,21 @@ rtl: tools $(VVP)
 $(VVP): $(RTL)
 	@mkdir -p build
 	$(IVERILOG) -g2012 -o $@ $(RTL)
+
+# ============================================================================
+# Core layout
+# ============================================================================
+
+layout: tools $(GDS)
+
+$(GDS): layout/core.py
+	@mkdir -p build
+	$(PYTHON) layout/core.py $@
+
+picture: doc/core_layout.png
+
+doc/core_layout.png: $(GDS) layout/render.py
+	$(PYTHON) layout/render.py $(GDS) $@
 
 # ============================================================================
 # Whole regulator at typical
@@ -47,7 +65,7 @@ sim: rtl
 # Sign-off of every configuration
 # ============================================================================
 
-test: rtl
+test: rtl layout
 	@status=0; \
 	for config in $(CONFIGS); do \
 	  echo "== $(SIGNOFF) run $$config"; \
