@@ -502,7 +502,7 @@ class Row:
 
 class Routing:
     def __init__(self):
-        self.rows = []          # (pins, tracks)
+        self.rows = []          # (row, pins, tracks)
         self.spine_x = {}
         self.spans = {}
         self.right = 0.0
@@ -531,13 +531,13 @@ def place_rows(canvas, rows, forced_right, quiet):
         top = base + max(block.height() for block in row.blocks) + 0.6
         slots = channel({net for _, _, net in pins}, quiet)
         tracks = {net: top + 0.3 + k * TRACK_PITCH for k, net in enumerate(slots) if net}
-        routing.rows.append((pins, tracks))
+        routing.rows.append((row, pins, tracks))
         base = top + 0.3 + len(slots) * TRACK_PITCH + 1.5
     routing.height = base
 
     # spines, sensitive nets first
     rows_of, xs_of = {}, {}
-    for pins, tracks in routing.rows:
+    for _, pins, tracks in routing.rows:
         for net, y in tracks.items():
             rows_of.setdefault(net, []).append(y)
         for x, _, net in pins:
@@ -562,7 +562,7 @@ def place_rows(canvas, rows, forced_right, quiet):
         routing.spine_x[net] = x
         routing.spans[net] = (low + 0.3, high - 0.3)
 
-    for pins, tracks in routing.rows:
+    for row, pins, tracks in routing.rows:
         for x, bottom, net in pins:
             y = tracks[net]
             canvas.box("met1", x - PIN_WIDTH / 2, bottom, x + PIN_WIDTH / 2, y + VIA1 / 2 + 0.085)
@@ -590,7 +590,7 @@ def label_ports(canvas, routing, ports):
             low, high = routing.spans[net]
             canvas.label("met3", net, routing.spine_x[net], (low + high) / 2)
             continue
-        for pins, tracks in routing.rows:
+        for _, pins, tracks in routing.rows:
             if net in tracks:
                 x = min(x for x, _, one in pins if one == net)
                 canvas.label("met2", net, x, tracks[net])
