@@ -189,8 +189,12 @@ class Island:
         return self.width + HEAD_LICON + CONTACT + 0.08
 
 
+PLACED = []
+
+
 def device(table, ports, block, name, fingers=1):
     """One device as an island of its own, source columns outside."""
+    PLACED.append((block, name))
     kind, drain, gate, source, _, width, length = table[name]
     drain, gate, source = (core_net(block, ports, net) for net in (drain, gate, source))
     cols = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
@@ -203,6 +207,7 @@ def paired(table, ports, block, pattern, dummy=None):
     first = table[pattern[0]]
     kind, source, width, length = first[0], core_net(block, ports, first[3]), first[5], first[6]
     units = {name: pattern.count(name) for name in set(pattern)}
+    PLACED.extend((block, name) for name in sorted(units))
     cols, gates = [source], []
     for name in pattern:
         entry = table[name]
@@ -219,6 +224,7 @@ def paired(table, ports, block, pattern, dummy=None):
 
 def merged(table, ports, block, left, right):
     """Two single-finger devices that share one terminal, in one diffusion."""
+    PLACED.extend([(block, left), (block, right)])
     a, b = table[left], table[right]
     shared = {a[1], a[3]} & {b[1], b[3]}
     assert len(shared) == 1 and a[0] == b[0] and a[5] == b[5] and a[6] == b[6]
@@ -714,6 +720,14 @@ def build():
     reach = {"VIN": (1.0, plate_top), "amp_cz_plate": (min(joints), max(joints))}
     draw_spines(canvas, routing, reach)
     label_ports(canvas, routing, ports)
+
+    # every table entry drawn exactly once
+    for block, table in (("amp", AMP), ("trim", TRIM), ("buf", BUF)):
+        drawn = [name for one, name in PLACED if one == block]
+        missing = sorted(set(table) - set(drawn))
+        twice = sorted({name for name in drawn if drawn.count(name) > 1})
+        if missing or twice or set(drawn) - set(table):
+            raise SystemExit(f"{block}: not drawn {missing}, drawn twice {twice}, unknown {sorted(set(drawn) - set(table))}")
     return canvas
 
 
