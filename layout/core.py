@@ -15,9 +15,9 @@ LAYER = {
     "via1": (68, 44), "met2": (69, 20), "via2": (69, 44), "met3": (70, 20),
     "via3": (70, 44), "met4": (71, 20), "capm": (89, 44), "nsdm": (93, 44),
     "psdm": (94, 20), "npc": (95, 20), "lvtn": (125, 44), "rpm": (86, 20),
-    "polyres": (66, 13), "boundary": (235, 4),
+    "polyres": (66, 13),
 }
-LABEL = {"met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+LABEL = {"met2": (69, 5), "met3": (70, 5)}
 
 GRID = 0.005
 
@@ -31,7 +31,8 @@ class Canvas:
         self.layout = db.Layout()
         self.layout.dbu = 0.001
         self.top = self.layout.create_cell(name)
-        self.index = {key: self.layout.layer(*pair) for key, pair in {**LAYER, **{k + ".label": v for k, v in LABEL.items()}}.items()}
+        self.index = {key: self.layout.layer(*pair) for key, pair in LAYER.items()}
+        self.index.update({key + ".label": self.layout.layer(*pair) for key, pair in LABEL.items()})
 
     def box(self, layer, x1, y1, x2, y2):
         x1, x2 = sorted((snap(x1), snap(x2)))
@@ -78,51 +79,51 @@ AMP_PORTS = {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "EA_OUT": "
              "IB": "IB_AMP", "CAL": "CAL", "EQ": "EQ", "READY": "READY"}
 AMP = {
     # control inverters
-    "XICP": ("pfet", "cal_n",     "CAL",       "VIN",        "VIN",    0.84, 0.15),
-    "XICN": ("nfet", "cal_n",     "CAL",       "VSS",        "VSS",    0.42, 0.15),
-    "XIEP": ("pfet", "eq_n",      "EQ",        "VIN",        "VIN",    0.84, 0.15),
-    "XIEN": ("nfet", "eq_n",      "EQ",        "VSS",        "VSS",    0.42, 0.15),
-    "XIRP": ("pfet", "ready_n",   "READY",     "VIN",        "VIN",    0.84, 0.15),
-    "XIRN": ("nfet", "ready_n",   "READY",     "VSS",        "VSS",    0.42, 0.15),
+    "XICP": ("pfet", "cal_n",      "CAL",       "VIN",        "VIN",    0.84, 0.15),
+    "XICN": ("nfet", "cal_n",      "CAL",       "VSS",        "VSS",    0.42, 0.15),
+    "XIEP": ("pfet", "eq_n",       "EQ",        "VIN",        "VIN",    0.84, 0.15),
+    "XIEN": ("nfet", "eq_n",       "EQ",        "VSS",        "VSS",    0.42, 0.15),
+    "XIRP": ("pfet", "ready_n",    "READY",     "VIN",        "VIN",    0.84, 0.15),
+    "XIRN": ("nfet", "ready_n",    "READY",     "VSS",        "VSS",    0.42, 0.15),
     # bias
-    "XPB":  ("plvt", "IB",        "IB",        "VIN",        "VIN",    8,    2),
-    "XPT":  ("plvt", "tail",      "IB",        "VIN",        "VIN",    48,   2),
-    "XPS":  ("plvt", "bias_n",    "IB",        "VIN",        "VIN",    8,    4),
-    "XNS":  ("nfet", "bias_n",    "bias_n",    "VSS",        "VSS",    8,    3),
-    "XPN":  ("plvt", "cascode_n", "IB",        "VIN",        "VIN",    8,    8),
-    "XNCT": ("nfet", "cascode_n", "cascode_n", "foot_n",     "VSS",    1,    1),
-    "XNCB": ("nfet", "foot_n",    "cascode_n", "VSS",        "VSS",    0.42, 5),
-    "XNP":  ("nfet", "cascode_p", "bias_n",    "VSS",        "VSS",    4,    3),
-    "XPCT": ("plvt", "cascode_p", "cascode_p", "foot_p",     "VIN",    4,    1),
-    "XPCB": ("plvt", "foot_p",    "cascode_p", "VIN",        "VIN",    0.42, 2),
+    "XPB":  ("plvt", "IB",         "IB",        "VIN",        "VIN",    8,    2),
+    "XPT":  ("plvt", "tail",       "IB",        "VIN",        "VIN",    48,   2),
+    "XPS":  ("plvt", "bias_n",     "IB",        "VIN",        "VIN",    8,    4),
+    "XNS":  ("nfet", "bias_n",     "bias_n",    "VSS",        "VSS",    8,    3),
+    "XPN":  ("plvt", "cascode_n",  "IB",        "VIN",        "VIN",    8,    8),
+    "XNCT": ("nfet", "cascode_n",  "cascode_n", "foot_n",     "VSS",    1,    1),
+    "XNCB": ("nfet", "foot_n",     "cascode_n", "VSS",        "VSS",    0.42, 5),
+    "XNP":  ("nfet", "cascode_p",  "bias_n",    "VSS",        "VSS",    4,    3),
+    "XPCT": ("plvt", "cascode_p",  "cascode_p", "foot_p",     "VIN",    4,    1),
+    "XPCB": ("plvt", "foot_p",     "cascode_p", "VIN",        "VIN",    0.42, 2),
     # input selection
-    "XSFN": ("nfet", "FB",        "cal_n",     "fb_gate",    "VSS",    1,    0.15),
-    "XSFP": ("plvt", "FB",        "CAL",       "fb_gate",    "VIN",    1,    0.35),
-    "XSRN": ("nfet", "VREF",      "CAL",       "fb_gate",    "VSS",    1,    0.15),
-    "XSRP": ("plvt", "VREF",      "cal_n",     "fb_gate",    "VIN",    1,    0.35),
+    "XSFN": ("nfet", "FB",         "cal_n",     "fb_gate",    "VSS",    1,    0.15),
+    "XSFP": ("plvt", "FB",         "CAL",       "fb_gate",    "VIN",    1,    0.35),
+    "XSRN": ("nfet", "VREF",       "CAL",       "fb_gate",    "VSS",    1,    0.15),
+    "XSRP": ("plvt", "VREF",       "cal_n",     "fb_gate",    "VIN",    1,    0.35),
     # amplifier
-    "XP1":  ("plvt", "FOLD_REF",  "fb_gate",   "tail",       "tail",   240,  0.5),
-    "XP2":  ("plvt", "FOLD_OUT",  "VREF",      "tail",       "tail",   240,  0.5),
-    "XN1":  ("nfet", "FOLD_REF",  "bias_n",    "VSS",        "VSS",    72,   3),
-    "XN2":  ("nfet", "FOLD_OUT",  "bias_n",    "VSS",        "VSS",    72,   3),
-    "XNC1": ("nfet", "THRESHOLD", "cascode_n", "FOLD_REF",   "VSS",    5,    1),
-    "XNC2": ("nfet", "EA_OUT",    "cascode_n", "FOLD_OUT",   "VSS",    5,    1),
-    "XPM1": ("plvt", "mirror_ref", "THRESHOLD", "VIN",       "VIN",    6,    4),
-    "XPM2": ("plvt", "mirror_out", "THRESHOLD", "VIN",       "VIN",    6,    4),
-    "XPC1": ("plvt", "THRESHOLD", "cascode_p", "mirror_ref", "VIN",    10,   1),
-    "XPC2": ("plvt", "EA_OUT",    "cascode_p", "mirror_out", "VIN",    10,   1),
+    "XP1":  ("plvt", "FOLD_REF",   "fb_gate",   "tail",       "tail",   240,  0.5),
+    "XP2":  ("plvt", "FOLD_OUT",   "VREF",      "tail",       "tail",   240,  0.5),
+    "XN1":  ("nfet", "FOLD_REF",   "bias_n",    "VSS",        "VSS",    72,   3),
+    "XN2":  ("nfet", "FOLD_OUT",   "bias_n",    "VSS",        "VSS",    72,   3),
+    "XNC1": ("nfet", "THRESHOLD",  "cascode_n", "FOLD_REF",   "VSS",    5,    1),
+    "XNC2": ("nfet", "EA_OUT",     "cascode_n", "FOLD_OUT",   "VSS",    5,    1),
+    "XPM1": ("plvt", "mirror_ref", "THRESHOLD", "VIN",        "VIN",    6,    4),
+    "XPM2": ("plvt", "mirror_out", "THRESHOLD", "VIN",        "VIN",    6,    4),
+    "XPC1": ("plvt", "THRESHOLD",  "cascode_p", "mirror_ref", "VIN",    10,   1),
+    "XPC2": ("plvt", "EA_OUT",     "cascode_p", "mirror_out", "VIN",    10,   1),
     # equalizer
-    "XEQN": ("nfet", "EA_OUT",    "EQ",        "THRESHOLD",  "VSS",    0.42, 0.15),
-    "XEQP": ("pfet", "EA_OUT",    "eq_n",      "THRESHOLD",  "VIN",    0.42, 0.15),
+    "XEQN": ("nfet", "EA_OUT",     "EQ",        "THRESHOLD",  "VSS",    0.42, 0.15),
+    "XEQP": ("pfet", "EA_OUT",     "eq_n",      "THRESHOLD",  "VIN",    0.42, 0.15),
     # compensation switch and plate hold
-    "XZSN": ("nfet", "EA_OUT",    "cal_n",     "rz_top",     "VSS",    1,    0.15),
-    "XZSP": ("pfet", "EA_OUT",    "CAL",       "rz_top",     "VIN",    1,    0.15),
-    "XZP":  ("plvt", "zp_mid",    "zp_mid",    "VIN",        "VIN",    1,    0.5),
-    "XZF":  ("plvt", "cz_hold",   "cz_hold",   "zp_mid",     "zp_mid", 0.42, 2),
-    "XZB":  ("nfet", "cz_hold",   "bias_n",    "zb_foot",    "VSS",    8,    3),
-    "XZE":  ("nfet", "zb_foot",   "ready_n",   "VSS",        "VSS",    1,    0.15),
-    "XZHN": ("nfet", "cz_hold",   "ready_n",   "cz_plate",   "VSS",    1,    0.15),
-    "XZHP": ("pfet", "cz_hold",   "READY",     "cz_plate",   "VIN",    1,    0.15),
+    "XZSN": ("nfet", "EA_OUT",     "cal_n",     "rz_top",     "VSS",    1,    0.15),
+    "XZSP": ("pfet", "EA_OUT",     "CAL",       "rz_top",     "VIN",    1,    0.15),
+    "XZP":  ("plvt", "zp_mid",     "zp_mid",    "VIN",        "VIN",    1,    0.5),
+    "XZF":  ("plvt", "cz_hold",    "cz_hold",   "zp_mid",     "zp_mid", 0.42, 2),
+    "XZB":  ("nfet", "cz_hold",    "bias_n",    "zb_foot",    "VSS",    8,    3),
+    "XZE":  ("nfet", "zb_foot",    "ready_n",   "VSS",        "VSS",    1,    0.15),
+    "XZHN": ("nfet", "cz_hold",    "ready_n",   "cz_plate",   "VSS",    1,    0.15),
+    "XZHP": ("pfet", "cz_hold",    "READY",     "cz_plate",   "VIN",    1,    0.15),
 }
 # Rz segments (w, l) from rz_top to cz_plate, and the Cz plates (w, l)
 AMP_RZ = [(0.35, 134)] * 8
@@ -174,9 +175,9 @@ def core_net(block, ports, net):
 # finger between them, so devices that share a column share a diffusion.
 
 class Island:
-    def __init__(self, kind, width, length, cols, gates):
+    def __init__(self, kind, body, width, length, cols, gates):
         assert len(cols) == len(gates) + 1
-        self.kind, self.width, self.length = kind, width, length
+        self.kind, self.body, self.width, self.length = kind, body, width, length
         self.cols, self.gates = cols, gates
         self.sd = 0.5 if length >= 0.3 else 0.65
 
@@ -195,10 +196,10 @@ PLACED = []
 def device(table, ports, block, name, fingers=1):
     """One device as an island of its own, source columns outside."""
     PLACED.append((block, name))
-    kind, drain, gate, source, _, width, length = table[name]
-    drain, gate, source = (core_net(block, ports, net) for net in (drain, gate, source))
+    kind, drain, gate, source, body, width, length = table[name]
+    drain, gate, source, body = (core_net(block, ports, net) for net in (drain, gate, source, body))
     cols = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
-    return Island(kind, width / fingers, length, cols, [gate] * fingers)
+    return Island(kind, body, width / fingers, length, cols, [gate] * fingers)
 
 
 def paired(table, ports, block, pattern, dummy=None):
@@ -211,7 +212,7 @@ def paired(table, ports, block, pattern, dummy=None):
     cols, gates = [source], []
     for name in pattern:
         entry = table[name]
-        assert entry[3] == first[3] and entry[5] == width and entry[6] == length
+        assert entry[3] == first[3] and entry[4] == first[4] and entry[5] == width and entry[6] == length
         drain, gate = core_net(block, ports, entry[1]), core_net(block, ports, entry[2])
         cols += [drain, source]
         gates += [gate, gate]
@@ -219,7 +220,7 @@ def paired(table, ports, block, pattern, dummy=None):
     assert all(abs(table[name][5] / (2 * count) - finger_width) < 1e-9 for name, count in units.items())
     if dummy:
         cols, gates = [dummy] + cols + [dummy], [dummy] + gates + [dummy]
-    return Island(kind, finger_width, length, cols, gates)
+    return Island(kind, core_net(block, ports, first[4]), finger_width, length, cols, gates)
 
 
 def merged(table, ports, block, left, right):
@@ -227,24 +228,25 @@ def merged(table, ports, block, left, right):
     PLACED.extend([(block, left), (block, right)])
     a, b = table[left], table[right]
     shared = {a[1], a[3]} & {b[1], b[3]}
-    assert len(shared) == 1 and a[0] == b[0] and a[5] == b[5] and a[6] == b[6]
+    assert len(shared) == 1 and a[0] == b[0] and a[4] == b[4] and a[5] == b[5] and a[6] == b[6]
     middle = shared.pop()
     outer_a = a[1] if a[3] == middle else a[3]
     outer_b = b[1] if b[3] == middle else b[3]
     nets = [core_net(block, ports, net) for net in (outer_a, middle, outer_b)]
-    return Island(a[0], a[5], a[6], nets, [core_net(block, ports, a[2]), core_net(block, ports, b[2])])
+    gates = [core_net(block, ports, a[2]), core_net(block, ports, b[2])]
+    return Island(a[0], core_net(block, ports, a[4]), a[5], a[6], nets, gates)
 
 
 def dummy_island(kind, width, length, rail):
-    return Island(kind, width, length, [rail, rail], [rail])
+    return Island(kind, rail, width, length, [rail, rail], [rail])
 
 
 # ============================================================================
 # Drawing of islands, groups and taps
 # ============================================================================
 
-def contact_column(canvas, x, bottom, top, via=False):
-    """licon column over a diffusion or tap, li over it, mcons when via."""
+def contact_column(canvas, x, bottom, top):
+    """licon column over a diffusion, li and mcons over it; met1 starts at the return value."""
     count = max(1, int((top - bottom - 0.08 - CONTACT) / LICON_PITCH) + 1)
     first = (bottom + top) / 2 - (count - 1) * LICON_PITCH / 2
     for k in range(count):
@@ -253,13 +255,11 @@ def contact_column(canvas, x, bottom, top, via=False):
     if high - low < 0.36:
         low, high = (low + high) / 2 - 0.18, (low + high) / 2 + 0.18
     canvas.box("li", x - CONTACT / 2, low, x + CONTACT / 2, high)
-    if not via:
-        return low, high
     mcons = max(1, int((high - low - CONTACT) / MCON_PITCH) + 1)
     first = (low + high) / 2 - (mcons - 1) * MCON_PITCH / 2
     for k in range(mcons):
         canvas.square("mcon", x, first + k * MCON_PITCH, CONTACT)
-    return first - CONTACT / 2 - 0.06, first + (mcons - 1) * MCON_PITCH + CONTACT / 2 + 0.06
+    return first - CONTACT / 2 - 0.06
 
 
 def poly_head(canvas, x, y, poly_width):
@@ -292,12 +292,22 @@ def draw_island(canvas, island, x0, y0, pins):
     head_y = top + HEAD_LICON + CONTACT / 2
     for role, xc, net in centres:
         if role == "col":
-            bottom, _ = contact_column(canvas, xc, y0 + 0.04, top - 0.04, via=True)
-            pins.append((xc, bottom, net))
+            pins.append((xc, contact_column(canvas, xc, y0 + 0.04, top - 0.04), net))
         else:
             canvas.box("poly", xc - island.length / 2, y0 - 0.13, xc + island.length / 2, head_y)
             pins.append((xc, poly_head(canvas, xc, head_y, island.length), net))
     return right
+
+
+def tap_strip(canvas, x0, x1, y, pwell):
+    """Substrate or well tap from x0 to x1 with li along it; returns the li centre line."""
+    canvas.box("tap", x0, y, x1, y + TAP_HEIGHT)
+    canvas.box("psdm" if pwell else "nsdm", x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP_HEIGHT + 0.125)
+    middle = y + TAP_HEIGHT / 2
+    for k in range(int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1):
+        canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, middle, CONTACT)
+    canvas.box("li", x0, middle - CONTACT / 2, x1, middle + CONTACT / 2)
+    return middle
 
 
 class Group:
@@ -307,6 +317,7 @@ class Group:
         self.body, self.islands = body, islands
         self.pwell = all(island.kind == "nfet" for island in islands)
         assert self.pwell or all(island.kind != "nfet" for island in islands)
+        assert all(island.body == body for island in islands), [island.body for island in islands]
 
     def width(self):
         return 1.2 + sum(island.extent for island in self.islands) + ISLAND_GAP * (len(self.islands) - 1) + 0.3
@@ -320,14 +331,7 @@ class Group:
         x = x0 + 1.2
         for island in self.islands:
             x = draw_island(canvas, island, x, y0, pins) + ISLAND_GAP
-        # tap strip
-        canvas.box("tap", x0, base, x1, base + TAP_HEIGHT)
-        canvas.box("psdm" if self.pwell else "nsdm", x0 - 0.125, base - 0.125, x1 + 0.125, base + TAP_HEIGHT + 0.125)
-        middle = base + TAP_HEIGHT / 2
-        count = int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1
-        for k in range(count):
-            canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, middle, CONTACT)
-        canvas.box("li", x0, middle - CONTACT / 2, x1, middle + CONTACT / 2)
+        middle = tap_strip(canvas, x0, x1, base, self.pwell)
         canvas.square("mcon", x0 + 0.3, middle, CONTACT)
         pins.append((x0 + 0.3, middle - CONTACT / 2 - 0.06, self.body))
         if not self.pwell:
@@ -380,12 +384,7 @@ class TrimArray:
         dummy_right = lefts[-1] + strip + 1.0
 
         # tap strip and source rail
-        canvas.box("tap", x0, base, x1, base + TAP_HEIGHT)
-        canvas.box("nsdm", x0 - 0.125, base - 0.125, x1 + 0.125, base + TAP_HEIGHT + 0.125)
-        middle = base + TAP_HEIGHT / 2
-        for k in range(int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1):
-            canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, middle, CONTACT)
-        canvas.box("li", x0, middle - CONTACT / 2, x1, middle + CONTACT / 2)
+        middle = tap_strip(canvas, x0, x1, base, False)
         rail_y = bottom + 0.185
         canvas.box("li", x0, rail_y - 0.125, dummy_right + strip + 0.3, rail_y + 0.125)
         canvas.box("li", x0, middle, x0 + 0.3, rail_y)
@@ -394,13 +393,8 @@ class TrimArray:
 
         # A second tap strip over the drains keeps every unit within the
         # latch-up distance of a well tap.
-        upper = top + 0.5
-        canvas.box("tap", x0, upper, x1, upper + TAP_HEIGHT)
-        canvas.box("nsdm", x0 - 0.125, upper - 0.125, x1 + 0.125, upper + TAP_HEIGHT + 0.125)
-        for k in range(int((x1 - x0 - 0.24 - CONTACT) / 0.5) + 1):
-            canvas.square("licon", x0 + 0.12 + CONTACT / 2 + 0.5 * k, upper + TAP_HEIGHT / 2, CONTACT)
-        canvas.box("li", x0, upper + TAP_HEIGHT / 2 - CONTACT / 2, x1, upper + TAP_HEIGHT / 2 + CONTACT / 2)
-        canvas.box("li", x0, rail_y, x0 + 0.3, upper + TAP_HEIGHT / 2)
+        upper = tap_strip(canvas, x0, x1, top + 0.5, False)
+        canvas.box("li", x0, rail_y, x0 + 0.3, upper)
 
         # units and dummies
         for left in [dummy_left] + lefts + [dummy_right]:
@@ -512,7 +506,6 @@ class Routing:
         self.spine_x = {}
         self.spans = {}
         self.right = 0.0
-        self.height = 0.0
 
 
 def channel(nets, quiet):
@@ -539,7 +532,6 @@ def place_rows(canvas, rows, forced_right, quiet):
         tracks = {net: top + 0.3 + k * TRACK_PITCH for k, net in enumerate(slots) if net}
         routing.rows.append((row, pins, tracks))
         base = top + 0.3 + len(slots) * TRACK_PITCH + 1.5
-    routing.height = base
 
     # spines, sensitive nets first
     rows_of, xs_of = {}, {}
