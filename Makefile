@@ -57,7 +57,7 @@ doc/core_layout.png: $(GDS) layout/render.py
 # Whole regulator at typical
 # ============================================================================
 
-sim: rtl
+sim: rtl layout
 	$(SIGNOFF) sim signoff/donbia.toml startup --corner tt
 	$(SIGNOFF) sim signoff/donbia.toml regulation --corner tt
 

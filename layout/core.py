@@ -556,6 +556,8 @@ def place_rows(canvas, rows, forced_right, quiet):
                 if x > 1.0 and all(abs(x - other) > SPINE_PITCH - 0.01 or high + 0.6 < lo or low - 0.6 > hi
                                    for other, lo, hi in taken):
                     break
+            else:
+                raise SystemExit(f"no room for the spine of {net}")
         taken.append((x, low, high))
         routing.spine_x[net] = x
         routing.spans[net] = (low + 0.3, high - 0.3)

@@ -47,8 +47,8 @@ The blocks are listed below, one subcircuit a file.
 
 The figures below are from the schematic at tt (1.8 V, 27 C), each made by
 `signoff sim signoff/donbia.toml BENCH --corner tt` with the bench named in the table. The start-up and
-regulation benches run the whole regulator with its controller through d_cosim. Mismatch and the drawn core
-are not covered yet (section 4).
+regulation benches run the whole regulator with its controller through d_cosim. Mismatch is not covered
+yet (section 5), and the drawn core is described in section 4.
 
 | Row               | Bench        | Figure at tt                          | Limit           |
 |-------------------|--------------|---------------------------------------|-----------------|
@@ -100,16 +100,62 @@ in signoff/ is run by
 make test
 ```
 
-which builds the controller from source, runs `signoff run` on each configuration and prints
-signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog and the
-`signoff` command, and stop at once with a message naming whichever is missing. `.ci/run` calls `make test`.
+which builds the controller and the core layout from source, runs `signoff run` on each configuration and
+prints signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog, a Python
+with the klayout module (PYTHON_EXE) and the `signoff` command, and stop at once with a message naming
+whichever is missing. `.ci/run` calls `make test`.
 
 The project needs the `signoff` command, which judges every row of the specification. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is listed in
 signoff/pending with its reason.
 
-## 4. Not built yet
+## 4. Core layout
 
-The drawn and extracted core, its configuration of kind analog, the real-number model with its mismatch and
-load-step benches, the controller's own testbench and its OpenROAD flow, and the four planted faults are not
-built yet. Each is listed in signoff/pending, which CI prints.
+The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell `core` by
+layout/core.py, a klayout.db script run by `make layout`, which writes build/core.gds. `make picture`
+renders doc/core_layout.png. The script holds one device table for each block, copied from its netlist, and
+places the devices in rows of diffusion islands with a tap strip under each well group. Every terminal rises
+in metal 1 to a metal 2 track in the channel above its row, and nets that leave a row run on metal 3 spines.
+The two Cz plates stand to the right.
+
+Matching is drawn as follows:
+
+| Devices              | Arrangement                                                               |
+|----------------------|---------------------------------------------------------------------------|
+| XP1, XP2             | (ABBA) x 6 in units of two 10 um fingers, own well on tail, end dummies    |
+| XN1, XN2             | ABBA ABBA in units of two 9 um fingers, end dummies                        |
+| XPM1, XPM2           | ABBA in units of two 1.5 um fingers, end dummies                           |
+| XND, XNS1 to XNS8    | single units in their own diffusions, diode in the middle, end dummies     |
+| trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
+
+Every dummy has its gate, source and drain on one net, so LVS drops it. The cascodes XPC1 and XPC2 sit
+beside the other devices on EA_OUT rather than beside the mirror, because the capacitance of EA_OUT and of
+the Rz chain's top sets the output pole Rz C. signoff/core.toml (kind analog) runs the kit's KLayout deck,
+Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase margin on the extracted
+core. signoff/donbia.toml gives the core the same layout, so every bench that instantiates `core` simulates
+the extracted netlist.
+
+The results of `signoff run signoff/core.toml --only drc,lvs,pex` and of the stability bench on the
+extracted core are listed below.
+
+| Item                                        | Figure                                  |
+|---------------------------------------------|-----------------------------------------|
+| DRC, kit's KLayout deck and Magic            | clean                                   |
+| LVS, Magic and netgen                        | match                                   |
+| area (core.area_um2)                         | 67 426 um2, 271 um by 248 um            |
+| wiring capacitance (core.wiring_fF)          | 4741 fF, of which 2600 fF is Cz's top plate |
+| EA_OUT, EA_IN and rz_top wiring              | 17.5 fF, 5.8 fF and 9.9 fF              |
+| phase margin, tt                             | 54.1 deg (20 mA) to 84.9 deg            |
+| phase margin, ss_cold                        | 59.2 deg (20 mA) to 85.2 deg            |
+| phase margin, ss_hot                         | 60.6 deg (20 mA) to 84.8 deg            |
+| phase margin, ff_hot                         | 48.7 deg (50 uA) to 84.9 deg            |
+
+At the crossings (crossings/crossings.toml, 50 uA and 20 mA) the extracted core gave at least 48.9 deg, at
+ff_hot_high_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
+out one via of a trim switch, which LVS must find.
+
+## 5. Not built yet
+
+The real-number model with its mismatch and load-step benches, the controller's own testbench and its
+OpenROAD flow, and the three remaining planted faults are not built yet. Each is listed in signoff/pending,
+which CI prints.
