@@ -72,7 +72,7 @@ ISLAND_BASE = 0.90      # diffusion bottom above the tap strip bottom
 # Device tables
 # ============================================================================
 # name: (kind, drain, gate, source, body, w, l), as in the block netlists.
-# Nets are block-local; PORTS maps them to nets of the core.
+# Nets are local to the block, and its PORTS table maps them to core nets.
 
 AMP_PORTS = {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "EA_OUT": "EA_OUT",
              "THRESHOLD": "THRESHOLD", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
@@ -137,7 +137,7 @@ for bit in range(6):
     TRIM[f"XIN{bit}"] = ("nfet", f"t{bit}_n", f"T{bit}", "VSS", "VSS", 0.42, 0.15)
     TRIM[f"XSO{bit}"] = ("plvt", "FOLD_OUT", f"t{bit}_n", f"cell{bit}", "VIN", 1, 0.35)
     TRIM[f"XSR{bit}"] = ("plvt", "FOLD_REF", f"T{bit}", f"cell{bit}", "VIN", 1, 0.35)
-# unit array: units per cell, and the 60 reference units (diode XREF)
+# units per cell, and the 60 reference units of the diode XREF
 TRIM_UNIT = (0.5, 16)
 TRIM_CELLS = {f"cell{bit}": 2 ** bit for bit in range(6)}
 TRIM_REFERENCE = 60
@@ -408,7 +408,7 @@ class TrimArray:
             canvas.square("mcon", centre, top - 0.185, CONTACT)
             pins.append((centre, top - 0.185 - CONTACT / 2 - 0.06, net))
 
-        # dummies: gate, drain and source on the rail
+        # dummies with gate, drain and source on the rail
         for left, outward in ((dummy_left, -1), (dummy_right, 1)):
             centre = left + strip / 2
             canvas.box("li", centre - CONTACT / 2, rail_y, centre + CONTACT / 2, top)
@@ -493,7 +493,7 @@ class ResistorChain:
 # ============================================================================
 # Every pin rises in met1 to a met2 track of its net in the channel above its
 # row. A net on more than one row gets a met3 spine near the middle of its
-# pins; nothing else in the rows uses met3.
+# pins. Nothing else in the rows uses met3.
 
 class Row:
     def __init__(self, name, blocks):
@@ -688,8 +688,9 @@ def build():
     rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
 
     # buffer
-    # Shunt units stand alone and alternate, with the diode in the middle and
-    # a dummy at each end. XPA and XSF share EA_IN and sit side by side.
+    # Shunt units stand in diffusions of their own, with the diode in the
+    # middle and a dummy at each end. XPA and XSF share EA_IN and sit side by
+    # side.
     shunt = [buf(f"XNS{k}") for k in range(1, 5)] + [buf("XND")] + [buf(f"XNS{k}") for k in range(5, 9)]
     shunt = [dummy_island("nfet", 4, 0.5, "VSS")] + shunt + [dummy_island("nfet", 4, 0.5, "VSS")]
     rows.append(Row("buffer sinks", [
