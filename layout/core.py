@@ -444,6 +444,7 @@ class ResistorChain:
     head = 2.08
 
     def __init__(self, segments, first, last):
+        assert all(width == 0.35 for width, _ in segments), "heads are drawn for res_high_po_0p35"
         self.segments, self.first, self.last = segments, first, last
 
     def width(self):
@@ -610,9 +611,10 @@ def draw_plates(canvas, plates, x0, y0, vin_x, plate_x):
         canvas.box("met3", x0, y, x0 + width + 0.4, y + length + 0.4)
         canvas.box("capm", x0 + 0.2, y + 0.2, x0 + 0.2 + width, y + 0.2 + length)
         canvas.box("met4", x0 + 0.395, y + 0.395, x0 + width + 0.005, y + length + 0.005)
-        for i in range(20):
-            for j in range(20):
-                canvas.square("via3", x0 + 2.0 + 0.4 * i, y + length / 2 - 3.8 + 0.4 * j, VIA3)
+        count = min(20, int((min(width, length) - 4.0) / 0.4))
+        for i in range(count):
+            for j in range(count):
+                canvas.square("via3", x0 + 2.0 + 0.4 * i, y + length / 2 - 0.2 * (count - 1) + 0.4 * j, VIA3)
         middle = y + length / 2
         canvas.box("met4", plate_x - 0.3, middle - 2.0, x0 + 1.0, middle + 2.0)
         canvas.box("met3", vin_x - SPINE_WIDTH / 2, y + 1.0, x0 + 0.2, y + 5.0)
