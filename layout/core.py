@@ -223,6 +223,26 @@ def paired(table, ports, block, pattern, dummy=None):
     return Island(kind, core_net(block, ports, first[4]), finger_width, length, cols, gates)
 
 
+def interleaved(table, ports, block, drains):
+    """Devices sharing their source, one finger at each end and two around
+    every inner drain. drains names the device of each drain column."""
+    first = table[drains[0]]
+    kind, source, width, length = first[0], core_net(block, ports, first[3]), first[5], first[6]
+    fingers = {name: 2 * drains.count(name) - (name == drains[0]) - (name == drains[-1]) for name in set(drains)}
+    PLACED.extend((block, name) for name in sorted(fingers))
+    cols, gates = [], []
+    for k, name in enumerate(drains):
+        entry = table[name]
+        assert entry[3] == first[3] and entry[4] == first[4] and entry[6] == length
+        assert abs(entry[5] / fingers[name] - width / fingers[drains[0]]) < 1e-9
+        if k:
+            gates.append(core_net(block, ports, table[drains[k - 1]][2]))
+            cols.append(source)
+            gates.append(core_net(block, ports, entry[2]))
+        cols.append(core_net(block, ports, entry[1]))
+    return Island(kind, core_net(block, ports, first[4]), width / fingers[drains[0]], length, cols, gates)
+
+
 def merged(table, ports, block, left, right):
     """Two single-finger devices that share one terminal, in one diffusion."""
     PLACED.extend([(block, left), (block, right)])
@@ -654,11 +674,13 @@ def build():
     ]))
 
     # amplifier, folding sinks
-    # XN1/XN2 as units of two 9 um fingers, ABBA ABBA, so both centroids sit
-    # at the middle of the island.
-    folding = ["XN1", "XN2", "XN2", "XN1", "XN1", "XN2", "XN2", "XN1"]
+    # XN1/XN2 interleave drain by drain in 8 um fingers, as wide as XNS, and
+    # swap places about the middle. Both ends of the island are drains, so the
+    # dummies stand apart.
+    folding = ["XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2"]
+    sink_dummy = dummy_island("nfet", AMP["XNS"][5], AMP["XNS"][6], "VSS")
     rows.append(Row("folding", [
-        Group("VSS", [paired(AMP, AMP_PORTS, "amp", folding, dummy="VSS"),
+        Group("VSS", [sink_dummy, interleaved(AMP, AMP_PORTS, "amp", folding), sink_dummy,
                       amp("XNS"), amp("XZB"), amp("XNP"), amp("XNCT"), amp("XNCB")]),
         Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XSFN", "XSRN", "XICN", "XIEN", "XIRN")]),
     ]))

@@ -123,7 +123,7 @@ Matching is drawn as follows:
 | Devices              | Arrangement                                                               |
 |----------------------|---------------------------------------------------------------------------|
 | XP1, XP2             | (ABBA) x 6 in units of two 10 um fingers, own well on tail, end dummies    |
-| XN1, XN2             | ABBA ABBA in units of two 9 um fingers, end dummies                        |
+| XN1, XN2             | drains alternate ABAB and swap about the middle, 8 um fingers, end dummies |
 | XPM1, XPM2           | ABBA in units of two 1.5 um fingers, end dummies                           |
 | XND, XNS1 to XNS8    | single units in their own diffusions, diode in the middle, end dummies     |
 | trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
@@ -143,14 +143,14 @@ extracted core are listed below.
 | DRC, kit's KLayout deck and Magic            | clean                                   |
 | LVS, Magic and netgen                        | match                                   |
 | area (core.area_um2)                         | 67 426 um2, 271 um by 248 um            |
-| wiring capacitance (core.wiring_fF)          | 4741 fF, of which 2600 fF is Cz's top plate |
+| wiring capacitance (core.wiring_fF)          | 4757 fF, of which 2599 fF is Cz's top plate |
 | EA_OUT, EA_IN and rz_top wiring              | 17.5 fF, 5.8 fF and 9.9 fF              |
-| phase margin, tt                             | 54.1 deg (20 mA) to 84.9 deg            |
-| phase margin, ss_cold                        | 59.2 deg (20 mA) to 85.2 deg            |
-| phase margin, ss_hot                         | 60.6 deg (20 mA) to 84.8 deg            |
+| phase margin, tt                             | 53.9 deg (20 mA) to 84.9 deg            |
+| phase margin, ss_cold                        | 58.9 deg (20 mA) to 85.2 deg            |
+| phase margin, ss_hot                         | 60.3 deg (20 mA) to 84.8 deg            |
 | phase margin, ff_hot                         | 48.7 deg (50 uA) to 84.9 deg            |
 
-At the crossings (crossings/crossings.toml, 50 uA and 20 mA) the extracted core gave at least 48.9 deg, at
+At the crossings (crossings/crossings.toml, 50 uA and 20 mA) the extracted core gave at least 48.7 deg, at
 ff_hot_high_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
