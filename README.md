@@ -143,7 +143,7 @@ extracted core are listed below.
 | DRC, kit's KLayout deck and Magic            | clean                                   |
 | LVS, Magic and netgen                        | match                                   |
 | area (core.area_um2)                         | 67 426 um2, 271 um by 248 um            |
-| wiring capacitance (core.wiring_fF)          | 4757 fF, 2513 fF of it from Cz's top plate to VIN |
+| wiring capacitance (core.wiring_fF)          | 4757 fF, 2528 fF of it from Cz's top plate to VIN |
 | EA_OUT, EA_IN and rz_top wiring              | 17.5 fF, 5.8 fF and 9.9 fF              |
 | phase margin, tt                             | 53.9 deg (20 mA) to 84.9 deg            |
 | phase margin, ss_cold                        | 58.9 deg (20 mA) to 85.2 deg            |
