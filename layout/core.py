@@ -118,9 +118,9 @@ AMP = {
     # compensation switch and plate hold
     "XZSN": ("nfet", "EA_OUT",     "cal_n",     "rz_top",     "VSS",    1,    0.15),
     "XZSP": ("pfet", "EA_OUT",     "CAL",       "rz_top",     "VIN",    1,    0.15),
-    "XZP":  ("plvt", "zp_mid",     "zp_mid",    "VIN",        "VIN",    1,    0.5),
-    "XZF":  ("plvt", "cz_hold",    "cz_hold",   "zp_mid",     "zp_mid", 0.42, 2),
-    "XZB":  ("nfet", "cz_hold",    "bias_n",    "zb_foot",    "VSS",    8,    3),
+    "XZP":  ("plvt", "zp_mid",     "zp_mid",    "VIN",        "VIN",    8,    0.5),
+    "XZF":  ("plvt", "cz_hold",    "cz_hold",   "zp_mid",     "zp_mid", 32,   0.5),
+    "XZB":  ("nfet", "cz_hold",    "bias_n",    "zb_foot",    "VSS",    64,   3),
     "XZE":  ("nfet", "zb_foot",    "ready_n",   "VSS",        "VSS",    1,    0.15),
     "XZHN": ("nfet", "cz_hold",    "ready_n",   "cz_plate",   "VSS",    1,    0.15),
     "XZHP": ("pfet", "cz_hold",    "READY",     "cz_plate",   "VIN",    1,    0.15),
@@ -144,24 +144,46 @@ TRIM_REFERENCE = 60
 
 BUF_PORTS = {"VIN": "VIN", "VSS": "VSS", "EA_OUT": "EA_IN", "GATE": "GATE", "HOLD": "HOLD", "IB": "IB_BUF"}
 BUF = {
-    "XPB":  ("plvt", "IB",     "IB",     "VIN",    "VIN",  1,    2),
-    "XPU":  ("plvt", "GATE",   "IB",     "VIN",    "VIN",  1,    2),
-    "XSF":  ("plvt", "FOLLOW", "EA_OUT", "GATE",   "GATE", 0.42, 2),
-    "XSW":  ("nfet", "FOLLOW", "HOLD_N", "DIODE",  "VSS",  2,    0.15),
-    "XPAS": ("pfet", "ASSIST", "HOLD",   "VIN",    "VIN",  4,    0.15),
-    "XPA":  ("pfet", "DIODE",  "EA_OUT", "ASSIST", "VIN",  10,   0.5),
-    "XND":  ("nfet", "DIODE",  "DIODE",  "VSS",    "VSS",  4,    0.5),
+    # fixed pull-up
+    "XPB":  ("plvt", "IB",     "IB",     "VIN",    "VIN",    1,    2),
+    "XPU":  ("plvt", "GATE",   "IB",     "VIN",    "VIN",    3,    2),
+    # follower and its shunt
+    "XSF":  ("plvt", "FOLLOW", "EA_OUT", "GATE",   "GATE",   4,    0.5),
+    "XSW":  ("nfet", "FOLLOW", "HOLD_N", "DIODE",  "VSS",    2,    0.15),
+    "XND":  ("nfet", "DIODE",  "DIODE",  "VSS",    "VSS",    4,    0.5),
     **{f"XNS{k}": ("nfet", "GATE", "DIODE", "VSS", "VSS", 4, 0.5) for k in range(1, 9)},
-    "XREP": ("plvt", "REPN",   "GATE",   "VIN",    "VIN",  7.6,  0.5),
-    "XRN1": ("nfet", "REPN",   "REPN",   "VSS",    "VSS",  5,    0.5),
-    "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",  5,    0.5),
-    "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",  5,    0.5),
-    "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",  5,    0.5),
-    "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",  1,    0.15),
-    "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",  0.5,  0.15),
-    "XHU":  ("pfet", "GATE",   "HOLD_N", "VIN",    "VIN",  4,    0.15),
-    "XNC":  ("nfet", "DIODE",  "HOLD",   "VSS",    "VSS",  0.42, 0.15),
+    # floor assist
+    "XFP":  ("plvt", "FLOOR",  "IB",     "VIN",    "VIN",    0.5,  2),
+    "XAT":  ("plvt", "ATAIL",  "IB",     "VIN",    "VIN",    8,    2),
+    "XA1":  ("pfet", "ADIODE", "EA_OUT", "ATAIL",  "ATAIL",  4,    0.5),
+    "XA2":  ("pfet", "VSS",    "FLOOR",  "ATAIL",  "ATAIL",  4,    0.5),
+    "XNAD": ("nfet", "ADIODE", "ADIODE", "VSS",    "VSS",    4,    0.5),
+    **{f"XNA{k}": ("nfet", "GATE", "ADIODE", "VSS", "VSS", 8, 0.5) for k in range(1, 13)},
+    # ceiling pull-up
+    "XCP":  ("plvt", "CBIAS",  "IB",     "VIN",    "VIN",    0.5,  2),
+    "XCB":  ("nfet", "CBIAS",  "CBIAS",  "VSS",    "VSS",    1,    2),
+    "XCS":  ("nfet", "CEIL",   "CBIAS",  "VSS",    "VSS",    1,    2),
+    "XCT":  ("nfet", "CTAIL",  "CBIAS",  "VSS",    "VSS",    2,    2),
+    "XC1":  ("nfet", "CDRV",   "EA_OUT", "CTAIL",  "VSS",    2,    0.5),
+    "XC2":  ("nfet", "VIN",    "CEIL",   "CTAIL",  "VSS",    2,    0.5),
+    "XCD":  ("plvt", "CDRV",   "CDRV",   "VIN",    "VIN",    0.42, 4),
+    "XCU":  ("plvt", "GATE",   "CDRV",   "VIN",    "VIN",    40,   0.5),
+    # pass replica
+    "XREP": ("plvt", "REPN",   "GATE",   "VIN",    "VIN",    7.6,  0.5),
+    "XRN1": ("nfet", "REPN",   "REPN",   "VSS",    "VSS",    5,    0.5),
+    "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",    5,    0.5),
+    "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",    5,    0.5),
+    "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",    2.5,  0.5),
+    # hold
+    "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",    1,    0.15),
+    "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",    0.5,  0.15),
+    "XHU":  ("pfet", "GATE",   "HOLD_N", "VIN",    "VIN",    4,    0.15),
+    "XNC":  ("nfet", "DIODE",  "HOLD",   "VSS",    "VSS",    0.42, 0.15),
+    "XNAC": ("nfet", "ADIODE", "HOLD",   "VSS",    "VSS",    0.42, 0.15),
 }
+# FLOOR and CEIL strings (w, l), each from its first net to its last
+BUF_FLOOR = [(0.35, 125)] * 3
+BUF_CEIL = [(0.35, 125)] * 3
 
 
 def core_net(block, ports, net):
@@ -259,6 +281,13 @@ def merged(table, ports, block, left, right):
 
 def dummy_island(kind, width, length, rail):
     return Island(kind, rail, width, length, [rail, rail], [rail])
+
+
+def mirror_islands(diode, units):
+    """Mirror units with their diode in the middle and a dummy at each end."""
+    edge = dummy_island(diode.kind, diode.width, diode.length, diode.body)
+    half = len(units) // 2
+    return [edge] + units[:half] + [diode] + units[half:] + [edge]
 
 
 # ============================================================================
@@ -454,10 +483,12 @@ class TrimArray:
 
 
 # ============================================================================
-# Rz segments
+# Resistor strings
 # ============================================================================
-# Horizontal res_high_po strips, stacked and joined head to head in li. Both
-# ends of the chain come out on the left, cz_plate beside the heads.
+# Horizontal res_high_po strips, stacked and joined head to head in li. The
+# first end is contacted on the top strip's left head. The last end comes out
+# beside the bottom strip's free head, on the left for an even count and on
+# the right for an odd one.
 
 class ResistorChain:
     pitch = 2.0
@@ -468,7 +499,8 @@ class ResistorChain:
         self.segments, self.first, self.last = segments, first, last
 
     def width(self):
-        return 2.0 + max(length for _, length in self.segments) + 2 * self.head + 0.8
+        margin = 0.8 if len(self.segments) % 2 == 0 else 2.0
+        return 2.0 + max(length for _, length in self.segments) + 2 * self.head + margin
 
     def height(self):
         return 0.8 + len(self.segments) * self.pitch
@@ -502,10 +534,15 @@ class ResistorChain:
         y = rows[0][0] + 0.175
         canvas.square("mcon", left + 1.6, y, CONTACT)
         pins.append((left + 1.6, y - CONTACT / 2 - 0.06, self.first))
-        y = rows[-1][0] + 0.175
-        canvas.box("li", left - 1.4, y - 0.175, left, y + 0.175)
-        canvas.square("mcon", left - 1.2, y, CONTACT)
-        pins.append((left - 1.2, y - CONTACT / 2 - 0.06, self.last))
+        y, right = rows[-1][0] + 0.175, rows[-1][1]
+        if count % 2 == 0:
+            canvas.box("li", left - 1.4, y - 0.175, left, y + 0.175)
+            exit_x = left - 1.2
+        else:
+            canvas.box("li", right, y - 0.175, right + 1.4, y + 0.175)
+            exit_x = right + 1.2
+        canvas.square("mcon", exit_x, y, CONTACT)
+        pins.append((exit_x, y - CONTACT / 2 - 0.06, self.last))
         return x0 + self.width()
 
 
@@ -530,13 +567,11 @@ class Routing:
 
 
 def channel(nets, quiet):
-    """Track slots of a channel. A quiet net keeps an empty slot on each side."""
+    """Track slots of a channel. Quiet nets take the lowest slots, where their
+    risers are shortest, each with an empty slot above it."""
     slots = []
-    for net in sorted(nets, key=lambda one: (one in quiet, one)):
-        if net in quiet:
-            slots += [None, net, None] if not slots or slots[-1] is not None else [net, None]
-        else:
-            slots.append(net)
+    for net in sorted(nets, key=lambda one: (one not in quiet, one)):
+        slots += [net, None] if net in quiet else [net]
     return slots
 
 
@@ -681,8 +716,7 @@ def build():
     sink_dummy = dummy_island("nfet", AMP["XNS"][5], AMP["XNS"][6], "VSS")
     rows.append(Row("folding", [
         Group("VSS", [sink_dummy, interleaved(AMP, AMP_PORTS, "amp", folding), sink_dummy,
-                      amp("XNS"), amp("XZB"), amp("XNP"), amp("XNCT"), amp("XNCB")]),
-        Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XSFN", "XSRN", "XICN", "XIEN", "XIRN")]),
+                      amp("XNS"), amp("XZB", 8), amp("XNP"), amp("XNCT"), amp("XNCB")]),
     ]))
 
     # input pair, tail and mirror
@@ -697,8 +731,9 @@ def build():
                       amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN")]),
     ]))
     rows.append(Row("amplifier bias", [
+        Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XSFN", "XSRN", "XICN", "XIEN", "XIRN")]),
         Group("VIN", [amp(name) for name in ("XPCT", "XPCB", "XSFP", "XSRP", "XZP", "XZHP", "XICP", "XIEP", "XIRP")]),
-        Group("amp_zp_mid", [amp("XZF")]),
+        Group("amp_zp_mid", [amp("XZF", 4)]),
     ]))
 
     # output branch
@@ -711,20 +746,32 @@ def build():
     ]))
     rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
 
-    # buffer
-    # Shunt units stand in diffusions of their own, with the diode in the
-    # middle and a dummy at each end. XPA and XSF share EA_IN and sit side by
-    # side.
-    shunt = [buf(f"XNS{k}") for k in range(1, 5)] + [buf("XND")] + [buf(f"XNS{k}") for k in range(5, 9)]
-    shunt = [dummy_island("nfet", 4, 0.5, "VSS")] + shunt + [dummy_island("nfet", 4, 0.5, "VSS")]
-    rows.append(Row("buffer sinks", [
-        Group("VSS", shunt),
-        Group("VSS", [buf(name) for name in ("XRN1", "XRN2", "XSW", "XIN", "XNC")]),
+    # buffer, shunt mirrors
+    # Every shunt unit stands in a diffusion of its own, in fingers of 4 um,
+    # with its diode in the middle and a dummy at each end.
+    follower = mirror_islands(buf("XND"), [buf(f"XNS{k}") for k in range(1, 9)])
+    assist = mirror_islands(buf("XNAD"), [buf(f"XNA{k}", 2) for k in range(1, 13)])
+    rows.append(Row("buffer sinks", [Group("VSS", follower), Group("VSS", assist)]))
+
+    # buffer, input
+    # Every device on EA_IN sits in this row of short islands, so its risers
+    # stay short. XA1/XA2 and XC1/XC2 are ABBA pairs with end dummies.
+    assist_pair = paired(BUF, BUF_PORTS, "buf", ["XA1", "XA2", "XA2", "XA1"], dummy="buf_ATAIL")
+    ceiling_pair = paired(BUF, BUF_PORTS, "buf", ["XC1", "XC2", "XC2", "XC1"], dummy="buf_CTAIL")
+    rows.append(Row("buffer input", [
+        Group("GATE", [buf("XSF", 2)]),
+        Group("buf_ATAIL", [assist_pair]),
+        Group("VSS", [ceiling_pair] + [buf(name) for name in ("XCT", "XCS", "XCB", "XSW", "XNC", "XNAC", "XIN")]),
     ]))
-    rows.append(Row("buffer sources", [
-        Group("VIN", [buf(name) for name in ("XPB", "XPU", "XREP", "XRP1", "XRP2", "XPAS", "XHU", "XIP", "XPA")]),
-        Group("GATE", [buf("XSF")]),
+
+    # buffer, pull-ups and replica
+    rows.append(Row("buffer drivers", [
+        Group("VSS", [buf("XRN1"), buf("XRN2")]),
+        Group("VIN", [buf("XCU", 10), buf("XPU"), buf("XRP2"), buf("XHU"), buf("XREP", 2), buf("XRP1"),
+                      buf("XAT", 2)] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
     ]))
+    rows.append(Row("floor string", [ResistorChain(BUF_FLOOR, "buf_FLOOR", "VSS")]))
+    rows.append(Row("ceiling string", [ResistorChain(BUF_CEIL, "VIN", "buf_CEIL")]))
 
     ports = ["VIN", "VSS", "VREF", "FB", "EA_OUT", "EA_IN", "GATE", "THRESHOLD", "IB_AMP", "IB_TRIM", "IB_BUF",
              "CAL", "EQ", "HOLD", "READY"] + [f"T{bit}" for bit in range(6)]
