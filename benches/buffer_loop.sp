@@ -9,7 +9,6 @@
 * pole.
 
 .param iload = 1m
-.include blocks/core.sp
 
 * supply and reference through their source impedances
 Vsrc  src   0     {vdd}
@@ -32,9 +31,12 @@ Rt5   vin   t5    1k
 Rrdy  vin   ready 1k
 
 * regulator, pass gate split from the buffer
+* The core's blocks are instantiated one by one, so they stay schematic
+* where core is drawn and the diode currents can be read by device name.
 Xbias  vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
-Xcore  vin 0 vref fb ea_out ea_out gate threshold ib_amp ib_trim ib_buf
-+      cal eq hold ready t0 t1 t2 t3 t4 t5 core
+Xamp   vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready error_amp
+Xtrim  vin 0 ib_trim t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
+Xbuf   vin 0 ea_out gate hold ib_buf bia_buffer
 Vsplit gate   gate_p  0
 Xpass  vin gate_p vout pass
 Xdiv   vout fb 0 divider
@@ -56,8 +58,8 @@ Itest 0     gate  DC 0 AC 1
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)=0.8 v(ea_out)=0.5
 
 .save v(gate) v(ea_out) v(vout) i(vsplit)
-.save @m.xcore.xbuf.xnd.msky130_fd_pr__nfet_01v8[id]
-.save @m.xcore.xbuf.xnad.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbuf.xnd.msky130_fd_pr__nfet_01v8[id]
+.save @m.xbuf.xnad.msky130_fd_pr__nfet_01v8[id]
 
 .control
 op
@@ -66,8 +68,8 @@ let ea_out_v = v(ea_out)
 let vout_v = v(vout)
 
 * follower and assist, each read in its own diode
-let follower_ua = @m.xcore.xbuf.xnd.msky130_fd_pr__nfet_01v8[id]*1e6
-let assist_ua = @m.xcore.xbuf.xnad.msky130_fd_pr__nfet_01v8[id]*1e6
+let follower_ua = @m.xbuf.xnd.msky130_fd_pr__nfet_01v8[id]*1e6
+let assist_ua = @m.xbuf.xnad.msky130_fd_pr__nfet_01v8[id]*1e6
 let diode_ua = follower_ua + assist_ua
 let follower_share = follower_ua/diode_ua
 echo "gate_v = $&gate_v"
