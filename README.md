@@ -116,7 +116,8 @@ layout/core.py, a klayout.db script run by `make layout`, which writes build/cor
 renders doc/core_layout.png. The script holds one device table for each block, copied from its netlist, and
 places the devices in rows of diffusion islands with a tap strip under each well group. Every terminal rises
 in metal 1 to a metal 2 track in the channel above its row, and nets that leave a row run on metal 3 spines.
-The two Cz plates stand to the right.
+The two Cz plates stand to the right, and the three resistor strings (Rz, FLOOR and CEIL) each fill a row of
+their own.
 
 Matching is drawn as follows:
 
@@ -126,14 +127,19 @@ Matching is drawn as follows:
 | XN1, XN2             | drains alternate ABAB and swap about the middle, 8 um fingers, end dummies |
 | XPM1, XPM2           | ABBA in units of two 1.5 um fingers, end dummies                           |
 | XND, XNS1 to XNS8    | single units in their own diffusions, diode in the middle, end dummies     |
+| XNAD, XNA1 to XNA12  | as XND, each XNA unit two 4 um fingers                                     |
+| XA1, XA2             | ABBA in units of two 1 um fingers, own well on ATAIL, end dummies          |
+| XC1, XC2             | ABBA in units of two 0.5 um fingers, end dummies                           |
 | trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
 
-Every dummy has its gate, source and drain on one net, so LVS drops it. The cascodes XPC1 and XPC2 sit
-beside the other devices on EA_OUT rather than beside the mirror, because the capacitance of EA_OUT and of
-the Rz chain's top sets the output pole Rz C. signoff/core.toml (kind analog) runs the kit's KLayout deck,
-Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase margin on the extracted
-core. signoff/donbia.toml gives the core the same layout, so every bench that instantiates `core` simulates
-the extracted netlist.
+Every dummy has its gate, source and drain on one net, so LVS drops it. The capacitance of EA_OUT, EA_IN and
+the Rz chain's top sets the output pole Rz C, so these nets are kept short. The cascodes XPC1 and XPC2 sit
+beside the other devices on EA_OUT rather than beside the mirror, every device on EA_IN stands in one row of
+short islands, and these nets take the lowest track of their channel. signoff/core.toml (kind analog) runs
+the kit's KLayout deck, Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase
+margin on the extracted core. signoff/donbia.toml gives the core the same layout, so every bench that
+instantiates `core` simulates the extracted netlist. The buffer_loop and trim benches instantiate the blocks
+themselves and stay on the schematic.
 
 The results of `signoff run signoff/core.toml --only drc,lvs,pex` and of the stability bench on the
 extracted core are listed below.
@@ -141,17 +147,18 @@ extracted core are listed below.
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
 | DRC, kit's KLayout deck and Magic            | clean                                   |
-| LVS, Magic and netgen                        | match                                   |
+| LVS, Magic and netgen                        | match, 192 devices                      |
 | area (core.area_um2)                         | 67 426 um2, 271 um by 248 um            |
-| wiring capacitance (core.wiring_fF)          | 4757 fF, 2528 fF of it from Cz's top plate to VIN |
-| EA_OUT, EA_IN and rz_top wiring              | 17.5 fF, 5.8 fF and 9.9 fF              |
-| phase margin, tt                             | 53.9 deg (20 mA) to 84.9 deg            |
-| phase margin, ss_cold                        | 58.9 deg (20 mA) to 85.2 deg            |
-| phase margin, ss_hot                         | 60.3 deg (20 mA) to 84.8 deg            |
-| phase margin, ff_hot                         | 48.7 deg (50 uA) to 84.9 deg            |
+| wiring capacitance (core.wiring_fF)          | 4907 fF, 2528 fF of it from Cz's top plate to VIN |
+| EA_OUT, EA_IN and rz_top wiring              | 9.5 fF, 11.6 fF and 8.2 fF              |
+| GATE wiring                                  | 60.1 fF                                 |
+| phase margin, tt                             | 63.7 deg (50 uA) to 86.4 deg            |
+| phase margin, ss_cold                        | 58.1 deg (20 mA) to 85.2 deg            |
+| phase margin, ss_hot                         | 59.7 deg (20 mA) to 85.5 deg            |
+| phase margin, ff_hot                         | 63.1 deg (50 uA) to 84.4 deg            |
 
-At the crossings (crossings/crossings.toml, 50 uA and 20 mA) the extracted core gave at least 48.7 deg, at
-ff_hot_high_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
+At the crossings (crossings/crossings.toml, 50 uA and 20 mA) the extracted core gave at least 55.4 deg, at
+ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
 ## 5. Not built yet
