@@ -5,11 +5,12 @@
 SIGNOFF  ?= signoff
 NGSPICE  ?= ngspice
 IVERILOG ?= iverilog
+PYTHON   ?= python3
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP      := build/ldo_ctrl.vvp
 RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
 
-.PHONY: all sim test tools rtl clean
+.PHONY: all sim test tools rtl crossings crossing-runs clean
 
 all: rtl
 
@@ -56,6 +57,32 @@ test: rtl
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ============================================================================
+# Crossings of the specified ranges, outside CI
+# ============================================================================
+# Each block's shortest bench runs once at every corner of
+# crossings/crossings.toml, and doc/crossings.md is written from the runs.
+# Every run has one ngspice at a time, so CROSSING_JOBS caps the total.
+
+CROSSINGS        := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/crossings.toml)
+CROSSING_BENCHES := trim bias_startup buffer_loop stability dropout load_step psrr startup regulation
+CROSSING_JOBS    ?= 2
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+
+crossings: rtl
+	rm -rf build/crossings
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	$(PYTHON) crossings/record.py build/crossings $(CROSSING_BENCHES) > doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A failed run is kept in the record, so its exit status is ignored here.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "== $(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"
+	-@$(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
+	  --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build

@@ -2,8 +2,9 @@
 * released.inc  regulator with its loop released and a fixed code
 * ----------------------------------------------------------------------------
 * The benches that need no start-up hold the controls from bench sources,
-* CAL, EQ and HOLD low and the trim code at mid-scale. The amplifier output
-* ea_out and the buffer input ea_in are left for the bench to join.
+* CAL, EQ, HOLD and the latch clock low and the trim code at mid-scale. The
+* amplifier output ea_out and the buffer input ea_in are left for the bench
+* to join.
 
 .include blocks/core.sp
 
@@ -26,6 +27,7 @@ Rt3   low   t3    1k
 Rt4   low   t4    1k
 Rt5   vin   t5    1k
 Rrdy  vin   ready 1k
+Rstb  low   strobe 1k
 
 Xbias vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
 Xcore vin 0 vref fb ea_out ea_in gate threshold ib_amp ib_trim ib_buf
@@ -35,6 +37,10 @@ Xdiv  vout fb 0 divider
 Cw_gate gate 0 100f
 Cw_vout vout 0 500f
 Cw_fb   fb   0 20f
+
+* latch idle on EA_OUT and THRESHOLD, its clock held low
+Xlatch vin 0 ea_out threshold strobe decision latch
+Cdec  decision 0 5f
 
 * output capacitor
 Cout  vout  esr   1u

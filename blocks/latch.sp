@@ -8,7 +8,9 @@ XCKP  CLKB CLK  VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 nf=1 ad=0.24
 XCKN  CLKB CLK  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * tail switch, on while CLK is high
-XTAIL TAIL CLKB VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=4    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ a few uA, so one decision spans several ns
+* Its length limits the evaluation current to about 20 uA, ample for a
+* 1 MHz strobe, so a decision takes a few nanoseconds.
+XTAIL TAIL CLKB VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * A pfet pair because the inputs sit near VIN minus a pfet VSG, which is too
@@ -18,12 +20,10 @@ XINP  X    INP  TAIL VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29
 XINN  Y    INN  TAIL VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matched to XINP
 
 * regeneration
-* Decisions of a few mV resolve correctly only with a transient step of
-* 0.5 ns or less, so decks holding this block must limit the step.
-XRGP1 OUTA OUTB X    VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ long L slows regeneration for the simulator
-XRGP2 OUTB OUTA Y    VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.5  nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
-XRGN1 OUTA OUTB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
-XRGN2 OUTB OUTA VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.5  nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XRGP1 OUTA OUTB X    VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XRGP2 OUTB OUTA Y    VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58
+XRGN1 OUTA OUTB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
+XRGN2 OUTB OUTA VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 nf=1 ad=0.145  as=0.145  pd=1.58 ps=1.58
 
 * reset to VSS while CLK is low
 XRSX  X    CLKB VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
