@@ -66,12 +66,14 @@ test: rtl
 # Every run has one ngspice at a time, so CROSSING_JOBS caps the total.
 
 CROSSINGS        := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/crossings.toml)
-CROSSING_BENCHES := trim bias_startup buffer_loop stability dropout load_step psrr startup regulation
+CROSSING_BENCHES := trim bias_startup buffer_loop stability dropout load_step psrr latch_residual startup regulation
 CROSSING_JOBS    ?= 2
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
 crossings: rtl
 	rm -rf build/crossings
+	mkdir -p build/crossings
+	git describe --always --dirty > build/crossings/commit
 	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
 	$(PYTHON) crossings/record.py build/crossings $(CROSSING_BENCHES) > doc/crossings.md
 

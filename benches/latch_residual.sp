@@ -7,7 +7,7 @@
 * the folding nodes. The transient runs at the step of the whole-regulator
 * decks.
 
-.param ibalance = 0 iquarter = 10n
+.param ibalance = 0 iquarter = 10n eq_closed = 0
 
 * ============================================================================
 * Supply, reference and bias
@@ -38,9 +38,9 @@ Rt5      vin          t5         1k
 
 * controller outputs through the kit buffers
 * The controller acts 2 ns after each falling edge of CLK. EQ is released
-* and the strobe enabled for 2 to 3 us and for 4 to 5 us. DC 0 leaves EQ
-* open for the balance sweep.
-Veq      eq_drive     0          DC 0 PWL(0 {vdd} 2.002u {vdd} 2.004u 0 3.002u 0 3.004u {vdd} 4.002u {vdd} 4.004u 0)
+* and the strobe enabled for 2 to 3 us and for 4 to 5 us. EQ is open for the
+* balance sweep and closed in the operating point of the transient.
+Veq      eq_drive     0          DC {vdd*eq_closed} PWL(0 {vdd} 2.002u {vdd} 2.004u 0 3.002u 0 3.004u {vdd} 4.002u {vdd} 4.004u 0)
 Req      eq_drive     eq_in      1k
 Vstb     stb_drive    0          DC 0 PWL(0 0 2.002u 0 2.004u {vdd} 3.002u {vdd} 3.004u 0 4.002u 0 4.004u {vdd})
 Rstb     stb_drive    stb_in     1k
@@ -77,7 +77,7 @@ Resr     esr          0          20m
 * Residual
 * ============================================================================
 * It turns from plus to minus during the second EQ cycle.
-Iresid   0            fold_out   DC 0 PWL(0 {ibalance+iquarter} 3.1u {ibalance+iquarter} 3.2u {ibalance-iquarter})
+Iresid   0            fold_out   DC {ibalance+iquarter} PWL(0 {ibalance+iquarter} 3.1u {ibalance+iquarter} 3.2u {ibalance-iquarter})
 
 .control
 * unit current and balance
@@ -92,6 +92,7 @@ let balance_na = 1e9*balance
 set balance_na = $&balance_na
 alterparam ibalance = $&balance
 alterparam iquarter = $&op1.quarter
+alterparam eq_closed = 1
 reset
 
 * two decisions at the step of the regulator decks

@@ -47,8 +47,8 @@ The blocks are listed below, one subcircuit a file.
 
 The figures below are from the schematic at tt (1.8 V, 27 C), each made by
 `signoff sim signoff/donbia.toml BENCH --corner tt` with the bench named in the table. The start-up and
-regulation benches run the whole regulator with its controller through d_cosim. Mismatch and the drawn core
-are not covered yet (section 4).
+regulation benches run the whole regulator with its controller through d_cosim. The drawn core is not covered
+yet (section 4).
 
 | Row               | Bench        | Figure at tt                          | Limit           |
 |-------------------|--------------|---------------------------------------|-----------------|
@@ -58,16 +58,20 @@ are not covered yet (section 4).
 | dropout           | dropout      | 112 mV at 20 mA                       | at most 250 mV  |
 | phase_margin      | stability    | 58.7 deg (20 mA) to 85.2 deg (500 uA) | at least 45 deg |
 | load_step         | load_step    | 8.49 mV                               | at most 60 mV   |
-| quiescent_current | quiescent    | 26.7 uA                               | at most 60 uA   |
+| quiescent_current | quiescent    | 24.7 uA, output capacitor metered     | at most 60 uA   |
 | trim_step         | trim         | 0.518 mV, span ±16.0 mV               | at most 0.8 mV  |
 | psrr              | psrr         | 58.1 dB at 100 kHz, 20 mA             | at least 30 dB  |
+| trim_span         | model_mismatch | 0.088 sigma, 20 samples             | at most 0.2     |
+| offset_sigma      | model_mismatch | 1.41 mV sigma, 20 samples           | at most 3 mV    |
 | buffer_stability  | buffer_loop  | 87.2 deg (50 uA), 90.5 deg (20 mA)    | at least 45 deg |
-| bias_startup      | bias_startup | 7.2 us                                | at most 20 us   |
+| bias_startup      | bias_startup | 7.3 us, into the core                 | at most 20 us   |
 | por_en_tied       | en_tied      | 0.54 mV, EN tied to VIN, 100 us ramp  | at most 15 mV   |
 | restart_error     | restart      | 1.85 mV at 20 mA                      | at most 15 mV   |
 | restart_code      | restart      | 0 codes (31 cold, 31 after restart)   | at most 1 code  |
+| latch_residual    | latch_residual | 0 wrong, ±57 mV at the strobe       | at most 0       |
 
-The last three rows are the project's own, from the second review of the plan (doc/design_review.rst).
+The last four rows are the project's own, the first three from the second review of the plan (doc/design_review.rst)
+and the last from the review of the first circuit (Donbia design review, section 3, L7).
 
 Every bench was also run once at ss_cold, ss_hot and ff_hot with `signoff sim signoff/donbia.toml BENCH
 --corner CORNER`. Every row was met there on the schematic. The tightest figures are listed below.
@@ -83,7 +87,8 @@ Every bench was also run once at ss_cold, ss_hot and ff_hot with `signoff sim si
 | psrr            | ss_hot  | 42.4 dB                 |
 | trim_step       | ff_hot  | 0.597 mV                |
 
-The quiescent current, which the specification sets at typical, read 67.2 uA at ss_cold in the same runs.
+The quiescent current, which the specification sets at typical, reads 19.3 uA at ss_cold, 22.1 uA at ss_hot and
+34.0 uA at ff_hot once the output capacitor's charge current is subtracted.
 
 ## 3. Use
 
@@ -104,12 +109,22 @@ which builds the controller from source, runs `signoff run` on each configuratio
 signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog and the
 `signoff` command, and stop at once with a message naming whichever is missing. `.ci/run` calls `make test`.
 
+Each block's shortest bench is run once at the crossings of the specified ranges (crossings/crossings.toml),
+outside CI, by
+
+```
+make crossings
+```
+
+which writes doc/crossings.md from the runs, failures included. CROSSING_JOBS (default 2) caps the parallel
+ngspice runs.
+
 The project needs the `signoff` command, which judges every row of the specification. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is listed in
 signoff/pending with its reason.
 
 ## 4. Not built yet
 
-The drawn and extracted core, its configuration of kind analog, the real-number model with its mismatch and
-load-step benches, the controller's own testbench and its OpenROAD flow, and the four planted faults are not
+The drawn and extracted core, its configuration of kind analog, the real-number model (with its load-step
+bench, and the share of samples within the limit in the mismatch bench), the controller's own testbench and its OpenROAD flow, and the four planted faults are not
 built yet. Each is listed in signoff/pending, which CI prints.
