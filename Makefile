@@ -73,7 +73,7 @@ CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSS
 crossings: rtl
 	rm -rf build/crossings
 	mkdir -p build/crossings
-	git describe --always --dirty > build/crossings/commit
+	-git describe --always --dirty > build/crossings/commit
 	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
 	$(PYTHON) crossings/record.py build/crossings $(CROSSING_BENCHES) > doc/crossings.md
 

@@ -70,6 +70,8 @@ def commit(folder):
     try:
         described = (folder / "commit").read_text().strip()
     except OSError:
+        described = ""
+    if not described:
         return "an unrecorded commit"
     if described.endswith("-dirty"):
         return f"commit {described[:-6]} with uncommitted changes"
