@@ -11,7 +11,7 @@ VVP      := build/ldo_ctrl.vvp
 RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
 GDS      := build/core.gds
 
-.PHONY: all sim test tools rtl layout picture clean
+.PHONY: all sim test tools rtl layout picture crossings crossing-runs clean
 
 all: rtl layout
 
@@ -74,6 +74,34 @@ test: rtl layout
 	echo "== signoff/pending"; \
 	cat signoff/pending; \
 	exit $$status
+
+# ============================================================================
+# Crossings of the specified ranges, outside CI
+# ============================================================================
+# Each block's shortest bench runs once at every corner of
+# crossings/crossings.toml, and doc/crossings.md is written from the runs.
+# Every run has one ngspice at a time, so CROSSING_JOBS caps the total.
+
+CROSSINGS        := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/crossings.toml)
+CROSSING_BENCHES := trim bias_startup buffer_loop stability dropout load_step psrr latch_residual startup regulation
+CROSSING_JOBS    ?= 2
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+
+crossings: rtl layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	-git describe --always --dirty > build/crossings/commit
+	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
+	$(PYTHON) crossings/record.py build/crossings $(CROSSING_BENCHES) > doc/crossings.md
+
+crossing-runs: $(CROSSING_RUNS)
+
+# A failed run is kept in the record, so its exit status is ignored here.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	@echo "== $(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"
+	-@$(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
+	  --out build/crossings/$* > $@ 2>&1
 
 clean:
 	rm -rf build
