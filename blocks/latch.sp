@@ -10,7 +10,7 @@ XCKN  CLKB CLK  VSS  VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 nf=1 ad=0.12
 * tail switch, on while CLK is high
 * Its length limits the evaluation current to about 20 uA, ample for a
 * 1 MHz strobe, so a decision takes a few nanoseconds.
-XTAIL TAIL CLKB VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XTAIL TAIL CLKB VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 20 uA, little kickback onto EA_OUT
 
 * input pair
 * A pfet pair because the inputs sit near VIN minus a pfet VSG, which is too
