@@ -124,3 +124,28 @@ Magic's LU.3 rule found 125 trim units more than 15 um from an n-tap, because th
 strip below them only, and the gate contacts of the trim dummies sat 0.19 um from p-diffusion (licon.9,
 psdm.5a). A second tap strip was added above the drains and the contacts moved out to 0.24 um
 (`signoff run signoff/core.toml --only drc`).
+
+## 15. Phase margin lost to the buffer's input wiring
+
+After the first drawing of the repaired buffer, ss_hot at 20 mA gave 54.1 degrees on the extracted core
+against 69.7 degrees on the schematic (`signoff sim signoff/core.toml stability --corner ss_hot`). EA_IN
+carried 25.4 fF and EA_OUT 17.3 fF, because their tracks sat at the top of their channels, so every riser
+crossed the other tracks, and the input devices of the two buffer pairs stood in a row of 4 um islands with
+their gate risers beside the source and drain risers. Removing the EA_IN capacitance alone gave 4.8
+degrees. These nets now take the lowest track, and every device on EA_IN stands in one row of short
+islands: 59.7 degrees at ss_hot and 58.1 degrees at ss_cold, both at 20 mA.
+
+## 16. Latch decision made by the time step
+
+With a minimum-length tail (several hundred uA), the whole evaluation of the latch fell inside one 2 ns step
+of `tran 10n 5u 0 50n`, and latch_residual at ss_cold decided a residual of -44.6 mV at the latch as a 1
+(`signoff sim signoff/donbia.toml latch_residual --corner ss_cold`). A 0.1 ns step decided it right. The
+tail is now 0.42 um by 1 um (about 20 uA, 2.7 ns to a decision at tt, with less kickback onto EA_OUT), and
+every deck runs with trtol=1, with which a tenth of a quarter step is still decided right.
+
+## 17. Start-up overshoot still draining in the regulation read window
+
+With the plate at its 1 mA level and the first plateau at 50 uA, the output overshoot after start-up was
+still draining 230 to 250 us into the regulation run, 0.27 mV per 10 us at tt and 1.5 V (`signoff sim
+signoff/donbia.toml regulation --corner tt`). The loop is slowest at 50 uA and the plate must move 0.22 V
+there. The first plateau now lasts 450 us and the others 200 us; the worst drift is 0.13 mV per 10 us.
