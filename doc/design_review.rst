@@ -119,3 +119,93 @@ The cases below were found by reading the plan. Each was checked with the shorte
      - Not built yet. The core's layout and a configuration of kind analog, with DRC, LVS and the
        phase_margin row on the extracted core at every corner and load, come with the layout.
      - Listed in signoff/pending as core_layout and core_analog_config.
+
+3. Findings on the first circuit
+================================
+
+The first whole circuit was reviewed by reading every block and bench and by runs outside CI (Donbia design
+review, section 3). Each finding is listed below with its fix and the run or row that shows it now. Runs are
+``signoff sim signoff/donbia.toml BENCH --corner C`` unless another configuration is named, and simulate
+the extracted core wherever the deck instantiates ``core``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 32 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the reason for none
+     - Test or run
+   * - L1
+     - high
+     - The standard-Vt assist, referred to VIN, carried the diode current (10.5 uA at tt, 20 mA) while the
+       follower carried 0.4 nA.
+     - Follower XSF widened to w=4 l=0.5, fixed pull-up 3 uA. The assist is a standard-Vt pair that
+       compares EA_OUT with FLOOR (0.22 V at tt) and steers a fixed 8 uA tail into its own diode and K = 24
+       shunt. A ceiling pull-up turns on above CEIL (VIN less about 0.25 V) so GATE still reaches within
+       13 mV of VIN at fs, 85 C, 1.95 V. Design failures 9 to 11.
+     - buffer_loop tt: follower share 1.000 (50 uA), 1.000 (1 mA), 0.925 (20 mA), row follower_share.
+       At ss_cold, 20 mA the share is 0.0005, because GATE (0.49 V) minus the EA_OUT floor is below the
+       follower's VSG (lvt threshold 0.63 to 0.72 V there); the assist carries the gate by design.
+   * - L2
+     - high
+     - A droop of VIN to 1.39 V under 20 mA reset the controller and lost the code.
+     - The power-on detector switches to VIN/1.67 once BIAS_OK is high (falling threshold near 1.0 V,
+       rising 1.41 V), with 2 pF on its divider tap as a filter.
+     - droop at the four corners (1.5 V to 1.25 V and back, 20 mA): 0 resets, code unchanged. Rows
+       droop_reset and droop_code. With the old detector the same bench gave a reset and a code moved by
+       32. en_tied still releases at 1.41 V (row por_en_tied).
+   * - L3
+     - high
+     - Figures read inside a 60 us Rz-Cz tail; the plate held 0.4 V away from the level the loop needed.
+     - The plate hold copies the pass device and the new follower at their 1 mA current density and sinks
+       eight fingers, so the plate leaves VIN during the ramp and waits within 20 mV of the 1 mA level
+       (design failure 12). At other loads the plate starts from the 1 mA level and settles with Rz Cz
+       after READY, as after a load step. Every bench reads after settling and prints its drift.
+     - startup at the four corners: error at READY below 1 mV, drift at most 0.02 mV per 10 us. Rows
+       startup_drift, regulation_drift, restart_drift and en_tied_drift (0.2 mV per 10 us). startup at
+       ss_cold with the window 200 us later: 0.343 mV against 0.207 mV.
+   * - L4
+     - high
+     - 47.3 deg at ff_hot, 50 uA on the schematic, no room for the extracted core.
+     - The ceiling pull-up adds buffer gain near the top of EA_OUT, which lifts the light-load crossing
+       to 5 to 6 kHz, above the 2.7 kHz zero. Rz and Cz are unchanged.
+     - stability on the schematic: at least 58.7 deg at every corner and crossing (ss_cold with low-corner
+       passives, 20 mA). On the extracted core (signoff/core.toml): at least 58.1 deg at the four corners
+       and 55.4 deg at the crossings.
+   * - L5
+     - medium
+     - The quiescent bench counted the charge of the output capacitor.
+     - The output capacitor is metered and its current subtracted, and the window is 280 to 300 us.
+     - quiescent tt, with charge_current_ua printed beside input_current_ua.
+   * - L6
+     - medium
+     - Benches that replaced or underloaded a block.
+     - buffer_loop is driven by the real amplifier and opened at GATE alone; bias_startup drives the core,
+       pass device and divider; released.inc loads EA_OUT and THRESHOLD with the latch, STROBE low.
+     - buffer_loop at ss_cold with low-corner passives and 20 mA gives a figure (crossings record);
+       bias_startup at the four corners.
+   * - L7
+     - medium
+     - The latch's decisions depended on the simulator's step.
+     - Regeneration devices at minimum length, tail 0.42/1 um, and trtol=1 in every deck (design failure
+       16).
+     - latch_residual at the four corners: a quarter step either side of balance is decided right, both
+       signs (row latch_residual).
+   * - L8
+     - medium
+     - fs, 85 C, 1.95 V, 50 uA: the pass leakage held VOUT at 1.2049 V with 26 dB of loop gain.
+     - The ceiling pull-up holds GATE at VIN less 13 mV.
+     - stability at fs_hot_1v95 (crossings): VOUT 1.2007 V, loop gain 37.2 dB, 72.2 deg at 50 uA.
+   * - L9
+     - low
+     - Calibration taken at THRESHOLD, above the regulating range of EA_OUT.
+     - No change. The worst error with mismatch stays far below 7.5 mV, so THRESHOLD is not moved.
+     - regulation tt with 8 samples: 0.46 to 1.49 mV; row function_mismatch (8 samples at tt).
+   * - L10
+     - low
+     - Slow gate rise after a 20 to 0.1 mA release.
+     - None. The load-step bench records the release for the model.
+     - load_step tt prints the output against its value before the step 10, 50 and 200 us after the
+       release: +12.8, +11.5 and -1.1 mV, with a peak deviation of 22.2 mV.
