@@ -43,52 +43,64 @@ The blocks are listed below, one subcircuit a file.
 | latch      | blocks/latch.sp      | StrongARM comparator with NAND output latch                              |
 | control    | blocks/control.sp    | d_cosim controller (rtl/ldo_ctrl.sv), bridges, kit buf_2 and and2_1 cells |
 
-## 2. Results at typical
+## 2. Results
 
-The figures below are from the schematic at tt (1.8 V, 27 C), each made by
-`signoff sim signoff/donbia.toml BENCH --corner tt` with the bench named in the table. The start-up and
-regulation benches run the whole regulator with its controller through d_cosim. Mismatch is not covered
-yet (section 5), and the drawn core is described in section 4.
+The figures below were made by `signoff run signoff/donbia.toml` in `.ci/run` on a clean clone of main at
+b9a4386. Benches that instantiate `core` (start-up, regulation, dropout, stability, load step, quiescent,
+supply rejection, restart, en_tied, droop, bias start-up) simulate the extracted core, with the bias, pass
+device, divider, latch and controller drivers from their schematics. The trim, buffer_loop, latch_residual
+and model_mismatch benches instantiate the blocks themselves and stay on the schematic. The worst column
+names the corner of the worst figure over tt, ss_cold, ss_hot and ff_hot.
 
-| Row               | Bench        | Figure at tt                          | Limit           |
-|-------------------|--------------|---------------------------------------|-----------------|
-| function_tt       | startup      | 0.58 mV output error, code 31         | at most 15 mV   |
-| startup           | startup      | 47.3 us at 1.5 V input                | at most 80 us   |
-| vout_calibrated   | regulation   | 2.46 mV, 50 uA to 10 mA, 1.5 V input  | at most 15 mV   |
-| dropout           | dropout      | 112 mV at 20 mA                       | at most 250 mV  |
-| phase_margin      | stability    | 58.7 deg (20 mA) to 85.2 deg (500 uA) | at least 45 deg |
-| load_step         | load_step    | 8.49 mV                               | at most 60 mV   |
-| quiescent_current | quiescent    | 24.7 uA, output capacitor metered     | at most 60 uA   |
-| trim_step         | trim         | 0.518 mV, span ±16.0 mV               | at most 0.8 mV  |
-| psrr              | psrr         | 58.1 dB at 100 kHz, 20 mA             | at least 30 dB  |
-| trim_span         | model_mismatch | 0.088 sigma, 20 samples             | at most 0.2     |
-| offset_sigma      | model_mismatch | 1.41 mV sigma, 20 samples           | at most 3 mV    |
-| buffer_stability  | buffer_loop  | 87.2 deg (50 uA), 90.5 deg (20 mA)    | at least 45 deg |
-| bias_startup      | bias_startup | 7.3 us, into the core                 | at most 20 us   |
-| por_en_tied       | en_tied      | 0.54 mV, EN tied to VIN, 100 us ramp  | at most 15 mV   |
-| restart_error     | restart      | 1.85 mV at 20 mA                      | at most 15 mV   |
-| restart_code      | restart      | 0 codes (31 cold, 31 after restart)   | at most 1 code  |
-| latch_residual    | latch_residual | 0 wrong, ±57 mV at the strobe       | at most 0       |
+| Row               | Bench          | Figure at tt                     | Worst, corner                  | Limit           | Source      |
+|-------------------|----------------|----------------------------------|--------------------------------|-----------------|-------------|
+| function_tt       | startup        | 0.40 mV, code 31                 | 0.40 mV, tt                    | at most 15 mV   | extracted   |
+| function          | startup        | 0.40 mV                          | 0.43 mV, ff_hot                | at most 15 mV   | extracted   |
+| vout_calibrated   | regulation     | 0.61 mV, 1.5 V input             | 0.83 mV, ss_hot                | at most 15 mV   | extracted   |
+| dropout           | dropout        | 105 mV at 20 mA                  | 124 mV, ss_hot                 | at most 250 mV  | extracted   |
+| phase_margin      | stability      | 63.7 deg (50 uA) to 86.4 deg     | 58.0 deg, ss_cold, 20 mA       | at least 45 deg | extracted   |
+| load_step         | load_step      | 22.2 mV                          | 22.2 mV, tt                    | at most 60 mV   | extracted   |
+| startup           | startup        | 47.2 us at 1.5 V input           | 50.1 us, ss_cold               | at most 80 us   | extracted   |
+| quiescent_current | quiescent      | 35.7 uA, output capacitor metered | (tt only)                     | at most 60 uA   | extracted   |
+| psrr (stretch)    | psrr           | 53.1 dB at 100 kHz, 20 mA        | 32.4 dB, ss_cold               | at least 30 dB  | extracted   |
+| trim_step         | trim           | 0.518 mV                         | 0.597 mV, ff_hot               | at most 0.8 mV  | schematic   |
+| trim_span         | model_mismatch | 0.087 sigma, 20 samples          | (tt only)                      | at most 0.2     | schematic   |
+| offset_sigma (stretch) | model_mismatch | 1.37 mV sigma, 20 samples   | (tt only)                      | at most 3 mV    | schematic   |
+| buffer_stability  | buffer_loop    | 76.9 deg (50 uA), 86.8 deg (20 mA) | 76.9 deg, tt, 50 uA          | at least 45 deg | schematic   |
+| bias_startup      | bias_startup   | 7.2 us, into its consumers       | 8.0 us, ss_cold                | at most 20 us   | extracted   |
 
-The last four rows are the project's own, the first three from the second review of the plan (doc/design_review.rst)
-and the last from the review of the first circuit (Donbia design review, section 3, L7).
+The project's own rows, from the second review of the plan and the review of the first circuit (Donbia
+design review, section 3), are listed below with the same run.
 
-Every bench was also run once at ss_cold, ss_hot and ff_hot with `signoff sim signoff/donbia.toml BENCH
---corner CORNER`. Every row was met there on the schematic. The tightest figures are listed below.
+| Row               | Bench          | Figure at tt                     | Worst, corner                  | Limit             | Source    |
+|-------------------|----------------|----------------------------------|--------------------------------|-------------------|-----------|
+| por_en_tied       | en_tied        | 0.33 mV, EN tied to VIN          | 0.40 mV, ff_hot                | at most 15 mV     | extracted |
+| restart_error     | restart        | 1.04 mV at 20 mA                 | 1.33 mV, ss_hot                | at most 15 mV     | extracted |
+| restart_code      | restart        | 0 codes                          | 0 codes                        | at most 1 code    | extracted |
+| function_mismatch | startup        | 0.14 to 0.99 mV, 8 samples       | (tt only)                      | at most 15 mV     | extracted |
+| startup_drift     | startup        | 0.028 mV per 10 us               | 0.028, tt                      | at most 0.2       | extracted |
+| regulation_drift  | regulation     | 0.061 mV per 10 us               | 0.092, ss_hot                  | at most 0.2       | extracted |
+| restart_drift     | restart        | 0.080 mV per 10 us               | 0.106, ss_hot                  | at most 0.2       | extracted |
+| en_tied_drift     | en_tied        | 0.017 mV per 10 us               | 0.017, tt                      | at most 0.2       | extracted |
+| droop_reset       | droop          | 0 resets, input 1.5 V to 1.25 V  | 0                              | at most 0         | extracted |
+| droop_code        | droop          | 0 codes                          | 0                              | at most 0         | extracted |
+| follower_share    | buffer_loop    | 1.000 (50 uA), 1.000 (1 mA), 0.925 (20 mA) | (tt only)            | at least 0.5      | schematic |
+| latch_residual    | latch_residual | 0 wrong decisions                | 0                              | at most 0         | schematic |
 
-| Row             | Corner  | Figure                  |
-|-----------------|---------|-------------------------|
-| phase_margin    | ff_hot  | 47.3 deg at 50 uA       |
-| function        | ss_cold | 5.89 mV                 |
-| vout_calibrated | ff_hot  | 7.2 mV                  |
-| startup         | ss_cold | 52.3 us                 |
-| dropout         | ss_cold | 135 mV                  |
-| load_step       | ff_hot  | 14.5 mV                 |
-| psrr            | ss_hot  | 42.4 dB                 |
-| trim_step       | ff_hot  | 0.597 mV                |
+The run labels every figure of this configuration as schematic, because blocks other than the core stay
+schematic; the core in those runs is Magic's extraction, and the tt phase margin at 50 uA equals the one of
+signoff/core.toml (63.684 deg), where the label is layout. The share of the follower is low where it has no
+headroom (at 20 mA: 0.0005 at ss_cold, 0.047 at ss_hot, 0.085 at tt with 1.5 V input), and there the floor
+assist carries the gate, as designed. With no load at ff_hot the input current is 61 uA, because the
+ceiling pull-up holds the gate against the follower, and the output still rises (1.2077 V, 9.6 uA into the
+output capacitor), because the pass device leaks more than the divider draws (`signoff sim
+signoff/donbia.toml quiescent --corner ff_hot`). The specification's lightest load is 50 uA, and it sets the
+quiescent current at typical only.
 
-The quiescent current, which the specification sets at typical, reads 19.3 uA at ss_cold, 22.1 uA at ss_hot and
-34.0 uA at ff_hot once the output capacitor's charge current is subtracted.
+Each block's shortest bench was run once at the crossings of the specified ranges by `make crossings`
+(doc/crossings.md). Every row was met there except follower_share at 20 mA at the three 1.5 V cold
+crossings, where the follower has no headroom and the assist carries the gate. The worst phase margin on
+the extracted core at the crossings is in the same record.
 
 ## 3. Use
 
@@ -153,11 +165,11 @@ beside the other devices on EA_OUT rather than beside the mirror, every device o
 short islands, and these nets take the lowest track of their channel. signoff/core.toml (kind analog) runs
 the kit's KLayout deck, Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase
 margin on the extracted core. signoff/donbia.toml gives the core the same layout, so every bench that
-instantiates `core` simulates the extracted netlist. The buffer_loop and trim benches instantiate the blocks
-themselves and stay on the schematic.
+instantiates `core` simulates the extracted netlist. The buffer_loop, trim, latch_residual and model_mismatch
+benches instantiate the blocks themselves and stay on the schematic.
 
-The results of `signoff run signoff/core.toml --only drc,lvs,pex` and of the stability bench on the
-extracted core are listed below.
+The results of `signoff run signoff/core.toml` in `.ci/run` on a clean clone of main at b9a4386 (SIGNOFF
+PASS) are listed below, with the wiring figures of the extraction.
 
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
@@ -168,16 +180,18 @@ extracted core are listed below.
 | EA_OUT, EA_IN and rz_top wiring              | 9.5 fF, 11.6 fF and 8.2 fF              |
 | GATE wiring                                  | 60.1 fF                                 |
 | phase margin, tt                             | 63.7 deg (50 uA) to 86.4 deg            |
-| phase margin, ss_cold                        | 58.1 deg (20 mA) to 85.2 deg            |
-| phase margin, ss_hot                         | 59.7 deg (20 mA) to 85.5 deg            |
-| phase margin, ff_hot                         | 63.1 deg (50 uA) to 84.4 deg            |
+| phase margin, ss_cold                        | 58.0 deg (20 mA) to 85.2 deg            |
+| phase margin, ss_hot                         | 59.6 deg (20 mA) to 85.4 deg            |
+| phase margin, ff_hot                         | 63.1 deg (50 uA) to 84.3 deg            |
 
-At the crossings (crossings/crossings.toml, 50 uA and 20 mA) the extracted core gave at least 55.4 deg, at
+At the crossings (doc/crossings.md, eight loads) the extracted core gave at least 55.2 deg, at
 ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
 ## 5. Not built yet
 
 The real-number model with its mismatch and load-step benches, the controller's own testbench and its
-OpenROAD flow, and the three remaining planted faults are not built yet. Each is listed in signoff/pending,
+OpenROAD flow, and the planted faults in the model's circuit and in the logic are not built yet. The
+planted circuit fault that is built (tests/faults/trim_cell4_extra_unit.patch) gives cell 4 of the trim DAC
+a seventeenth unit, which the trim_step row catches. Each is listed in signoff/pending,
 which CI prints.
