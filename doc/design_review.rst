@@ -172,13 +172,13 @@ the extracted core wherever the deck instantiates ``core``.
      - The ceiling pull-up adds buffer gain near the top of EA_OUT, which lifts the light-load crossing
        to 5 to 6 kHz, above the 2.7 kHz zero. Rz and Cz are unchanged.
      - stability on the schematic: at least 58.7 deg at every corner and crossing (ss_cold with low-corner
-       passives, 20 mA). On the extracted core (signoff/core.toml): at least 58.1 deg at the four corners
-       and 55.4 deg at the crossings.
+       passives, 20 mA). On the extracted core: at least 58.0 deg at the four corners (signoff/core.toml,
+       ss_cold, 20 mA) and 55.2 deg at the crossings (doc/crossings.md).
    * - L5
      - medium
      - The quiescent bench counted the charge of the output capacitor.
      - The output capacitor is metered and its current subtracted, and the window is 280 to 300 us.
-     - quiescent tt, with charge_current_ua printed beside input_current_ua.
+     - quiescent tt: 35.7 uA with the charge current (-5.0 uA) taken out; row quiescent_current.
    * - L6
      - medium
      - Benches that replaced or underloaded a block.
