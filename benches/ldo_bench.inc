@@ -25,5 +25,7 @@ Ren   en0   en    1k
 
 Xldo  vin 0 vout vref clk en ready t0 t1 t2 t3 t4 t5 ldo
 
+* output capacitor, metered by Vcout
 Cout  vout  esr   1u
-Resr  esr   0     20m
+Resr  esr   cout_meter 20m
+Vcout cout_meter 0 0

@@ -4,34 +4,10 @@
 * Taken from a transient, because a failed operating point would leave the
 * latch metastable. The latch is idle once the code is held.
 * The output capacitor is metered and its charge current subtracted, because
-* the output is still creeping up by a few tenths of a millivolt when the
+* the output is still moving by a few tenths of a millivolt when the
 * window opens and 1 uF turns that into tens of microamperes.
 
-.include blocks/ldo.sp
-
-.param tramp = 10u
-
-* ============================================================================
-* Supply, reference, clock and enable
-* ============================================================================
-Vsrc   src        0          PWL(0 0 {tramp} {vdd})
-Rsrc   src        vin        0.1
-Vref0  ref0       0          0.6
-Rref   ref0       vref       1k
-Cref   vref       0          1p
-Vclk   clk0       0          PULSE(0 {vdd} 0.5u 5n 5n 495n 1u)
-Rclk   clk0       clk        1k
-Ven    en0        0          PWL(0 0 {tramp} 0 {tramp+5n} {vdd})
-Ren    en0        en         1k
-
-Xldo   vin 0 vout vref clk en ready t0 t1 t2 t3 t4 t5 ldo
-
-* ============================================================================
-* Output capacitor, metered
-* ============================================================================
-Cout   vout       esr        1u
-Resr   esr        cout_meter 20m
-Vcout  cout_meter 0          0
+.include benches/ldo_bench.inc
 
 .control
 tran 10n 300u 0 50n
