@@ -10,8 +10,10 @@ CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VVP      := build/ldo_ctrl.vvp
 RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
 GDS      := build/core.gds
+FLOW_DIR := build/flow
+FLOW_GDS := $(FLOW_DIR)/results/sky130hd/ldo_ctrl/base/6_final.gds
 
-.PHONY: all sim test tools rtl layout picture crossings crossing-runs clean
+.PHONY: all sim test tools rtl layout picture flow controller-picture crossings crossing-runs clean
 
 all: rtl layout
 
@@ -27,6 +29,8 @@ tools:
 	@command -v vvp >/dev/null || { echo "error: Icarus Verilog (vvp) is not installed"; exit 1; }
 	@command -v $(SIGNOFF) >/dev/null || { echo "error: the signoff command is not installed"; exit 1; }
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
+	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME is not set to the OpenROAD flow (its flow folder)"; exit 1; }
+	@command -v python3 >/dev/null || { echo "error: python3 is not installed (it reads the flow reports)"; exit 1; }
 
 # ============================================================================
 # Controller for d_cosim
@@ -52,6 +56,21 @@ picture: doc/core_layout.png
 
 doc/core_layout.png: $(GDS) layout/render.py
 	$(PYTHON) layout/render.py $(GDS) $@
+
+# ============================================================================
+# Controller through the OpenROAD flow
+# ============================================================================
+
+flow: tools
+	sh flow/run.sh $(FLOW_DIR)
+
+$(FLOW_GDS): rtl/ldo_ctrl.sv flow/config.mk flow/constraint.sdc flow/post_cts.tcl flow/pad_ties.tcl
+	sh flow/run.sh $(FLOW_DIR)
+
+controller-picture: doc/controller_layout.png
+
+doc/controller_layout.png: $(FLOW_GDS) layout/render.py
+	$(PYTHON) layout/render.py $(FLOW_GDS) $@ 800 800
 
 # ============================================================================
 # Whole regulator at typical

@@ -8,8 +8,10 @@ import klayout.lay as lay
 
 LAYERS = os.path.expandvars("$PDK_ROOT/sky130A/libs.tech/klayout/tech/sky130A.lyp")
 
-# Implants, markers and the boundary hide the devices at this scale.
-HIDDEN = {(93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13), (235, 4), (64, 20)}
+# Implants, markers and the boundary hide the devices at this scale. The
+# standard cells add their own boundary and area marker.
+HIDDEN = {(93, 44), (94, 20), (95, 20), (125, 44), (86, 20), (66, 13), (235, 4), (64, 20),
+          (236, 0), (81, 4)}
 
 
 def render(gds, png, width=1600, height=1200):
@@ -28,4 +30,5 @@ def render(gds, png, width=1600, height=1200):
 
 
 if __name__ == "__main__":
-    render(sys.argv[1], sys.argv[2])
+    size = [int(value) for value in sys.argv[3:5]]
+    render(sys.argv[1], sys.argv[2], *size)
