@@ -119,8 +119,8 @@ make test
 
 which builds the controller and the core layout from source, runs `signoff run` on each configuration and
 prints signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog, a Python
-with the klayout module (PYTHON_EXE) and the `signoff` command, and stop at once with a message naming
-whichever is missing. `.ci/run` calls `make test`.
+with the klayout module (PYTHON_EXE), the OpenROAD flow (FLOW_HOME) and the `signoff` command, and stop at
+once with a message naming whichever is missing. `.ci/run` calls `make test`.
 
 Each block's shortest bench is run once at the crossings of the specified ranges (crossings/crossings.toml),
 outside CI, by
@@ -188,10 +188,52 @@ At the crossings (doc/crossings.md, eight loads) the extracted core gave at leas
 ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
-## 5. Not built yet
+## 5. Controller
 
-The real-number model with its mismatch and load-step benches, the controller's own testbench and its
-OpenROAD flow, and the planted faults in the model's circuit and in the logic are not built yet. The
+The controller (rtl/ldo_ctrl.sv) is checked by two command benches with no analog corner. The logic_reset
+bench runs it alone in Icarus with tests/logic_reset_tb.sv. Two copies start with every input unknown.
+The first is reset by EN and BIAS_OK low, the second by BIAS_OK low with EN tied high, each for ten cycles
+of a running clock. DECISION stays unknown until the latch is first strobed. The bench counts the output
+bits that are X or Z at the end of reset, and fails if any output goes unknown after release, if READY
+is not reached or if the search ends on the wrong code, through a cold start and a restart by EN.
+
+The flow bench runs flow/run.sh, which takes the controller through the stock OpenROAD flow for sky130hd
+from an empty work folder (`make flow` uses build/flow). The flow times two corners, slow
+(sky130_fd_sc_hd ss, 100 C, 1.40 V, below the lowest input at which the controller runs) and fast (ff,
+-40 C, 1.95 V), with a 5 % derate and a hold margin of 0.1 ns. Timing repair after the clock tree runs
+from flow/post_cts.tcl, and every conb_1 tie cell is padded by one site on either side before each
+legalisation. The port budgets of flow/constraint.sdc are listed below. Every register runs on the
+falling edge of CLK and the latch fires on the rising edge.
+
+| Port         | Constraint                                        | Reason                                             |
+|--------------|---------------------------------------------------|----------------------------------------------------|
+| CLK          | 1000 ns period, derate 0.95 early and 1.05 late   | 1 MHz clock                                        |
+| DECISION     | arrives 100 ns after the rising edge at most      | the latch settles within a few ns                  |
+| EN, BIAS_OK  | not timed                                         | asynchronous, taken in by a two-stage synchroniser |
+| every output | settled 100 ns before the rising edge, 10 fF load | trim code and EQ settle before the latch fires     |
+
+The figures below were made by `signoff sim signoff/donbia.toml logic_reset --corner tt` and
+`signoff sim signoff/donbia.toml flow --corner tt`. The setup and hold slacks are the worst over both
+corners in the final report of the flow, and the bench fails unless the worst setup path lies at the slow
+corner and the worst hold path at the fast corner.
+
+| Row or item | Figure                                                      | Source                                | Limit         |
+|-------------|-------------------------------------------------------------|---------------------------------------|---------------|
+| logic_reset | 0 unknown output bits of 22                                 | Icarus log                            | at most 0     |
+| flow_route  | 0 violations                                                | 5_route_drc.rpt                       | at most 0     |
+| flow_setup  | 396.48 ns, slow corner                                      | 6_report.json, corner in 6_finish.rpt | at least 0 ns |
+| flow_hold   | 0.18 ns, fast corner (synchroniser pair)                    | 6_report.json, corner in 6_finish.rpt | at least 0 ns |
+| cells       | 121 standard cells, 24 of them flip-flops, and 48 tap cells | 6_report.json                         |               |
+| core area   | 3744 um2, die 65.2 um by 65.2 um                            | 6_report.json                         |               |
+| run time    | 55 to 65 s on two threads                                   | flow bench                            |               |
+
+`make controller-picture` renders the final GDS of the flow as doc/controller_layout.png. The flow's own
+`make lvs` fails as installed and is not used.
+
+## 6. Not built yet
+
+The real-number model with its mismatch and load-step benches, the controller's self-checking bench around
+the model, and the planted faults in the model's circuit and in the logic are not built yet. The
 planted circuit fault that is built (tests/faults/trim_cell4_extra_unit.patch) gives cell 4 of the trim DAC
 a seventeenth unit, which the trim_step row catches. Each is listed in signoff/pending,
 which CI prints.
