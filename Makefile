@@ -11,7 +11,7 @@ VVP      := build/ldo_ctrl.vvp
 RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
 GDS      := build/core.gds
 
-.PHONY: all sim test tools rtl layout picture crossings crossing-runs clean
+.PHONY: all sim test tools rtl layout picture crossings crossing-runs plots datasheet-table clean
 
 all: rtl layout
 
@@ -102,6 +102,33 @@ build/crossings/%.log:
 	@echo "== $(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"
 	-@$(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
 	  --out build/crossings/$* > $@ 2>&1
+
+# ============================================================================
+# Datasheet curves and characteristics, outside CI
+# ============================================================================
+# make plots runs its own benches under PLOT_RUNS and draws doc/curve_*.png
+# with doc/plots/runs.md. MODEL_STEP names a model load-step file (time,
+# VOUT) to draw over the transistors' step, and PLOT_FLAGS=--replot draws
+# again from the runs already made. make datasheet-table fills the
+# characteristics of doc/datasheet.md from the signoff folder SIGNOFF_RUN.
+
+VENV        := build/venv
+PLOT_RUNS   ?= build/plots
+PLOT_JOBS   ?= 2
+PLOT_FLAGS  ?=
+MODEL_STEP  ?=
+SIGNOFF_RUN ?= build/signoff
+
+$(VENV)/bin/python:
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install matplotlib numpy
+
+plots: rtl layout $(VENV)/bin/python
+	$(VENV)/bin/python doc/plots/plots.py --runs $(PLOT_RUNS) --jobs $(PLOT_JOBS) $(PLOT_FLAGS) \
+	  $(if $(MODEL_STEP),--model-step $(MODEL_STEP))
+
+datasheet-table:
+	$(PYTHON) doc/characteristics.py $(SIGNOFF_RUN)
 
 clean:
 	rm -rf build
