@@ -132,6 +132,18 @@ make crossings
 which writes doc/crossings.md from the runs, failures included. CROSSING_JOBS (default 2) caps the parallel
 ngspice runs.
 
+The datasheet (doc/datasheet.md) takes its typical curves from runs of its own and its characteristics from a
+sign-off run, outside CI, by
+
+```
+make plots
+make datasheet-table SIGNOFF_RUN=build/signoff
+```
+
+The first installs matplotlib and numpy into a virtual environment under build/, runs each curve's bench
+under build/plots and writes doc/curve_*.png with the record of their runs. The second writes the table of
+every row between the markers in the datasheet.
+
 The project needs the `signoff` command, which judges every row of the specification. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is listed in
 signoff/pending with its reason.

@@ -1,0 +1,357 @@
+# Donbia datasheet
+
+Donbia is a 1.2 V low-dropout regulator for the core rail of an inference-accelerator tile in SKY130. It
+regulates from a 1.5 to 1.95 V input into a 1 uF output capacitor with 20 mOhm ESR, holds its output within 15
+mV of 1.2 V from 50 uA to 10 mA down to a 1.5 V input, and trims the offset of its own error amplifier at
+every start-up. The pass gate is driven by a buffer with load-tracking shunt feedback (buffer impedance
+attenuation), so the gate pole rises with the load and stays above the loop's unity gain without a
+low-frequency zero or much quiescent current.
+
+## 1. Description
+
+A folded-cascode error amplifier with a pfet_01v8_lvt input pair compares the divided output (FB) with the 0.6
+V reference. Its output EA_OUT drives the pass gate through the attenuated buffer, a pfet_01v8_lvt source
+follower whose current is repeated K = 8 times at the gate by an nfet shunt device. A 1/250 replica of the
+pass device mirrors a share of the load current into the buffer's pull-up. A floor assist carries the gate
+where the follower runs out of headroom at low input and heavy load, and a ceiling pull-up takes the gate to
+within 13 mV of VIN at light load (fs, 85 C, 1.95 V, Donbia design review, section 3, L1). The pass device is
+a 1900 um pfet_01v8_lvt at L 0.5 um. The divider is made of res_high_po legs of 120 kOhm with a 1 pF
+cap_mim_m3_1 feedforward capacitor, and the loop is compensated by a series Rz-Cz (1 MOhm, 60 pF) from EA_OUT
+to VIN.
+
+At start-up a controller holds the pass device off, ties both amplifier inputs to VREF and runs a
+successive-approximation search on a 6-bit current trim DAC in the amplifier's folding nodes. A StrongARM
+latch compares EA_OUT with THRESHOLD, the drain of the diode side of the amplifier's mirror, so the latch
+offset is divided by the amplifier gain. The code found is held until EN falls.
+
+The block diagram is shown below. The amplifier, trim DAC and buffer form the core, which is drawn.
+
+```
+                  CAL, EQ                    HOLD
+                     │                         │
+  VREF ──────► ┌─────▼─────┐  EA_OUT   ┌───────▼────┐  GATE  ┌──────┐
+               │ error_amp ├──┬───────►│ bia_buffer ├───────►│ pass ├──┬──► VOUT
+  FB ────────► │ folded    │  │        │ follower,  │        └──────┘  │
+               │ cascode   │  Rz       │ shunt,     │                  │
+               └─▲───┬───┬─┘  │        │ replica    │            ┌─────▼─────┐
+    folding nodes│   │   │    Cz─ VIN  └────────────┘            │ divider   │
+               ┌─┴───┴┐ ┌▼──────┐ THRESHOLD                      │ R1=R2, Cff│
+  TRIM[5:0] ──►│ trim │ │ latch │◄── CLK and STROBE_EN           └─────┬─────┘
+               │ _dac │ └───┬───┘                                      │
+               └──────┘     │ DECISION                                 └──► FB
+                        ┌───▼──────┐
+  CLK, EN ─────────────►│ ldo_ctrl ├──► TRIM[5:0], CAL, EQ, HOLD, STROBE_EN, READY
+  BIAS_OK ─────────────►└──────────┘
+  bias ──► currents for error_amp, trim_dac, bia_buffer, and BIAS_OK
+```
+
+## 2. Pins
+
+The top subcircuit `ldo` has the pins listed below.
+
+| Pin   | Direction | Description                                                        |
+|-------|-----------|--------------------------------------------------------------------|
+| VIN   | supply    | input, 1.5 to 1.95 V, also supplies the controller and its drivers |
+| VSS   | ground    |                                                                    |
+| VOUT  | output    | 1.2 V, external 1 uF capacitor with 20 mOhm ESR                    |
+| VREF  | input     | 0.6 V reference, high impedance                                    |
+| CLK   | input     | 1 MHz clock at VIN levels                                          |
+| EN    | input     | asserted high, starts the calibration and then releases the loop   |
+| READY | output    | asserted once the loop is released with its code held              |
+| T0    | output    | trim code bit 0 (LSB), for observation                             |
+| T1    | output    | trim code bit 1                                                    |
+| T2    | output    | trim code bit 2                                                    |
+| T3    | output    | trim code bit 3                                                    |
+| T4    | output    | trim code bit 4                                                    |
+| T5    | output    | trim code bit 5 (MSB)                                              |
+
+## 3. Electrical characteristics
+
+Every figure holds at the corners listed below, with the input, the temperature and the passives' corner given
+by the corner. The reference is 0.6 V through 1 kOhm, and the clock is 1 MHz with 5 ns edges.
+
+| Corner  | Process | Input (V) | Temperature (C) | Passives |
+|---------|---------|-----------|-----------------|----------|
+| tt      | tt      | 1.8       | 27              | typical  |
+| ss_cold | ss      | 1.5       | -20             | high     |
+| ss_hot  | ss      | 1.5       | 85              | high     |
+| ff_hot  | ff      | 1.95      | 85              | low      |
+
+Rows that name a 1.5 V input run every corner at 1.5 V. The source column names what was simulated. Every
+bench that instantiates `core`, directly or through the whole regulator, simulates Magic's capacitance
+extraction of the drawn core with the bias, pass device, divider, latch and controller drivers from their
+schematics. signoff labels these figures "on the schematic" in the donbia configuration, because those other
+blocks stay schematic. The trim, buffer_loop, latch_residual and model_mismatch benches instantiate the blocks
+themselves and simulate the schematic of the core's blocks. Rows of the model, the logic and the flow are not
+measured yet and are listed in section 9.
+
+<!-- BEGIN characteristics: generated by doc/characteristics.py (make datasheet-table), do not edit -->
+
+The rows of the specification are listed below from `signoff run` on commit 34c6696 (donbia OPEN, core PASS). Min and max are taken over every corner, point and sample of the row, typ is the worst value at tt, and a dash stands where the row is judged at one point alone.
+
+| Row                      | Parameter                                                                           | Min    | Typ     | Max    | Limit                 | Unit  | Source         | Run            | Status                  |
+|--------------------------|-------------------------------------------------------------------------------------|--------|---------|--------|-----------------------|-------|----------------|----------------|-------------------------|
+| function_tt              | whole regulator with logic, output error at 1 mA after start-up, typical            | -      | 0.403   | -      | at most 15            | mV    | extracted core | donbia 34c6696 | met                     |
+| function                 | whole regulator with logic, output error at 1 mA after start-up                     | 0.207  | 0.403   | 0.427  | at most 15            | mV    | extracted core | donbia 34c6696 | met                     |
+| vout_calibrated          | worst output error from 50 uA to 10 mA, 1.5 V input, found trim code held           | 0.566  | 0.607   | 0.833  | at most 15            | mV    | extracted core | donbia 34c6696 | met                     |
+| vout_calibrated_mismatch | model fed each sample's offset, trim step and divider ratio, 1.5 V input            | -      | -       | -      | at least 0.95         | share | model          | -              | not measured, section 9 |
+| error_before_trim        | worst output error at mid-scale trim code, reported                                 | -      | -       | -      | at most 15 (stretch)  | mV    | model          | -              | not measured, section 9 |
+| dropout                  | input minus output at 20 mA where the output is 12 mV below its 1.8 V input value   | 103.4  | 105.4   | 124.1  | at most 250           | mV    | extracted core | donbia 34c6696 | met                     |
+| phase_margin             | regulation loop, 50 uA to 20 mA load                                                | 58.03  | 63.68   | 86.39  | at least 45           | deg   | extracted core | donbia 34c6696 | met                     |
+| load_step                | 0.1 to 20 mA load step with 100 ns edges                                            | 10.38  | 22.16   | 22.16  | at most 60            | mV    | extracted core | donbia 34c6696 | met                     |
+| startup                  | calibrated and within 1 %, from the start of a 10 us input ramp to 1.5 V, 1 mA load | 46.26  | 47.25   | 50.06  | at most 80            | us    | extracted core | donbia 34c6696 | met                     |
+| quiescent_current        | input current at no load, latch idle                                                | -      | 35.69   | -      | at most 60            | uA    | extracted core | donbia 34c6696 | met                     |
+| model_agreement          | model against transistors, peak deviation of the load step                          | -      | -       | -      | at most 15            | %     | model          | -              | not measured, section 9 |
+| psrr                     | supply rejection at 100 kHz, 20 mA load                                             | 32.37  | 53.14   | 53.14  | at least 30 (stretch) | dB    | extracted core | donbia 34c6696 | met                     |
+| offset_sigma             | error amplifier input offset before trim                                            | -      | 1.374   | -      | at most 3 (stretch)   | mV    | schematic      | donbia 34c6696 | met                     |
+| trim_step                | largest change of input-referred offset between adjacent codes                      | 0.4704 | 0.5178  | 0.5972 | at most 0.8           | mV    | schematic      | donbia 34c6696 | met                     |
+| trim_span                | offset over half the trim span, so the span covers five sigma each way              | -      | 0.08702 | -      | at most 0.2           | ratio | schematic      | donbia 34c6696 | met                     |
+| buffer_stability         | shunt-feedback loop of the attenuated buffer, 50 uA to 20 mA load                   | 76.9   | 76.9    | 94.85  | at least 45           | deg   | schematic      | donbia 34c6696 | met                     |
+| bias_startup             | self-biased reference current at 90 %, from the start of a 10 us input ramp         | 6.841  | 7.241   | 7.99   | at most 20            | us    | extracted core | donbia 34c6696 | met                     |
+| logic_bench              | self-checking bench of the controller around the model                              | -      | -       | -      | at most 0             | count | logic          | -              | not measured, section 9 |
+| logic_reset              | outputs unknown after reset in Icarus                                               | -      | -       | -      | at most 0             | count | logic          | -              | not measured, section 9 |
+| flow_route               | routing violations of the controller in the stock OpenROAD flow                     | -      | -       | -      | at most 0             | count | flow           | -              | not measured, section 9 |
+| flow_setup               | worst setup slack at the slow corner with 5 % derate                                | -      | -       | -      | at least 0            | ns    | flow           | -              | not measured, section 9 |
+| flow_hold                | worst hold slack at the fast corner with 5 % derate                                 | -      | -       | -      | at least 0            | ns    | flow           | -              | not measured, section 9 |
+| core: phase_margin       | regulation loop with the drawn and extracted core, 50 uA to 20 mA load              | 58.03  | 63.68   | 86.39  | at least 45           | deg   | extracted core | core 34c6696   | met                     |
+
+The project's own rows, from the Donbia design review, are listed below from the same run.
+
+| Row               | Parameter                                                                                                       | Min      | Typ     | Max     | Limit        | Unit    | Source         | Run            | Status |
+|-------------------|-----------------------------------------------------------------------------------------------------------------|----------|---------|---------|--------------|---------|----------------|----------------|--------|
+| por_en_tied       | output error at 1 mA with EN tied to VIN and a 100 us input ramp, reset by the power-on detector alone          | 0.234    | 0.332   | 0.403   | at most 15   | mV      | extracted core | donbia 34c6696 | met    |
+| restart_error     | output error at 20 mA after EN is low for 15 us and the search runs again with VOUT falling                     | 0.501    | 1.037   | 1.332   | at most 15   | mV      | extracted core | donbia 34c6696 | met    |
+| restart_code      | trim code found after the restart against the cold-start code, 20 mA                                            | 0        | 0       | 0       | at most 1    | codes   | extracted core | donbia 34c6696 | met    |
+| function_mismatch | whole regulator with logic under mismatch, output error at 1 mA after start-up, every sample                    | 0.143    | 0.986   | 0.986   | at most 15   | mV      | extracted core | donbia 34c6696 | met    |
+| startup_drift     | output drift across the read window of the start-up bench, 1 mA                                                 | 0.004    | 0.028   | 0.028   | at most 0.2  | mV/10us | extracted core | donbia 34c6696 | met    |
+| regulation_drift  | output drift across the read window of the worst load level, 1.5 V input                                        | 0.032    | 0.06067 | 0.092   | at most 0.2  | mV/10us | extracted core | donbia 34c6696 | met    |
+| restart_drift     | output drift across the read window after a restart under 20 mA                                                 | 0.036    | 0.08    | 0.106   | at most 0.2  | mV/10us | extracted core | donbia 34c6696 | met    |
+| en_tied_drift     | output drift across the read window with EN tied to VIN                                                         | 0.003333 | 0.01733 | 0.01733 | at most 0.2  | mV/10us | extracted core | donbia 34c6696 | met    |
+| droop_reset       | READY lost when the input droops from 1.5 V to 1.25 V and back under 20 mA after calibration                    | 0        | 0       | 0       | at most 0    | count   | extracted core | donbia 34c6696 | met    |
+| droop_code        | trim code change over the same droop                                                                            | 0        | 0       | 0       | at most 0    | codes   | extracted core | donbia 34c6696 | met    |
+| follower_share    | follower current over diode current in the attenuated buffer                                                    | 0.925    | 0.925   | 1       | at least 0.5 | ratio   | schematic      | donbia 34c6696 | met    |
+| latch_residual    | latch decisions on a residual of a quarter trim step either side of balance, at the step of the regulator decks | 0        | 0       | 0       | at most 0    | count   | schematic      | donbia 34c6696 | met    |
+
+<!-- END characteristics -->
+
+## 4. Typical curves
+
+The curves below were made by `make plots`, which runs each bench once at the corner named and draws its
+vectors. Each caption names its run (commit, bench and corner), and the Donbia typical-curve runs record lists
+the parameters of every run with the figures quoted here.
+
+### 4.1 Load step
+
+![Load step](curve_load_step.png)
+
+VOUT and GATE through a 0.1 to 20 mA step with 100 ns edges and its release, on the transistors with the
+extracted core. Run: 5b7f226, load_step, tt.
+
+### 4.2 Loop gain
+
+![Loop gain](curve_loop_gain.png)
+
+Loop gain and phase with the loop cut at EA_OUT by Middlebrook's double injection, at 50 uA and 20 mA. Run:
+5b7f226, stability, tt, iload 50u and 20m.
+
+### 4.3 Supply rejection
+
+![Supply rejection](curve_psrr.png)
+
+Rejection of a small signal on VIN at the output under a 20 mA load. Run: 5b7f226, psrr, tt.
+
+### 4.4 Start-up
+
+![Start-up](curve_startup.png)
+
+VIN, VOUT, READY and the trim code after a 10 us input ramp to 1.5 V with EN raised at its end and a 1 mA
+load. Run: 5b7f226, startup, tt, vdd 1.5.
+
+### 4.5 Trim transfer
+
+![Trim transfer](curve_trim.png)
+
+Input-referred offset of the amplifier at every trim code, read by a servo on FB that balances EA_OUT against
+THRESHOLD. Run: 5b7f226, trim, tt.
+
+### 4.6 Dropout
+
+![Dropout](curve_dropout.png)
+
+Input minus output where the output has fallen 12 mV below its value at 1.8 V input, against load. Run:
+5b7f226, dropout, tt and ss_hot, iload 2m to 20m.
+
+### 4.7 Output error over load
+
+![Output error over load](curve_regulation.png)
+
+Output error at 1.5 V input from 50 uA to 20 mA with the code found at start-up held, at the four corners.
+Each point is the mean of the last 20 us of a 200 us plateau. Run: 5b7f226, regulation, tt, ss_cold, ss_hot
+and ff_hot, vdd 1.5, with a 20 mA plateau added after the bench's five.
+
+### 4.8 Output noise
+
+![Output noise](curve_noise.png)
+
+Output noise density at 1 mA with the loop released, the code held at mid-scale and the latch clock low. The
+figure is an estimate from a small-signal .noise analysis, because ngspice has no periodic noise analysis and
+its devices are silent in transient. Integrated from 10 Hz to 100 kHz it gives 35.8 uV rms. The poly resistors
+were checked to make thermal noise in the same run. Run: 5b7f226, noise, tt.
+
+## 5. Operation
+
+### 5.1 Regulation
+
+Once READY is asserted the loop regulates with the trim code fixed. The output pole is dominant at light load.
+The Rz-Cz network puts the amplifier's pole low and its zero at 2.7 kHz, so the amplifier output is resistive
+through the crossing, which moves from about 5 kHz at 50 uA to about 400 kHz at 20 mA (section 4.2). The gate
+pole follows the load through the replica and stays at least five times above the crossing. The divider's
+feedforward capacitor adds a zero near 1.3 MHz.
+
+### 5.2 Start-up and calibration
+
+The controller is held in reset while EN is low or, at power-on, while BIAS_OK is low. BIAS_OK rises once the
+bias runs and VIN is above about 1.41 V. It then falls only below about 1.0 V, so a droop of the input after
+READY does not reset the controller (Donbia design review, section 3, L2). In reset the pass gate is pulled to
+VIN (HOLD), the follower path is opened, both amplifier inputs are tied to VREF (CAL), and the Rz-Cz network
+is opened from EA_OUT with its plate held near the level the loop needs at 1 mA.
+
+After EN and BIAS_OK are synchronised, the controller waits 12 clock cycles and then searches the code from
+the MSB, two cycles a bit. In the first cycle the trial code is applied and EA_OUT is shorted to THRESHOLD
+(EQ). In the second EQ is released, EA_OUT integrates the residual current from balance, and the latch is
+strobed on the rising clock edge in the middle of the cycle. A decision of 1 (EA_OUT above THRESHOLD) clears
+the bit under test. After the LSB the code is held, CAL and HOLD are released and the output rises. READY is
+asserted 32 cycles later, when the plate is joined to the network.
+
+The start-up time line at tt with a 1.5 V input and 1 mA is listed below, measured from the start of the input
+ramp (5b7f226, startup, tt, vdd 1.5).
+
+| Step                                        | Time (us) |
+|---------------------------------------------|-----------|
+| input ramp to 1.5 V, EN raised at its end   | 0 to 10   |
+| search starts (first EQ release)            | 25.0      |
+| search ends, CAL and HOLD released          | 36.0      |
+| output crosses 1.188 V and stays within 1 % | 47.2      |
+| READY asserted                              | 68.0      |
+| limit, calibrated and within 1 %            | 80        |
+
+The trim removes the amplifier's offset only. Divider mismatch and the calibration residue, the difference
+between THRESHOLD and the regulating level of EA_OUT divided by the amplifier gain, remain in the output error
+of section 3.
+
+### 5.3 Restart and input droop
+
+When EN falls the controller returns to reset at once, the pass device is turned off and the code returns to
+mid-scale. A new search starts when EN rises again. The restart bench shows the code found again under 20 mA
+with the output falling during the search equal to the cold-start code (restart_code in section 3). A droop of
+the input from 1.5 V to 1.25 V under 20 mA after READY neither resets the controller nor moves the code
+(droop_reset and droop_code).
+
+## 6. Controller
+
+### 6.1 Ports
+
+The controller `ldo_ctrl` (rtl/ldo_ctrl.sv) runs in ngspice by d_cosim under Icarus, with kit buffer cells
+powered from VIN on its outputs. Its ports are listed below.
+
+| Port      | Direction | Width | Description                                                    |
+|-----------|-----------|-------|----------------------------------------------------------------|
+| clk       | input     | 1     | 1 MHz clock, every flop runs on its falling edge               |
+| en        | input     | 1     | enable, the controller is reset while it is low                |
+| bias_ok   | input     | 1     | power-on detector of the bias block, reset while it is low     |
+| decision  | input     | 1     | latch output, 1 when EA_OUT is above THRESHOLD                 |
+| trim      | output    | 6     | trim code, 100000 in reset                                     |
+| cal       | output    | 1     | ties both amplifier inputs to VREF, high until the search ends |
+| eq        | output    | 1     | shorts EA_OUT to THRESHOLD in the first cycle of each bit      |
+| hold      | output    | 1     | pulls the pass gate to VIN, high until the search ends         |
+| strobe_en | output    | 1     | lets CLK through to the latch in the second cycle of each bit  |
+| ready     | output    | 1     | asserted 32 cycles after the search ends                       |
+
+The parameters WAIT_CYCLES (12) and READY_CYCLES (32) set the wait and the settling phase.
+
+### 6.2 Phases
+
+The controller passes through the phases listed below once EN and BIAS_OK are both high. Cycles are falling
+edges of CLK.
+
+| Phase  | Cycles | Outputs                                                                                              |
+|--------|--------|------------------------------------------------------------------------------------------------------|
+| reset  | -      | trim 100000, cal, eq and hold high, strobe_en and ready low                                          |
+| sync   | 2      | as in reset, EN and BIAS_OK pass a two-flop synchroniser                                             |
+| WAIT   | 12     | as in reset, the MSB trial code is already applied with EQ closed                                    |
+| SEARCH | 12     | two cycles a bit from the MSB, EQ closed on the trial code, then released while the latch is strobed |
+| SETTLE | 32     | code held, cal, hold and eq low, the output rises                                                    |
+| DONE   | -      | ready high until EN or BIAS_OK falls                                                                 |
+
+### 6.3 Reset
+
+EN low or BIAS_OK low clears the synchroniser at once, and the synchroniser's low output resets the sequencer
+asynchronously, so every output takes its reset value without a clock. Reset is released on the second falling
+edge of CLK after EN and BIAS_OK are both high. The d_cosim wrapper forces one enable pulse in the first
+picoseconds, because Icarus gives no reset edge for an enable that is already low at time zero.
+
+### 6.4 Timing from EN to READY
+
+At 1 MHz READY follows EN by 2 + 12 + 12 + 32 = 58 cycles, which is 58 us plus the part of a cycle between EN
+and the next falling edge. In the start-up run of section 5.2 EN rises at 10 us and READY at 68.0 us.
+
+### 6.5 Implementation
+
+<!-- PLACE controller-flow: figures of the controller through the stock OpenROAD flow (area, cells, routing
+violations, setup slack at the slow corner and hold slack at the fast corner with 5 % derate) -->
+
+The controller has not been through the OpenROAD flow yet (section 9).
+
+## 7. Model
+
+<!-- PLACE model: equations of the real-number model, its parameters with the bench and tt value of each,
+and its agreement with the transistors on the load step -->
+
+The real-number SystemVerilog model is not built yet (section 9).
+
+## 8. Layout
+
+### 8.1 Core
+
+![Core layout](core_layout.png)
+
+The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell by a klayout.db
+script. Its figures from `signoff run signoff/core.toml` on commit 34c6696 (SIGNOFF PASS) are listed below.
+
+| Item                            | Figure                                |
+|---------------------------------|---------------------------------------|
+| area                            | 67 426 um2, 271 um by 248 um          |
+| devices (LVS, Magic and netgen) | 192, match                            |
+| DRC, kit's KLayout deck, Magic  | clean                                 |
+| wiring capacitance              | 4907 fF                               |
+| phase margin, extracted core    | 58.0 deg (ss_cold, 20 mA) to 86.4 deg |
+
+### 8.2 Controller
+
+<!-- PLACE controller-layout: doc/controller_layout.png with the controller's area and cell count -->
+
+The controller's layout is not available yet (section 9).
+
+## 9. Not met
+
+Every row measured in the run of section 3 met its limit. The items below stand open in signoff/pending. Each
+is a part not built yet, so its rows are not measured.
+
+| Item                     | Meaning                                                                             |
+|--------------------------|-------------------------------------------------------------------------------------|
+| vout_calibrated_mismatch | the model that takes each sample's offset, trim step and divider ratio is not built |
+| error_before_trim        | stretch row, its figure comes with the same model                                   |
+| model_agreement          | the real-number model and its load-step bench are not built                         |
+| logic_bench              | the controller's self-checking bench around the model is not built                  |
+| logic_reset              | the controller's reset test in Icarus is not built                                  |
+| flow_route               | the controller has not been through the stock OpenROAD flow                         |
+| flow_setup               | as flow_route                                                                       |
+| flow_hold                | as flow_route                                                                       |
+| model                    | the real-number SystemVerilog model with parameters from block benches              |
+| flow                     | the controller through the stock OpenROAD flow                                      |
+| fault_circuit_model      | the planted circuit fault that moves a figure of the model                          |
+| fault_logic              | the planted logic fault                                                             |
+
+At the crossings outside the corners (Donbia crossings record) every row was met except follower_share at 20
+mA at the three 1.5 V cold crossings. There the follower has no headroom and the floor assist carries the
+gate, as designed. The row is judged at tt alone.
