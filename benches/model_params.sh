@@ -1,0 +1,450 @@
+#!/bin/sh
+# ----------------------------------------------------------------------------
+# model_params.sh  block benches that set the real-number model
+# ----------------------------------------------------------------------------
+# Usage: sh benches/model_params.sh [VIN] [PARAMS]
+# The parameters come from the schematic blocks (error_amp, trim_dac,
+# bia_buffer, pass, divider, bias, latch), even where $SIGNOFF_NETLIST also
+# holds the extracted core, because model_mismatch lists the blocks alone and
+# both benches must share one model.
+set -eu
+
+vin=${1:-$SIGNOFF_VDD}
+params=${2:-$SIGNOFF_DIR/model.params}
+dir=$SIGNOFF_DIR
+root=$PWD
+
+fail() {
+  echo "model_params: $1" >&2
+  exit 1
+}
+
+# one ngspice thread a run
+echo "set num_threads=1" > "$dir/.spiceinit"
+
+run() {
+  ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$1.sp" > "$1.log" 2>&1 ) || fail "ngspice stopped on $1.sp, see $dir/$1.log"
+  if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/$1.log"; then
+    fail "ngspice reported an error in $1.sp, see $dir/$1.log"
+  fi
+}
+
+header() {
+  echo "* model_params $1"
+  echo ".include \"$SIGNOFF_HEADER\""
+  echo ".include \"$SIGNOFF_NETLIST\""
+  echo ".param vin_fit = $vin"
+}
+
+calc() {
+  awk "BEGIN { print $1 }"
+}
+
+# the control blocks take the input as @VIN@ and THRESHOLD as @THRESHOLD@
+fill() {
+  sed -e "s/@VIN@/$vin/g" -e "s/@THRESHOLD@/${threshold:-0}/g" \
+      -e "s/@TOP@/$(calc "$vin - 0.3")/g" -e "s/@GATE_TOP@/$(calc "$vin - 0.05")/g" \
+      -e "s/@GATE_BOTTOM@/$(calc "$vin - 1.4")/g" -e "s/@HALF@/$(calc "$vin / 2")/g"
+}
+
+figure() {
+  value=$(sed -n "s/^$2 = \(.*\)$/\1/p" "$dir/$1.log" | tail -n 1)
+  case $value in
+    '' | *[!0-9eE.+-]* ) fail "no figure $2 in $dir/$1.log" ;;
+  esac
+  echo "$value"
+}
+
+# ============================================================================
+# Trim table
+# ============================================================================
+# The servo deck of the mismatch bench, at the model's input. Each code's
+# offset is read with EA_OUT equal to THRESHOLD.
+{
+  header "trim table"
+  echo ".param vdd = $vin"
+  echo ".include \"$root/benches/trim_servo.inc\""
+  cat <<'DECK'
+Rhold      vin              hold      1k
+Xbuf       vin 0 ea_out gate hold ib_buf bia_buffer
+
+.control
+dc Vcode 0 63 1
+let offset_code = v(fb) - v(vref)
+wrdata trim_table.txt offset_code
+.endc
+.end
+DECK
+} | fill > "$dir/trim.sp"
+run trim
+
+# ============================================================================
+# Error amplifier
+# ============================================================================
+# EA_OUT is forced. With the servo on, FB moves until EA_OUT draws no current,
+# which gives the input-referred residue at each level of EA_OUT.
+{
+  header "error amplifier"
+  cat <<'DECK'
+Vsupply    vin              0         {vin_fit}
+Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
+
+* controls, code 100000
+Vreference reference_source 0         0.6
+Rreference reference_source vref      1k
+Vcal       cal_source       0         0
+Rcal       cal_source       cal       1k
+Veq        eq_source        0         0
+Req        eq_source        eq        1k
+Vready     ready_source     0         {vin_fit}
+Rready     ready_source     ready     1k
+Rt0        0                t0        1k
+Rt1        0                t1        1k
+Rt2        0                t2        1k
+Rt3        0                t3        1k
+Rt4        0                t4        1k
+Rt5        vin              t5        1k
+
+* input and servo
+Vdiff      diff             0         DC 0 AC 0
+Vservo     servo            0         1
+Bfb        fb_source        0         V = v(reference_source) + v(diff) - v(servo)*1e8*i(Vea)
+Vfb        fb_source        fb        0
+Cw_fb      fb               0         20f
+
+* forced output
+Vea        ea_out           0         DC 0.6 AC 1
+
+* amplifier with its loads: trim DAC, buffer, pass gate and latch
+Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready error_amp
+Xtrim      vin 0 ib_trim t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
+Vhold      hold             0         0
+Xbuf       vin 0 ea_out gate hold ib_buf bia_buffer
+Xpass      vin gate vout pass
+Vout       vout             0         1.2
+Xlatch     vin 0 ea_out threshold strobe decision latch
+Vstrobe    strobe           0         0
+Cdec       decision         0         5f
+
+.control
+* balance at THRESHOLD
+op
+let value = v(threshold)
+set threshold = $&value
+echo "threshold = $threshold"
+alter Vea dc = $threshold
+op
+let value = v(fb) - v(vref)
+set offset_mid = $&value
+echo "offset_mid = $offset_mid"
+
+* residue over the range of EA_OUT
+dc Vea 0.2 @TOP@ 0.025
+let residue = v(fb) - v(vref)
+wrdata residue.txt residue
+
+* transconductance and output current limits, servo off
+alter Vservo dc = 0
+alter Vea dc = $threshold
+let value = $offset_mid - 0.1
+set low = $&value
+let value = $offset_mid + 0.1
+set high = $&value
+dc Vdiff $low $high 0.002
+let current = -i(Vea)
+wrdata transfer.txt current
+
+* output range with a large input either way
+alter Vdiff dc = $high
+dc Vea 0.02 @VIN@ 0.01
+let current = -i(Vea)
+wrdata range_high.txt current
+alter Vdiff dc = $low
+dc Vea 0.02 @VIN@ 0.01
+let current = -i(Vea)
+wrdata range_low.txt current
+
+* output and input capacitance at 10 MHz, balanced
+alter Vdiff dc = $offset_mid
+alter Vea dc = $threshold
+op
+ac lin 1 10meg 10meg
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ea_admittance_10meg_re = $&y_re"
+echo "ea_admittance_10meg_im = $&y_im"
+alter Vea acmag = 0
+alter Vdiff acmag = 1
+ac lin 1 10meg 10meg
+let y = i(Vfb)
+let y_im = imag(y)
+echo "fb_admittance_10meg_im = $&y_im"
+alter Vdiff acmag = 0
+alter Vea acmag = 1
+
+* Rz-Cz network, admittance with and without it at 3 kHz
+ac lin 1 3k 3k
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ea_admittance_3k_re = $&y_re"
+echo "ea_admittance_3k_im = $&y_im"
+alter Vcal dc = @VIN@
+op
+ac lin 1 3k 3k
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ea_admittance_3k_open_re = $&y_re"
+echo "ea_admittance_3k_open_im = $&y_im"
+
+* plate hold before READY, at two levels of EA_OUT
+alter Vcal dc = 0
+alter Vready dc = 0
+alter Vea dc = 0.3
+op
+let plate = v(xamp.cz_plate)
+echo "plate_at_0v3 = $&plate"
+alter Vea dc = 1.0
+op
+let plate = v(xamp.cz_plate)
+echo "plate_at_1v0 = $&plate"
+alter Vready dc = @VIN@
+
+* equalizer, 10 mV either side of THRESHOLD, open and closed
+let value = $threshold + 0.01
+set level_high = $&value
+let value = $threshold - 0.01
+set level_low = $&value
+alter Vea dc = $level_high
+op
+let current = -i(Vea)
+set open_high = $&current
+alter Vea dc = $level_low
+op
+let current = -i(Vea)
+set open_low = $&current
+alter Veq dc = @VIN@
+alter Vea dc = $level_high
+op
+let current = -i(Vea)
+set closed_high = $&current
+alter Vea dc = $level_low
+op
+let current = -i(Vea)
+set closed_low = $&current
+let eq_conductance = ($closed_high - $closed_low - $open_high + $open_low)/0.02
+echo "eq_conductance = $&eq_conductance"
+.endc
+.end
+DECK
+} | fill > "$dir/amp.sp"
+run amp
+
+threshold=$(figure amp threshold)
+
+# ============================================================================
+# Buffer and pass gate
+# ============================================================================
+# GATE is free and VOUT held at 1.2 V. The DC sweep gives GATE against EA_OUT;
+# at four loads a current into GATE gives the buffer's conductance and the
+# gate pole.
+{
+  header "buffer"
+  cat <<'DECK'
+Vsupply    vin              0         {vin_fit}
+Vreference vref             0         0.6
+Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
+Vhold      hold             0         0
+Vea        ea_out           0         0.6
+Xbuf       vin 0 ea_out gate hold ib_buf bia_buffer
+Xpass      vin gate vout pass
+Cw_gate    gate             0         100f
+Vout       vout             0         1.2
+Igate      0                gate      DC 0 AC 1
+
+.control
+dc Vea 0 @VIN@ 0.02
+let pass_current = i(Vout)
+wrdata gate_curve.txt v(gate) pass_current
+meas dc ea_50u find v(ea_out) when pass_current=50u fall=1
+meas dc ea_1m find v(ea_out) when pass_current=1m fall=1
+meas dc ea_5m find v(ea_out) when pass_current=5m fall=1
+meas dc ea_20m find v(ea_out) when pass_current=20m fall=1
+set levels = ( $&ea_50u $&ea_1m $&ea_5m $&ea_20m )
+foreach level $levels
+  alter Vea dc = $level
+  op
+  let gate_level = v(gate)
+  let load = i(Vout)
+  echo "point_gate = $&gate_level"
+  echo "point_current = $&load"
+  ac dec 20 100 1g
+  let z = mag(v(gate))
+  let z0 = z[0]
+  let zp = z0/sqrt(2)
+  meas ac pole when z=$&zp fall=1
+  echo "point_resistance = $&z0"
+  echo "point_pole = $&pole"
+end
+.endc
+.end
+DECK
+} | fill > "$dir/buffer.sp"
+run buffer
+
+# ============================================================================
+# Buffer drive
+# ============================================================================
+# GATE is forced. EA_OUT 0.2 V below it leaves the follower off, so the
+# current is the pull-up; EA_OUT at ground gives the pull-down, and HOLD adds
+# its own pull-up.
+{
+  header "buffer drive"
+  cat <<'DECK'
+Vsupply    vin              0         {vin_fit}
+Vreference vref             0         0.6
+Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
+Vhold      hold             0         0
+Vselect    select           0         1
+Bea        ea_out           0         V = v(select)*(v(gate) - 0.2)
+Xbuf       vin 0 ea_out gate hold ib_buf bia_buffer
+Xpass      vin gate vout pass
+Vout       vout             0         1.2
+Vgate      gate             0         0.8
+
+.control
+dc Vgate 0.3 @GATE_TOP@ 0.05
+let pull = -i(Vgate)
+let pass_current = i(Vout)
+wrdata pull_up.txt pull pass_current
+alter Vselect dc = 0
+dc Vgate 0.3 @GATE_TOP@ 0.05
+let pull = -i(Vgate)
+wrdata pull_down.txt pull
+alter Vselect dc = 1
+alter Vhold dc = @VIN@
+dc Vgate 0.3 @GATE_TOP@ 0.05
+let pull = -i(Vgate)
+wrdata pull_hold.txt pull
+.endc
+.end
+DECK
+} | fill > "$dir/drive.sp"
+run drive
+
+# ============================================================================
+# Pass device
+# ============================================================================
+{
+  header "pass device"
+  cat <<'DECK'
+Vsupply    vin              0         {vin_fit}
+Vgate      gate             0         0
+Vout       vout             0         1.2
+Xpass      vin gate vout pass
+
+.control
+dc Vgate @GATE_BOTTOM@ @VIN@ 0.025 Vout 0 @VIN@ 0.05
+let pass_current = i(Vout)
+wrdata pass_sweep.txt v(vout) pass_current
+.endc
+.end
+DECK
+} | fill > "$dir/pass.sp"
+run pass
+
+# ============================================================================
+# Divider
+# ============================================================================
+{
+  header "divider"
+  cat <<'DECK'
+Vout       vout             0         DC 1.2 AC 1
+Xdiv       vout fb 0 divider
+
+.control
+op
+let ratio = v(fb)/v(vout)
+let resistance = -v(vout)/i(Vout)
+echo "divider_ratio = $&ratio"
+echo "divider_resistance = $&resistance"
+ac lin 1 1meg 1meg
+let y = -i(Vout)
+let y_re = real(y)
+let y_im = imag(y)
+echo "divider_admittance_1meg_re = $&y_re"
+echo "divider_admittance_1meg_im = $&y_im"
+.endc
+.end
+DECK
+} | fill > "$dir/divider.sp"
+run divider
+
+# ============================================================================
+# Power-on detector
+# ============================================================================
+{
+  header "power-on detector"
+  cat <<'DECK'
+Vsupply    vin              0         PWL(0 0 20u 0.9 220u 1.7 420u 0.9)
+Vreference vref             0         0.6
+Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
+Vamp       vin              ib_amp    0
+Vtrim      vin              ib_trim   0
+Vbuf       vin              ib_buf    0
+Cok        bias_ok          0         5f
+
+.control
+tran 50n 420u
+let half = v(vin)/2
+meas tran rise_time when v(bias_ok)=half rise=1
+meas tran fall_time when v(bias_ok)=half fall=1
+meas tran rising find v(vin) at=rise_time
+meas tran falling find v(vin) at=fall_time
+echo "bias_ok_rising = $&rising"
+echo "bias_ok_falling = $&falling"
+.endc
+.end
+DECK
+} | fill > "$dir/bias.sp"
+run bias
+
+# ============================================================================
+# Latch offset
+# ============================================================================
+# INP ramps 20 mV either side of INN at THRESHOLD, up and then down, with
+# 80 strobes at 10 MHz.
+{
+  header "latch"
+  echo ".param threshold = $threshold"
+  cat <<'DECK'
+Vsupply    vin              0         {vin_fit}
+Vminus     inn              0         {threshold}
+Vplus      inp              0         PWL(0 {threshold-0.02} 4u {threshold+0.02} 8u {threshold-0.02})
+Vclock     clk              0         PULSE(0 {vin_fit} 50n 1n 1n 49n 100n)
+Xlatch     vin 0 inp inn clk decision latch
+Cdec       decision         0         5f
+
+.control
+tran 0.2n 8u 0 0.5n
+meas tran up_time when v(decision)=@HALF@ rise=1 td=0.5u
+meas tran down_time when v(decision)=@HALF@ fall=1 td=4u
+meas tran up_level find v(inp) at=up_time
+meas tran down_level find v(inp) at=down_time
+let up_offset = up_level - @THRESHOLD@
+let down_offset = down_level - @THRESHOLD@
+echo "latch_up = $&up_offset"
+echo "latch_down = $&down_offset"
+.endc
+.end
+DECK
+} | fill > "$dir/latch.sp"
+run latch
+
+# ============================================================================
+# Parameters
+# ============================================================================
+python3 "$root/benches/model_fit.py" "$dir" "$vin" "${SIGNOFF_TEMP:-27}" > "$params" \
+  || fail "the fit of the block benches failed"

@@ -1,0 +1,55 @@
+#!/bin/sh
+# ----------------------------------------------------------------------------
+# model_step.sh  load step on the transistors and on the model
+# ----------------------------------------------------------------------------
+# The transistor view is the load_step deck with the extracted core from
+# $SIGNOFF_NETLIST. The model's parameters come from the schematic blocks in
+# the same netlist (see model_params.sh). Both views start released at code
+# 100000 from their DC point, so neither runs the calibration.
+set -eu
+
+dir=$SIGNOFF_DIR
+root=$PWD
+
+fail() {
+  echo "model_step: $1" >&2
+  exit 1
+}
+
+# ============================================================================
+# Transistors
+# ============================================================================
+# The bench sources of released.inc without its schematic core, and the
+# load of load_step.sp.
+sed '/^\.include blocks\/core.sp/d' benches/released.inc > "$dir/released.inc"
+{
+  echo "* model_step  transistor load step"
+  echo ".include \"$SIGNOFF_HEADER\""
+  echo ".include \"$SIGNOFF_NETLIST\""
+  echo ".param vin_ac = 0"
+  echo ".include \"$dir/released.inc\""
+  grep -E '^(Vjoin|Iload) ' benches/load_step.sp
+  grep -E '^tran ' benches/load_step.sp | sed 's/^/.control\n/'
+  cat <<'DECK'
+wrdata transistor_step.txt v(vout)
+.endc
+.end
+DECK
+} > "$dir/transistor_step.sp"
+echo "set num_threads=1" > "$dir/.spiceinit"
+( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b transistor_step.sp > transistor_step.log 2>&1 ) \
+  || fail "ngspice stopped, see $dir/transistor_step.log"
+if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/transistor_step.log"; then
+  fail "ngspice reported an error, see $dir/transistor_step.log"
+fi
+
+# ============================================================================
+# Model
+# ============================================================================
+sh benches/model_params.sh "$SIGNOFF_VDD" "$dir/model.params"
+iverilog -g2012 -o "$dir/model_step.vvp" tests/model_step_tb.sv model/ldo_model.sv rtl/ldo_ctrl.sv \
+  || fail "the model does not compile"
+( cd "$dir" && vvp -n model_step.vvp +vin="$SIGNOFF_VDD" +waveform=model_step.txt > model_step.log 2>&1 ) \
+  || fail "the model run failed, see $dir/model_step.log"
+
+python3 "$root/benches/model_compare.py" "$dir/transistor_step.txt" "$dir/model_step.txt"
