@@ -220,7 +220,8 @@ def main():
     p, rms, worst = fit_pass(vin - gate, vin - drain, current, thermal)
     for name, value in zip(PASS_NAMES, p):
         put(name, value)
-    print(f"pass device fit: rms error {100 * rms:.2f} %, worst {100 * worst:.2f} %", file=sys.stderr)
+    put("pass_fit_rms_error", rms)
+    put("pass_fit_worst_error", worst)
 
     # buffer transfer, GATE against EA_OUT
     ea, gate = read_table(f"{run_dir}/gate_curve.txt", (0, 1))

@@ -1,16 +1,21 @@
 #!/bin/sh
 # ----------------------------------------------------------------------------
-# model_mismatch.sh  offset, trim span and divider ratio of one sample
+# model_mismatch.sh  offset, trim, divider and model error of one sample
 # ----------------------------------------------------------------------------
-# signoff runs this once a sample and reads the figures that it prints.
+# signoff runs this once a sample and reads the figures that it prints. The
+# model takes this sample's offset, code offsets and divider ratio from the
+# DC deck below and every other parameter from model_params.sh at 1.5 V.
 set -eu
 
-deck="$SIGNOFF_DIR/mismatch.sp"
-log="$SIGNOFF_DIR/mismatch.log"
+dir=$SIGNOFF_DIR
+deck="$dir/mismatch.sp"
+log="$dir/mismatch.log"
 figures="offset_mv offset_per_half_span step_max_mv step_min_mv span_mv divider_ratio"
+model_input=1.5
+limit_mv=15
 
 fail() {
-  echo "model_mismatch: $1, see $log" >&2
+  echo "model_mismatch: $1" >&2
   exit 1
 }
 
@@ -50,6 +55,7 @@ echo "offset_per_half_span = $&offset_per_half_span"
 echo "step_max_mv = $&step_max_mv"
 echo "step_min_mv = $&step_min_mv"
 echo "span_mv = $&span_mv"
+wrdata code_offsets.txt offset_code_mv
 .endc
 .end
 DECK
@@ -58,15 +64,71 @@ DECK
 # ============================================================================
 # Run and figures
 # ============================================================================
-ngspice -b "$deck" > "$log" 2>&1 || fail "ngspice stopped"
+echo "set num_threads=1" > "$dir/.spiceinit"
+( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 ) || fail "ngspice stopped, see $log"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$log"; then
-  fail "ngspice reported an error"
+  fail "ngspice reported an error, see $log"
 fi
 
 for name in $figures; do
   value=$(sed -n "s/^$name = \(.*\)$/\1/p" "$log" | tail -n 1)
   case $value in
-    '' | *[!0-9eE.+-]* ) fail "no figure $name" ;;
+    '' | *[!0-9eE.+-]* ) fail "no figure $name, see $log" ;;
   esac
   echo "$name = $value"
+  eval "$name=\$value"
 done
+
+# ============================================================================
+# Model
+# ============================================================================
+# The sample's own offset, code offsets and divider ratio replace those of
+# the parameter benches. A 5 ns step reads the same settled levels as 1 ns.
+sh benches/model_params.sh "$model_input" "$dir/bench.params"
+awk -v ratio="$divider_ratio" -v offsets="$dir/code_offsets.txt" '
+  BEGIN {
+    while ((getline entry < offsets) > 0) {
+      split(entry, field)
+      code_offset[codes++] = field[2] / 1000
+    }
+  }
+  $1 == "divider_upper" || $1 == "divider_lower" { total += $2 }
+  { line[n++] = $0 }
+  END {
+    if (codes != 64) exit 1
+    for (k = 0; k < n; k++) {
+      split(line[k], field)
+      name = field[1]
+      if (name == "offset") print "offset", code_offset[32]
+      else if (name ~ /^trim_shift_[0-9]+$/) {
+        code = substr(name, 12)
+        print name, code_offset[32] - code_offset[code]
+      }
+      else if (name == "divider_ratio") print name, ratio
+      else if (name == "divider_upper") print name, (1 - ratio) * total
+      else if (name == "divider_lower") print name, ratio * total
+      else print line[k]
+    }
+  }' "$dir/bench.params" > "$dir/model.params" || fail "the code offsets of the DC deck are incomplete"
+
+iverilog -g2012 -P model_error_tb.STEP_NS=5 -o "$dir/model_error.vvp" tests/model_error_tb.sv model/ldo_model.sv rtl/ldo_ctrl.sv \
+  || fail "the model does not compile"
+
+error_of() {
+  ( cd "$dir" && vvp -n model_error.vvp +vin="$model_input" "$@" ) > "$dir/model_$run.log" 2>&1 \
+    || fail "the model run failed, see $dir/model_$run.log"
+  value=$(sed -n "s/^error_mv = \(.*\)$/\1/p" "$dir/model_$run.log")
+  [ -n "$value" ] || fail "the model gave no error, see $dir/model_$run.log"
+  echo "$value"
+}
+
+run=calibrated
+error_calibrated=$(error_of)
+run=untrimmed
+error_untrimmed=$(error_of +untrimmed)
+
+echo "error_calibrated_mv = $error_calibrated"
+echo "error_untrimmed_mv = $error_untrimmed"
+echo "trim_code = $(sed -n 's/^trim_code = //p' "$dir/model_calibrated.log")"
+echo "model_drift_mv_per_10us = $(sed -n 's/^drift_mv_per_10us = //p' "$dir/model_calibrated.log")"
+awk -v error="$error_calibrated" -v limit="$limit_mv" 'BEGIN { print "within_limit = " (error <= limit ? 1 : 0) }'

@@ -385,6 +385,8 @@ run divider
 # ============================================================================
 # Power-on detector
 # ============================================================================
+# The input stays at 0.9 V and above, where the output inverters
+# can swing, and rises and falls by 4 mV/us through both thresholds.
 {
   header "power-on detector"
   cat <<'DECK'
@@ -398,9 +400,9 @@ Cok        bias_ok          0         5f
 
 .control
 tran 50n 420u
-let half = v(vin)/2
-meas tran rise_time when v(bias_ok)=half rise=1
-meas tran fall_time when v(bias_ok)=half fall=1
+let margin = v(bias_ok) - v(vin)/2
+meas tran rise_time when margin=0 rise=1 td=50u
+meas tran fall_time when margin=0 fall=1 td=220u
 meas tran rising find v(vin) at=rise_time
 meas tran falling find v(vin) at=fall_time
 echo "bias_ok_rising = $&rising"
@@ -414,23 +416,23 @@ run bias
 # ============================================================================
 # Latch offset
 # ============================================================================
-# INP ramps 20 mV either side of INN at THRESHOLD, up and then down, with
-# 80 strobes at 10 MHz.
+# INP ramps 60 mV either side of INN at THRESHOLD, up and then down, with
+# 160 strobes at 20 MHz each way.
 {
   header "latch"
   echo ".param threshold = $threshold"
   cat <<'DECK'
 Vsupply    vin              0         {vin_fit}
 Vminus     inn              0         {threshold}
-Vplus      inp              0         PWL(0 {threshold-0.02} 4u {threshold+0.02} 8u {threshold-0.02})
-Vclock     clk              0         PULSE(0 {vin_fit} 50n 1n 1n 49n 100n)
+Vplus      inp              0         PWL(0 {threshold-0.06} 8u {threshold+0.06} 16u {threshold-0.06})
+Vclock     clk              0         PULSE(0 {vin_fit} 25n 1n 1n 24n 50n)
 Xlatch     vin 0 inp inn clk decision latch
 Cdec       decision         0         5f
 
 .control
-tran 0.2n 8u 0 0.5n
+tran 0.2n 16u 0 0.5n
 meas tran up_time when v(decision)=@HALF@ rise=1 td=0.5u
-meas tran down_time when v(decision)=@HALF@ fall=1 td=4u
+meas tran down_time when v(decision)=@HALF@ fall=1 td=8u
 meas tran up_level find v(inp) at=up_time
 meas tran down_level find v(inp) at=down_time
 let up_offset = up_level - @THRESHOLD@
