@@ -11,7 +11,7 @@ VVP      := build/ldo_ctrl.vvp
 RTL      := rtl/ldo_ctrl_cosim.sv rtl/ldo_ctrl.sv
 GDS      := build/core.gds
 
-.PHONY: all sim test tools rtl layout picture crossings crossing-runs clean
+.PHONY: all sim test tools rtl layout picture crossings crossing-runs model-sweep clean
 
 all: rtl layout
 
@@ -102,6 +102,20 @@ build/crossings/%.log:
 	@echo "== $(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"
 	-@$(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
 	  --out build/crossings/$* > $@ 2>&1
+
+# ============================================================================
+# Model sweeps, outside CI
+# ============================================================================
+# The model's error over input and load and its calibration over injected
+# offsets, at tt. doc/model_records.md is written from the run, failures
+# included, so the run's exit status is ignored here.
+
+model-sweep: tools
+	rm -rf build/model_sweep
+	mkdir -p build/model_sweep
+	-git describe --always --dirty > build/model_sweep/commit
+	-$(SIGNOFF) sim model/sweep.toml model_sweep --corner tt -j 1 --out build/model_sweep > build/model_sweep/run.log 2>&1
+	$(PYTHON) benches/model_record.py build/model_sweep > doc/model_records.md
 
 clean:
 	rm -rf build

@@ -268,6 +268,11 @@ module ldo_model #(
         if (strobe_en)
             latch_state <= (ea - threshold - latch_offset) > 0.0;
 
+    // input offset that the held code leaves, V
+    function automatic real residual_offset();
+        return offset_v - table_value[TRIM_SHIFT][trim];
+    endfunction
+
     // DC point at a load with the controls released and the code held. The
     // testbench calls it where the transistor bench starts from its operating
     // point.

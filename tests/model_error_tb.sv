@@ -7,6 +7,7 @@
 // +untrimmed        loop released at code 100000, no calibration
 // +offset=V         amplifier offset written before EN
 // +heavy            adds a 20 mA level
+// +only=K           reads load level K alone
 // +plateau_us=N     time at each load
 module model_error_tb;
 
@@ -22,7 +23,7 @@ module model_error_tb;
 
     real    loads [LEVELS] = '{50e-6, 200e-6, 1e-3, 5e-3, 10e-3, 20e-3};
     real    offset, plateau, early, late, level, worst, drift;
-    integer count, levels;
+    integer levels, first;
 
     ldo_model #(.PARAMS("model.params"), .STEP_NS(STEP_NS)) dut (
         .clk(clk), .en(en), .vin(vin), .vref(vref), .iload(iload),
@@ -53,8 +54,11 @@ module model_error_tb;
         if (!$value$plusargs("plateau_us=%f", plateau))
             plateau = 300.0;
         levels = $test$plusargs("heavy") ? LEVELS : LEVELS - 1;
+        first  = 0;
+        if ($value$plusargs("only=%d", first))
+            levels = first + 1;
         vref  = 0.6;
-        iload = loads[0];
+        iload = loads[first];
 
         if ($test$plusargs("untrimmed")) begin
             force dut.cal       = 1'b0;
@@ -76,7 +80,7 @@ module model_error_tb;
 
         worst = 0.0;
         drift = 0.0;
-        for (int k = 0; k < levels; k++) begin
+        for (int k = first; k < levels; k++) begin
             iload = loads[k];
             #((plateau - 15.0) * 1e3);
             average(5e3, early);
@@ -90,6 +94,7 @@ module model_error_tb;
                 drift = $abs(late - early);
         end
         $display("trim_code = %0d", trim);
+        $display("residual_offset_mv = %.6f", dut.residual_offset() * 1e3);
         $display("error_mv = %.6f", worst * 1e3);
         $display("drift_mv_per_10us = %.6f", drift * 1e3);
         $finish;
