@@ -64,7 +64,6 @@ DECK
 # ============================================================================
 # Run and figures
 # ============================================================================
-echo "set num_threads=1" > "$dir/.spiceinit"
 ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 ) || fail "ngspice stopped, see $log"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$log"; then
   fail "ngspice reported an error, see $log"

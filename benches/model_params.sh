@@ -19,9 +19,10 @@ fail() {
   exit 1
 }
 
-# one ngspice thread a run
-echo "set num_threads=1" > "$dir/.spiceinit"
 
+# signoff's .spiceinit, found through SPICE_USERINIT_DIR, sets one thread and
+# the HSPICE compatibility that the kit's mismatch needs. A .spiceinit in a
+# run folder would take its place, so none is written.
 run() {
   ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$1.sp" > "$1.log" 2>&1 ) || fail "ngspice stopped on $1.sp, see $dir/$1.log"
   if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/$1.log"; then

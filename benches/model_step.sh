@@ -36,7 +36,6 @@ wrdata transistor_step.txt v(vout)
 .end
 DECK
 } > "$dir/transistor_step.sp"
-echo "set num_threads=1" > "$dir/.spiceinit"
 ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b transistor_step.sp > transistor_step.log 2>&1 ) \
   || fail "ngspice stopped, see $dir/transistor_step.log"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/transistor_step.log"; then
