@@ -114,7 +114,7 @@ model-sweep: tools
 	rm -rf build/model_sweep
 	mkdir -p build/model_sweep
 	-git describe --always --dirty > build/model_sweep/commit
-	-$(SIGNOFF) sim model/sweep.toml model_sweep --corner tt -j 1 --out build/model_sweep > build/model_sweep/run.log 2>&1
+	-$(SIGNOFF) sim model/sweep.toml model_sweep --corner tt -j 1 --out build/model_sweep/run > build/model_sweep/run.log 2>&1
 	$(PYTHON) benches/model_record.py build/model_sweep > doc/model_records.md
 
 clean:

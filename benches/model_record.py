@@ -25,7 +25,7 @@ def values(text, name):
 def main():
     build = sys.argv[1]
     commit = (read(os.path.join(build, "commit")) or "unknown").strip()
-    runs = glob.glob(os.path.join(build, "spec", "model_sweep", "*"))
+    runs = glob.glob(os.path.join(build, "run", "spec", "model_sweep", "*"))
     run = runs[0] if runs else None
     lines = [
         "# Donbia model records",

@@ -132,6 +132,15 @@ make crossings
 which writes doc/crossings.md from the runs, failures included. CROSSING_JOBS (default 2) caps the parallel
 ngspice runs.
 
+The real-number model's error over input and load and its calibration over injected offsets are run at tt,
+outside CI, by
+
+```
+make model-sweep
+```
+
+which writes doc/model_records.md from the run, failures included.
+
 The project needs the `signoff` command, which judges every row of the specification. Its last line
 decides: only SIGNOFF PASS is signed off. SIGNOFF OPEN means every item that failed is listed in
 signoff/pending with its reason.
@@ -188,10 +197,100 @@ At the crossings (doc/crossings.md, eight loads) the extracted core gave at leas
 ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
-## 5. Not built yet
+## 5. Real-number model
 
-The real-number model with its mismatch and load-step benches, the controller's own testbench and its
-OpenROAD flow, and the planted faults in the model's circuit and in the logic are not built yet. The
-planted circuit fault that is built (tests/faults/trim_cell4_extra_unit.patch) gives cell 4 of the trim DAC
-a seventeenth unit, which the trim_step row catches. Each is listed in signoff/pending,
-which CI prints.
+model/ldo_model.sv is a SystemVerilog model of the whole regulator for chip simulation in Icarus
+(`iverilog -g2012`, `vvp`). It instantiates the controller rtl/ldo_ctrl.sv as `ctrl` and integrates one
+state variable a node (EA_OUT, the Cz plate, GATE, FB and the output capacitor) at a fixed step of 1 ns.
+Each node takes a semi-implicit Euler step, with its own conductance taken at the new voltage, so the step
+stays stable wherever it is short against the node's time constant. The load step gives the same peak within
+0.01 mV at 0.5, 1 and 2 ns. No figure is typed into the model. At time zero it reads a text file of
+`name value` lines, which benches/model_params.sh writes from short block benches at the same corner and
+sample.
+
+The ports are listed below. The parameter PARAMS names the parameter file (default model.params) and
+STEP_NS sets the step.
+
+| Port  | Direction | Type        | Description                                   |
+|-------|-----------|-------------|-----------------------------------------------|
+| clk   | input     | logic       | 1 MHz clock                                   |
+| en    | input     | logic       | starts the calibration and then the loop       |
+| vin   | input     | real        | input, V                                      |
+| vref  | input     | real        | reference, V                                  |
+| iload | input     | real        | load drawn from VOUT, A                       |
+| vout  | output    | real        | output, V                                     |
+| ready | output    | logic       | loop released with its code held              |
+| trim  | output    | logic [5:0] | trim code                                     |
+
+A testbench reaches the following names inside the model.
+
+| Name     | Kind       | Use                                                                  |
+|----------|------------|----------------------------------------------------------------------|
+| ctrl     | instance   | the controller, rtl/ldo_ctrl.sv as it is                              |
+| decision | net        | latch decision into the controller, may be forced to 0 or 1           |
+| bias_ok  | logic      | power-on detector output                                              |
+| offset_v | real       | amplifier input offset in V, may be written after time zero and before EN |
+
+The model's equations are summarized below. The tables named in them are read from the parameter file.
+
+| Block             | Model                                                                                   |
+|-------------------|-----------------------------------------------------------------------------------------|
+| error amplifier   | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim) with v_d = FB - VREF - (offset_v - shift(code)). The residue r is the input that holds EA_OUT at each level, zero at THRESHOLD = VIN - drop, and I_lim is the source or sink limit at that level of EA_OUT |
+| switches          | CAL ties the input to VREF and opens Rz-Cz; EQ joins EA_OUT to THRESHOLD through its measured conductance |
+| compensation      | Rz in series with Cz to VIN; until READY the plate is held at VIN - hold drop through the hold resistance |
+| buffer            | i = I_up (1 - exp((GATE - g(EA_OUT)) / V_f)), I_up = I_fixed + I_pass / N, limited to the pull-down current at that GATE; GATE capacitance interpolated between four loads; HOLD opens the follower and adds a conductance to VIN |
+| pass device       | I = I_s (F(x_f)^2 - F(x_r)^2)(1 + lambda V_SD) / (1 + theta V_ov), F(x) = ln(1 + e^(x/2)), x_f = (V_SG - V_T + eta V_SD) / (n U_T), x_r = x_f - V_SD / (k U_T) |
+| output            | C dV_C/dt = I_pass - I_load - (VOUT - FB)/R1, VOUT = V_C + ESR C dV_C/dt                |
+| divider           | (Cff + C_FB) dFB/dt = Cff dVOUT/dt + (VOUT - FB)/R1 - FB/R2                              |
+| power-on detector | BIAS_OK rises above its rising input threshold and falls below its falling one           |
+| latch             | on each rising CLK edge with STROBE_EN, decision = (EA_OUT - THRESHOLD > latch offset)   |
+
+The parameter benches each run one short deck on the schematic blocks, as listed below. Where the netlist
+also holds the extracted core (model_step), the parameters still come from the schematic blocks, so
+model_step and model_mismatch share one model.
+
+| Deck     | Blocks                                     | Parameters                                                   |
+|----------|--------------------------------------------|--------------------------------------------------------------|
+| trim     | bias, error_amp, trim_dac, bia_buffer      | offset and the shift of each of the 64 codes, EA_OUT at THRESHOLD |
+| amp      | bias, error_amp, trim_dac, bia_buffer, pass, latch | THRESHOLD, residue over EA_OUT, gm, source and sink limits over EA_OUT, EA_OUT and FB capacitance, Rz, Cz, plate hold, EQ conductance |
+| buffer   | bias, bia_buffer, pass                     | GATE against EA_OUT, conductance and pole at GATE at 50 uA, 1, 5 and 20 mA |
+| drive    | bias, bia_buffer, pass                     | pull-up with the follower off, pull-down, HOLD conductance    |
+| pass     | pass                                       | drain current over V_SG and V_SD, fitted                      |
+| divider  | divider                                    | ratio, R1, R2, Cff                                            |
+| bias     | bias                                       | BIAS_OK rising and falling input thresholds                   |
+| latch    | latch                                      | latch offset from a ramp either way across THRESHOLD          |
+
+The output capacitor and its ESR are taken from benches/released.inc, as the regulator benches load it.
+
+Three benches use the model. model_step runs the 0.1 to 20 mA load step of benches/load_step.sp on the
+transistors (extracted core) and on the model, both released at code 100000 from their DC point, and
+prints both peaks, their settling times and the slow release. model_mismatch feeds each sample's offset,
+code offsets and divider ratio to the model, lets the controller calibrate it at 1.5 V input, and reads the
+worst error from 50 uA to 10 mA, and again at code 100000 with no calibration. `make model-sweep`, outside
+CI, writes doc/model_records.md with the error over input and load and the calibration over injected
+offsets.
+
+The figures of these benches at tt, from `signoff sim` on commit 281038c, are listed below.
+
+| Figure                                     | Transistors | Model     | Limit                      |
+|--------------------------------------------|-------------|-----------|----------------------------|
+| load step peak deviation                   | 22.16 mV    | 22.06 mV  | model within 15 % (0.43 %) |
+| settling to 1 % of the deviation           | 96.1 us     | 96.0 us   |                            |
+| output 10 us after the release             | +12.83 mV   | +13.03 mV |                            |
+| output 50 us after the release             | +11.46 mV   | +11.42 mV |                            |
+| output 200 us after the release            | -1.12 mV    | -1.46 mV  |                            |
+| within 15 mV after calibration, 20 samples |             | 20 of 20  | mean at least 0.95         |
+| worst calibrated error, 20 samples         |             | 1.48 mV   | 15 mV                      |
+| untrimmed error at code 100000, 3 sigma    |             | 8.14 mV   | 15 mV (stretch)            |
+
+The settling time is set by the Rz-Cz tail, which has not died out before the 20 mA plateau ends in either
+view.
+
+
+## 6. Not built yet
+
+The controller's own testbench and its OpenROAD flow, and the planted fault in the logic, are not built
+yet. Each is listed in signoff/pending, which CI prints. The planted circuit faults that are built are
+tests/faults/trim_cell4_extra_unit.patch, which gives cell 4 of the trim DAC a seventeenth unit and is
+caught by the trim_step row, and tests/faults/divider_lower_unit_missing.patch, which leaves the lower leg
+of the divider one unit short and is caught by vout_calibrated_mismatch.
