@@ -286,7 +286,6 @@ The figures of these benches at tt, from `signoff sim` on commit 281038c, are li
 The settling time is set by the Rz-Cz tail, which has not died out before the 20 mA plateau ends in either
 view.
 
-
 ## 6. Not built yet
 
 The controller's own testbench and its OpenROAD flow, and the planted fault in the logic, are not built
