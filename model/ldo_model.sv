@@ -128,7 +128,7 @@ module ldo_model #(
         else if (name == "output_esr")              output_esr = value;
     endtask
 
-    // A slot is written as KEY_start, KEY_step, KEY_points and KEY_N.
+    // A table is written as KEY_start, KEY_step, KEY_points and KEY_N.
     task automatic read_params();
         integer file, count, cut, slot;
         string  name, key, field;
