@@ -13,7 +13,7 @@ GDS      := build/core.gds
 FLOW_DIR := build/flow
 FLOW_GDS := $(FLOW_DIR)/results/sky130hd/ldo_ctrl/base/6_final.gds
 
-.PHONY: all sim test tools rtl layout picture flow controller-picture crossings crossing-runs plots datasheet-table clean
+.PHONY: all sim test tools rtl layout picture flow controller-picture crossings crossing-runs plots datasheet-table model-sweep clean
 
 all: rtl layout
 
@@ -148,6 +148,20 @@ plots: rtl layout $(VENV)/bin/python
 
 datasheet-table:
 	$(PYTHON) doc/characteristics.py $(SIGNOFF_RUN)
+
+# ============================================================================
+# Model sweeps, outside CI
+# ============================================================================
+# The model's error over input and load and its calibration over injected
+# offsets, at tt. doc/model_records.md is written from the run, failures
+# included, so the run's exit status is ignored here.
+
+model-sweep: tools
+	rm -rf build/model_sweep
+	mkdir -p build/model_sweep
+	-git describe --always --dirty > build/model_sweep/commit
+	-$(SIGNOFF) sim model/sweep.toml model_sweep --corner tt -j 1 --out build/model_sweep/run > build/model_sweep/run.log 2>&1
+	$(PYTHON) benches/model_record.py build/model_sweep > doc/model_records.md
 
 clean:
 	rm -rf build
