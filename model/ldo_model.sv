@@ -44,6 +44,10 @@ module ldo_model #(
     real offset_v;
     real thermal_voltage;
     real threshold_drop;
+    real fit_input;
+
+    localparam int SCALARS = 32;
+    int scalars_read = 0;
     real transconductance;
     real ea_capacitance;
     real fb_capacitance;
@@ -95,9 +99,11 @@ module ldo_model #(
     endfunction
 
     task automatic set_scalar(input string name, input real value);
+        scalars_read++;
         if      (name == "offset")                  offset_v = value;
         else if (name == "thermal_voltage")         thermal_voltage = value;
         else if (name == "threshold_drop")          threshold_drop = value;
+        else if (name == "fit_input")               fit_input = value;
         else if (name == "transconductance")        transconductance = value;
         else if (name == "ea_capacitance")          ea_capacitance = value;
         else if (name == "fb_capacitance")          fb_capacitance = value;
@@ -126,6 +132,7 @@ module ldo_model #(
         else if (name == "latch_offset")            latch_offset = value;
         else if (name == "output_capacitance")      output_capacitance = value;
         else if (name == "output_esr")              output_esr = value;
+        else                                        scalars_read--;
     endtask
 
     // A table is written as KEY_start, KEY_step, KEY_points and KEY_N.
@@ -165,6 +172,12 @@ module ldo_model #(
             end
         end
         $fclose(file);
+
+        // a parameter missing from the file would leave its value at zero
+        if (scalars_read != SCALARS) begin
+            $display("ldo_model: %0d of %0d parameters in %s", scalars_read, SCALARS, PARAMS);
+            $finish(1);
+        end
     endtask
 
     // ========================================================================
@@ -268,6 +281,13 @@ module ldo_model #(
         if (strobe_en)
             latch_state <= (ea - threshold - latch_offset) > 0.0;
 
+    // The residue table is taken at the fitting input. It follows THRESHOLD,
+    // which sits a fixed drop below VIN, so it is read at the same distance
+    // from THRESHOLD at any other input.
+    function automatic real residue(input real level);
+        return lookup(RESIDUE, level + fit_input - vin);
+    endfunction
+
     // input offset that the held code leaves, V
     function automatic real residual_offset();
         return offset_v - table_value[TRIM_SHIFT][trim];
@@ -301,7 +321,7 @@ module ldo_model #(
                     high = middle;
             end
             ea   = (low + high) / 2.0;
-            fb   = vref + net_offset + lookup(RESIDUE, ea);
+            fb   = vref + net_offset + residue(ea);
             vout = fb / divider_ratio;
         end
         plate       = ea;
@@ -352,7 +372,7 @@ module ldo_model #(
         // error amplifier
         net_offset   = offset_v - table_value[TRIM_SHIFT][trim];
         input_diff   = (cal ? 0.0 : fb - vref) - net_offset;
-        drive        = transconductance * (input_diff - lookup(RESIDUE, ea));
+        drive        = transconductance * (input_diff - residue(ea));
         source_limit = lookup(SOURCE, ea);
         sink_limit   = lookup(SINK, ea);
         if (drive >= 0.0)

@@ -91,8 +91,8 @@ module logic_tb;
         real step;
 
         lower = (at_code < 63) ? at_code : 62;
-        step  = dut.cancel_v[lower + 1] - dut.cancel_v[lower];
-        return dut.cancel_v[at_code] + share * step;
+        step  = dut.table_value[dut.TRIM_SHIFT][lower + 1] - dut.table_value[dut.TRIM_SHIFT][lower];
+        return dut.table_value[dut.TRIM_SHIFT][at_code] + share * step;
     endfunction
 
     // ========================================================================
@@ -231,12 +231,17 @@ module logic_tb;
         en = 1'b1;
     endtask
 
+    // returns once the new search has begun counting
     task automatic restart_at(input int at_edge);
+        int searches_at_restart;
+
         wait (edge_count >= at_edge);
         #100;
         en = 1'b0;
         #15000;
+        searches_at_restart = searches;
         en = 1'b1;
+        wait (searches > searches_at_restart);
     endtask
 
     string cases;
@@ -262,14 +267,14 @@ module logic_tb;
         end else if (action == "restart_wait" || action == "restart_search") begin
             power_up;
             restart_at(action == "restart_wait" ? 8 : 20);
-            wait (edge_count == 1);
+            wait (edge_count >= 1);
             wait_ready_and_settle;
             if (searches != 2) fail($sformatf("%0d searches, expected 2", searches));
         end else if (action == "restart_ready") begin
             power_up;
             wait_ready_and_settle;
             restart_at(edge_count);
-            wait (edge_count == 1);
+            wait (edge_count >= 1);
             wait_ready_and_settle;
             if (searches != 2) fail($sformatf("%0d searches, expected 2", searches));
         end else if (action == "droop_shallow" || action == "droop_deep") begin
@@ -286,14 +291,14 @@ module logic_tb;
             end else begin
                 if (resets == resets_before) fail("no reset by a droop to 0.5 V");
                 wait (searches > searches_before);
-                wait (edge_count == 1);
+                wait (edge_count >= 1);
                 wait_ready_and_settle;
             end
         end else if (action == "en_tied") begin
             en = 1'b1;
             ramp(0.0, vin_level, 100.0);
             wait (searches == 1);
-            wait (edge_count == 1);
+            wait (edge_count >= 1);
             wait_ready_and_settle;
         end else begin
             $fatal(1, "unknown action %s", action);
