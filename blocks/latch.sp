@@ -16,7 +16,7 @@ XTAIL TAIL CLKB VIN  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1    nf=1 ad=0.12
 * A pfet pair because the inputs sit near VIN minus a pfet VSG, which is too
 * low for an nfet pair at ss_cold and 1.5 V. Each gate adds about 4 fF to
 * EA_OUT or THRESHOLD, and its offset is divided by the amplifier gain.
-XINP  X    INP  TAIL VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ offset sigma about 8 mV (Pelgrom estimate)
+XINP  X    INP  TAIL VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ pair alone about 8 mV sigma; whole latch 18.4 mV over 20 samples
 XINN  Y    INN  TAIL VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.35 nf=1 ad=0.29   as=0.29   pd=2.58 ps=2.58 $ matched to XINP
 
 * regeneration

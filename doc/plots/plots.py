@@ -6,6 +6,7 @@ import argparse
 import os
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 
@@ -409,6 +410,38 @@ def write_noise(doc):
 
 
 # ============================================================================
+# Model load step
+# ============================================================================
+# The model's curve comes from the model_step bench of the sign-off
+# configuration, which runs the same step on the model at tt.
+
+MODEL_STEP_CURVE = pathlib.Path("spec", "model_step", "tt", "model_step.txt")
+
+
+def simulate_model_step(runs, commit):
+    out = runs / "model_step"
+    command = ["signoff", "sim", "signoff/donbia.toml", "model_step", "--corner", "tt", "-j", "1",
+               "--out", str(out)]
+    print("==", " ".join(command), flush=True)
+    if out.exists():
+        shutil.rmtree(out)
+    done = subprocess.run(command, capture_output=True, text=True)
+    out.mkdir(parents=True, exist_ok=True)
+    (out / "sim.log").write_text(done.stdout + done.stderr)
+    (out / "commit").write_text(commit + "\n")
+    print(done.stdout, end="", flush=True)
+    if done.returncode != 0:
+        sys.exit(f"plots: signoff sim of model_step failed, see {out / 'sim.log'}")
+
+
+def load_model_step(runs):
+    curve = runs / "model_step" / MODEL_STEP_CURVE
+    if not curve.exists():
+        sys.exit(f"plots: {curve} is missing")
+    return curve
+
+
+# ============================================================================
 # Main
 # ============================================================================
 
@@ -435,6 +468,10 @@ def main():
             write_deck(bench, runs / "decks")
         for bench in args.only:
             RUNS[bench].simulate(runs, args.jobs, commit)
+        if "load_step" in args.only and model is None:
+            simulate_model_step(runs, commit)
+    if "load_step" in args.only and model is None:
+        model = load_model_step(runs)
 
     for bench in args.only:
         RUNS[bench].load(runs)
@@ -450,7 +487,7 @@ def main():
     if "noise" in args.only:
         write_noise(doc)
     if set(args.only) == set(RUNS):
-        write_runs(doc, args.only, args.model_step)
+        write_runs(doc, args.only, args.model_step or model)
         print("wrote", doc / "plots" / "runs.md")
 
 

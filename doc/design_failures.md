@@ -149,3 +149,58 @@ With the plate at its 1 mA level and the first plateau at 50 uA, the output over
 still draining 230 to 250 us into the regulation run, 0.27 mV per 10 us at tt and 1.5 V (`signoff sim
 signoff/donbia.toml regulation --corner tt`). The loop is slowest at 50 uA and the plate must move 0.22 V
 there. The first plateau now lasts 450 us and the others 200 us; the worst drift is 0.13 mV per 10 us.
+
+## 18. Model parameters taken without the kit's mismatch setting
+
+The parameter decks of the real-number model first wrote a .spiceinit of their own into the run folder. It
+replaced the one that signoff provides and dropped the kit's HSPICE compatibility setting, which the
+mismatch models need, so the offset sigma read 2.00 mV over 20 samples against 1.37 mV, and sample 1 gave
++2.676 mV against -0.110 mV from the same deck (`signoff sim signoff/donbia.toml model_mismatch --corner tt
+--samples 20`). The decks no longer write a .spiceinit, and the rerun gives 1.37 mV again.
+
+## 19. Latch offset beyond the deck's ramp
+
+The model's latch deck ramped its input by 20 mV either way, and one sample's latch offset lay outside it
+(model_mismatch, 2 samples, sample 2). The ramp now spans 60 mV either way. Over 20 samples the latch offset
+sigma is 18.4 mV with a worst sample of -42 mV, against about 8 mV for its input pair alone. In the model at
+tt a quarter-step residual moves EA_OUT by about 90 mV in the half cycle between the release of EQ and the
+strobe, so the latch offset stays small against it.
+
+## 20. False power-on threshold in the model's bias deck
+
+The detector's output inverters crossed VIN/2 at 0.59 V on the input ramp, before the bias had started, and
+the model took that as the rising threshold of BIAS_OK (model_mismatch, sample 1). The crossings are now
+read only after the input has passed 1.0 V, and give 1.400 V rising and 1.013 V falling at tt.
+
+## 21. Pass-device fit too weak at heavy load
+
+A five-parameter forward-minus-reverse fit of the pass device from 0.1 uA gave 15.5 % rms error and -12 % at
+20 mA in saturation (model_step at tt). Channel-length modulation, mobility reduction, DIBL and a
+saturation-softening factor, fitted from 10 uA, give 4.1 % rms, and the model's load-step peak is 22.06 mV
+against 22.16 mV for the transistors.
+
+## 22. Calibration plateaus too short for the model's error read
+
+With 150 us load plateaus, the model's output still drifted 0.35 mV per 10 us and read 1.57 mV against
+0.38 mV once settled (model_mismatch, tt). The plateaus are now 300 us, with 0.058 mV per 10 us of drift.
+
+## 23. Model residue read at the wrong input
+
+The amplifier's residue table is taken at one input against the absolute level of EA_OUT, while THRESHOLD
+sits a fixed drop below VIN. With parameters fitted at 1.8 V and a case run at 1.5 V, the latch saw a
+residual about 0.4 of a step off, and 14 of 34 controller cases found the code one below the one expected
+(`signoff sim signoff/donbia.toml logic --corner tt`). The model now reads the residue at the same distance
+from THRESHOLD at any input, which leaves the fitted input itself unchanged, and every case passes.
+
+## 24. Clock uncertainty that also applied to hold
+
+A clock uncertainty of 1 ns in the controller's constraints applied to hold as well as setup, so the repair
+after the clock tree found 45 hold violations and added 80 buffers (201 cells against 121). The uncertainty
+was removed, which leaves the 5 % derate and the flow's hold margin of 0.1 ns. Hold slack is 0.18 ns at the
+fast corner with no repair.
+
+## 25. Tie cell padding given the wrong object
+
+The first flow run stopped at detailed placement (DPL-0039), because the padding of conb_1 was given the
+Liberty cell handles rather than the cell's name. The padding now names sky130_fd_sc_hd__conb_1, and only
+when such a cell is placed.
