@@ -31,6 +31,7 @@ tools:
 	@$(PYTHON) -c "import klayout.db" 2>/dev/null || { echo "error: $(PYTHON) has no klayout module (set PYTHON_EXE)"; exit 1; }
 	@test -f "$$FLOW_HOME/Makefile" || { echo "error: FLOW_HOME is not set to the OpenROAD flow (its flow folder)"; exit 1; }
 	@command -v python3 >/dev/null || { echo "error: python3 is not installed (it reads the flow reports)"; exit 1; }
+	@python3 -c "import numpy" 2>/dev/null || { echo "error: python3 has no numpy (the model's parameter fit needs it)"; exit 1; }
 
 # ============================================================================
 # Controller for d_cosim
