@@ -46,7 +46,7 @@ The blocks are listed below, one subcircuit a file.
 ## 2. Results
 
 The figures below were made by `signoff run signoff/donbia.toml` in `.ci/run` on a clean clone of main at
-b9a4386. Benches that instantiate `core` (start-up, regulation, dropout, stability, load step, quiescent,
+35fb0a0, which ended in SIGNOFF PASS for both configurations. Benches that instantiate `core` (start-up, regulation, dropout, stability, load step, quiescent,
 supply rejection, restart, en_tied, droop, bias start-up) simulate the extracted core, with the bias, pass
 device, divider, latch and controller drivers from their schematics. The trim, buffer_loop, latch_residual
 and model_mismatch benches instantiate the blocks themselves and stay on the schematic. The worst column
@@ -68,6 +68,14 @@ names the corner of the worst figure over tt, ss_cold, ss_hot and ff_hot.
 | offset_sigma (stretch) | model_mismatch | 1.37 mV sigma, 20 samples   | (tt only)                      | at most 3 mV    | schematic   |
 | buffer_stability  | buffer_loop    | 76.9 deg (50 uA), 86.8 deg (20 mA) | 76.9 deg, tt, 50 uA          | at least 45 deg | schematic   |
 | bias_startup      | bias_startup   | 7.2 us, into its consumers       | 8.0 us, ss_cold                | at most 20 us   | extracted   |
+| vout_calibrated_mismatch | model_mismatch | 20 of 20 within 15 mV, worst 1.48 mV | (tt only)          | at least 0.95   | model       |
+| error_before_trim (stretch) | model_mismatch | 8.14 mV, 3 sigma of 20 samples | (tt only)            | at most 15 mV   | model       |
+| model_agreement   | model_step     | 0.43 %, 22.06 mV against 22.16 mV | (tt only)                    | at most 15 %    | model       |
+| logic_bench       | logic          | 0 of 34 cases failed             | (no corner)                    | at most 0       | logic       |
+| logic_reset       | logic_reset    | 0 unknown output bits of 22      | (no corner)                    | at most 0       | logic       |
+| flow_route        | flow           | 0 violations                     | (no corner)                    | at most 0       | flow        |
+| flow_setup        | flow           | 396.5 ns, slow corner            | (no corner)                    | at least 0 ns   | flow        |
+| flow_hold         | flow           | 0.18 ns, fast corner             | (no corner)                    | at least 0 ns   | flow        |
 
 The project's own rows, from the second review of the plan and the review of the first circuit (Donbia
 design review, section 3), are listed below with the same run.
@@ -211,7 +219,17 @@ out one via of a trim switch, which LVS must find.
 
 ## 5. Controller
 
-The controller (rtl/ldo_ctrl.sv) is checked by two command benches with no analog corner. The logic_reset
+The controller (rtl/ldo_ctrl.sv) is checked by three command benches with no analog corner. The logic
+bench (benches/logic.sh) takes the model's parameters at tt, builds tests/logic_tb.sv around the
+real-number model of section 6, and runs every case typed in tests/cases/ from power-up, four at a time.
+The testbench checks the phase timing cycle by cycle from the rise of EN and BIAS_OK, every trial code,
+that each bit is kept as the inverse of its decision, the code expected for the case and, where the offset
+lies inside the trim span, the output within 15 mV after READY. The cases place the offset a quarter or
+half step from the cancelling point of codes across the span and beyond both ends, drop EN in the wait, in
+the search and after READY, droop the input to 1.25 V (no reset allowed) and to 0.5 V (brown-out), tie EN
+to VIN, and hold the decision at 0 or 1. The bench prints the count of failing cases and names each one.
+
+The logic_reset
 bench runs it alone in Icarus with tests/logic_reset_tb.sv. Two copies start with every input unknown.
 The first is reset by EN and BIAS_OK low, the second by BIAS_OK low with EN tied high, each for ten cycles
 of a running clock. DECISION stays unknown until the latch is first strobed. The bench counts the output
@@ -233,13 +251,14 @@ falling edge of CLK and the latch fires on the rising edge.
 | EN, BIAS_OK  | not timed                                         | asynchronous, taken in by a two-stage synchroniser |
 | every output | settled 100 ns before the rising edge, 10 fF load | trim code and EQ settle before the latch fires     |
 
-The figures below were made by `signoff sim signoff/donbia.toml logic_reset --corner tt` and
-`signoff sim signoff/donbia.toml flow --corner tt`. The setup and hold slacks are the worst over both
+The figures below were made by the sign-off run of section 2 (35fb0a0). The setup and hold slacks are the
+worst over both
 corners in the final report of the flow, and the bench fails unless the worst setup path lies at the slow
 corner and the worst hold path at the fast corner.
 
 | Row or item | Figure                                                      | Source                                | Limit         |
 |-------------|-------------------------------------------------------------|---------------------------------------|---------------|
+| logic_bench | 0 of 34 cases failed                                        | logic bench                           | at most 0     |
 | logic_reset | 0 unknown output bits of 22                                 | Icarus log                            | at most 0     |
 | flow_route  | 0 violations                                                | 5_route_drc.rpt                       | at most 0     |
 | flow_setup  | 396.48 ns, slow corner                                      | 6_report.json, corner in 6_finish.rpt | at least 0 ns |
@@ -289,7 +308,7 @@ The model's equations are summarized below. The tables named in them are read fr
 
 | Block             | Model                                                                                   |
 |-------------------|-----------------------------------------------------------------------------------------|
-| error amplifier   | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim) with v_d = FB - VREF - (offset_v - shift(code)). The residue r is the input that holds EA_OUT at each level, zero at THRESHOLD = VIN - drop, and I_lim is the source or sink limit at that level of EA_OUT |
+| error amplifier   | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim) with v_d = FB - VREF - (offset_v - shift(code)). The residue r is the input that holds EA_OUT at each level, zero at THRESHOLD = VIN - drop and read at the same distance from THRESHOLD at any input, and I_lim is the source or sink limit at that level of EA_OUT |
 | switches          | CAL ties the input to VREF and opens Rz-Cz; EQ joins EA_OUT to THRESHOLD through its measured conductance |
 | compensation      | Rz in series with Cz to VIN; until READY the plate is held at VIN - hold drop through the hold resistance |
 | buffer            | i = I_up (1 - exp((GATE - g(EA_OUT)) / V_f)), I_up = I_fixed + I_pass / N, limited to the pull-down current at that GATE; GATE capacitance interpolated between four loads; HOLD opens the follower and adds a conductance to VIN |
@@ -324,7 +343,7 @@ worst error from 50 uA to 10 mA, and again at code 100000 with no calibration. `
 CI, writes doc/model_records.md with the error over input and load and the calibration over injected
 offsets.
 
-The figures of these benches at tt, from `signoff sim` on commit 281038c, are listed below.
+The figures of these benches at tt, from the sign-off run of section 2 (35fb0a0), are listed below.
 
 | Figure                                     | Transistors | Model     | Limit                      |
 |--------------------------------------------|-------------|-----------|----------------------------|
@@ -335,15 +354,22 @@ The figures of these benches at tt, from `signoff sim` on commit 281038c, are li
 | output 200 us after the release            | -1.12 mV    | -1.46 mV  |                            |
 | within 15 mV after calibration, 20 samples |             | 20 of 20  | mean at least 0.95         |
 | worst calibrated error, 20 samples         |             | 1.48 mV   | 15 mV                      |
+| codes found, 20 samples                    |             | 26 to 37  |                            |
 | untrimmed error at code 100000, 3 sigma    |             | 8.14 mV   | 15 mV (stretch)            |
 
 The settling time is set by the Rz-Cz tail, which has not died out before the 20 mA plateau ends in either
 view.
 
-## 7. Not built yet
+## 7. Planted faults
 
-The controller's self-checking testbench around the model and the planted fault in the logic are not
-built yet. Each is listed in signoff/pending, which CI prints. The planted circuit faults that are built
-are tests/faults/trim_cell4_extra_unit.patch, which gives cell 4 of the trim DAC a seventeenth unit and is
-caught by the trim_step row, and tests/faults/divider_lower_unit_missing.patch, which leaves the lower leg
-of the divider one unit short and is caught by vout_calibrated_mismatch.
+Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a
+deliberate test bug. The three faults and the rows that catch them in the run of section 2 are listed below.
+
+| Patch                                          | Bug                                                        | Caught by                |
+|------------------------------------------------|------------------------------------------------------------|--------------------------|
+| tests/faults/trim_cell4_extra_unit.patch       | cell 4 of the trim DAC has a seventeenth unit              | trim_step                |
+| tests/faults/divider_lower_unit_missing.patch  | the lower leg of the divider is one unit short             | vout_calibrated_mismatch |
+| tests/faults/ctrl_index_stepped_early.patch    | the search stores each decision at the next lower bit      | logic_bench              |
+| tests/faults/trim_switch_open_via.patch        | one via of a trim switch is left out of the core's layout  | core LVS                 |
+
+signoff/pending holds no item after that run.
