@@ -252,9 +252,8 @@ falling edge of CLK and the latch fires on the rising edge.
 | every output | settled 100 ns before the rising edge, 10 fF load | trim code and EQ settle before the latch fires     |
 
 The figures below were made by the sign-off run of section 2 (35fb0a0). The setup and hold slacks are the
-worst over both
-corners in the final report of the flow, and the bench fails unless the worst setup path lies at the slow
-corner and the worst hold path at the fast corner.
+worst over both corners in the final report of the flow, and the bench fails unless the worst setup path
+lies at the slow corner and the worst hold path at the fast corner.
 
 | Row or item | Figure                                                      | Source                                | Limit         |
 |-------------|-------------------------------------------------------------|---------------------------------------|---------------|
