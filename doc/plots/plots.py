@@ -358,7 +358,8 @@ def write_runs(doc, chosen, model):
             continue
         run = RUNS[bench]
         if bench == "load_step" and model:
-            note = f"model curve from {model}"
+            generated = pathlib.Path(model).parts[-len(MODEL_STEP_CURVE.parts):] == MODEL_STEP_CURVE.parts
+            note = "model curve from model_step, tt" if generated else f"model curve from {model}"
         points = f"`{run.at}`" if run.at else "-"
         rows.append((f"doc/{png}", run.commit, bench, ", ".join(run.corners), points, note or "-"))
     lines += table(rows)

@@ -146,48 +146,49 @@ the parameters of every run with the figures quoted here.
 ![Load step](curve_load_step.png)
 
 VOUT and GATE through a 0.1 to 20 mA step with 100 ns edges and its release, on the transistors with the
-extracted core. Run: 5b7f226, load_step, tt.
+extracted core, with the real-number model's VOUT under the same step drawn over it (section 7). Run:
+35fb0a0, load_step and model_step, tt.
 
 ### 4.2 Loop gain
 
 ![Loop gain](curve_loop_gain.png)
 
 Loop gain and phase with the loop cut at EA_OUT by Middlebrook's double injection, at 50 uA and 20 mA. Run:
-5b7f226, stability, tt, iload 50u and 20m.
+35fb0a0, stability, tt, iload 50u and 20m.
 
 ### 4.3 Supply rejection
 
 ![Supply rejection](curve_psrr.png)
 
-Rejection of a small signal on VIN at the output under a 20 mA load. Run: 5b7f226, psrr, tt.
+Rejection of a small signal on VIN at the output under a 20 mA load. Run: 35fb0a0, psrr, tt.
 
 ### 4.4 Start-up
 
 ![Start-up](curve_startup.png)
 
 VIN, VOUT, READY and the trim code after a 10 us input ramp to 1.5 V with EN raised at its end and a 1 mA
-load. Run: 5b7f226, startup, tt, vdd 1.5.
+load. Run: 35fb0a0, startup, tt, vdd 1.5.
 
 ### 4.5 Trim transfer
 
 ![Trim transfer](curve_trim.png)
 
 Input-referred offset of the amplifier at every trim code, read by a servo on FB that balances EA_OUT against
-THRESHOLD. Run: 5b7f226, trim, tt.
+THRESHOLD. Run: 35fb0a0, trim, tt.
 
 ### 4.6 Dropout
 
 ![Dropout](curve_dropout.png)
 
 Input minus output where the output has fallen 12 mV below its value at 1.8 V input, against load. Run:
-5b7f226, dropout, tt and ss_hot, iload 2m to 20m.
+35fb0a0, dropout, tt and ss_hot, iload 2m to 20m.
 
 ### 4.7 Output error over load
 
 ![Output error over load](curve_regulation.png)
 
 Output error at 1.5 V input from 50 uA to 20 mA with the code found at start-up held, at the four corners.
-Each point is the mean of the last 20 us of a 200 us plateau. Run: 5b7f226, regulation, tt, ss_cold, ss_hot
+Each point is the mean of the last 20 us of a 200 us plateau. Run: 35fb0a0, regulation, tt, ss_cold, ss_hot
 and ff_hot, vdd 1.5, with a 20 mA plateau added after the bench's five.
 
 ### 4.8 Output noise
@@ -197,7 +198,7 @@ and ff_hot, vdd 1.5, with a 20 mA plateau added after the bench's five.
 Output noise density at 1 mA with the loop released, the code held at mid-scale and the latch clock low. The
 figure is an estimate from a small-signal .noise analysis, because ngspice has no periodic noise analysis and
 its devices are silent in transient. Integrated from 10 Hz to 100 kHz it gives 35.8 uV rms. The poly resistors
-were checked to make thermal noise in the same run. Run: 5b7f226, noise, tt.
+were checked to make thermal noise in the same run. Run: 35fb0a0, noise, tt.
 
 ## 5. Operation
 
@@ -225,7 +226,7 @@ the bit under test. After the LSB the code is held, CAL and HOLD are released an
 asserted 32 cycles later, when the plate is joined to the network.
 
 The start-up time line at tt with a 1.5 V input and 1 mA is listed below, measured from the start of the input
-ramp (5b7f226, startup, tt, vdd 1.5).
+ramp (35fb0a0, startup, tt, vdd 1.5).
 
 | Step                                        | Time (us) |
 |---------------------------------------------|-----------|
@@ -313,7 +314,7 @@ the controller runs) and fast (ff, -40 C, 1.95 V), with a 1 MHz clock, a 5 % der
 The flow's figures are rows flow_route, flow_setup and flow_hold of section 3. The slacks are read from the
 flow's final report, and the bench fails unless the worst setup path lies at the slow corner and the worst hold
 path at the fast corner. The controller has 121 standard cells, 24 of them flip-flops, and 48 tap cells
-(`signoff sim signoff/donbia.toml flow --corner tt` on commit fa1df33).
+(flow bench in `signoff run` on commit 35fb0a0).
 
 The controller is verified by two command benches in Icarus. The logic_reset bench starts it with every input
 unknown, resets it by EN and BIAS_OK or by BIAS_OK alone, and counts the outputs that are still unknown. The
@@ -438,7 +439,7 @@ whole trim span a quarter step apart. Its results are in the Donbia model record
 ![Core layout](core_layout.png)
 
 The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell by a klayout.db
-script. Its figures from `signoff run signoff/core.toml` on commit 34c6696 (SIGNOFF PASS) are listed below.
+script. Its figures from `signoff run signoff/core.toml` on commit 35fb0a0 (SIGNOFF PASS) are listed below.
 
 | Item                            | Figure                                |
 |---------------------------------|---------------------------------------|
@@ -452,9 +453,10 @@ script. Its figures from `signoff run signoff/core.toml` on commit 34c6696 (SIGN
 
 ![Controller layout](controller_layout.png)
 
-The controller's layout from the stock OpenROAD flow is shown above (`make controller-picture`, flow run on
-commit fa1df33). Its core area is 3744 um2 in a die of 65.2 um by 65.2 um, with 121 standard cells and 48 tap
-cells.
+The controller's layout from the stock OpenROAD flow is shown above (`make controller-picture`, picture from
+a flow run on commit fa1df33, whose controller and flow files are those of 35fb0a0). In the flow bench of
+`signoff run` on commit 35fb0a0 its core area is 3744 um2 in a die of 65.2 um by 65.2 um, with 121 standard
+cells and 48 tap cells.
 
 ## 9. Not met
 

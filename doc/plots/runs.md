@@ -6,63 +6,63 @@ Each picture was made from the run listed below, a `signoff sim doc/plots/plots.
 
 | Picture                  | Commit  | Bench      | Corner                      | Points                    | Conditions                                     |
 |--------------------------|---------|------------|-----------------------------|---------------------------|------------------------------------------------|
-| doc/curve_load_step.png  | 5b7f226 | load_step  | tt                          | -                         | 0.1 to 20 mA, 100 ns edges                     |
-| doc/curve_loop_gain.png  | 5b7f226 | stability  | tt                          | `iload=50u,20m`           | loop cut at EA_OUT                             |
-| doc/curve_psrr.png       | 5b7f226 | psrr       | tt                          | -                         | 20 mA                                          |
-| doc/curve_startup.png    | 5b7f226 | startup    | tt                          | `vdd=1.5`                 | 10 us ramp, 1 mA                               |
-| doc/curve_trim.png       | 5b7f226 | trim       | tt                          | -                         | servo on FB                                    |
-| doc/curve_dropout.png    | 5b7f226 | dropout    | tt, ss_hot                  | `iload=2m,5m,10m,15m,20m` | load as a parameter, input swept down to 1.1 V |
-| doc/curve_regulation.png | 5b7f226 | regulation | tt, ss_cold, ss_hot, ff_hot | `vdd=1.5`                 | 20 mA plateau added after the bench's five     |
-| doc/curve_noise.png      | 5b7f226 | noise      | tt                          | -                         | 1 mA, code 32, .noise 10 Hz to 100 kHz         |
+| doc/curve_load_step.png  | 35fb0a0 | load_step  | tt                          | -                         | model curve from model_step, tt                |
+| doc/curve_loop_gain.png  | 35fb0a0 | stability  | tt                          | `iload=50u,20m`           | loop cut at EA_OUT                             |
+| doc/curve_psrr.png       | 35fb0a0 | psrr       | tt                          | -                         | 20 mA                                          |
+| doc/curve_startup.png    | 35fb0a0 | startup    | tt                          | `vdd=1.5`                 | 10 us ramp, 1 mA                               |
+| doc/curve_trim.png       | 35fb0a0 | trim       | tt                          | -                         | servo on FB                                    |
+| doc/curve_dropout.png    | 35fb0a0 | dropout    | tt, ss_hot                  | `iload=2m,5m,10m,15m,20m` | load as a parameter, input swept down to 1.1 V |
+| doc/curve_regulation.png | 35fb0a0 | regulation | tt, ss_cold, ss_hot, ff_hot | `vdd=1.5`                 | 20 mA plateau added after the bench's five     |
+| doc/curve_noise.png      | 35fb0a0 | noise      | tt                          | -                         | 1 mA, code 32, .noise 10 Hz to 100 kHz         |
 
 The figures quoted in the datasheet from these runs are listed below.
 
 | Figure            | Value     | Run                                 |
 |-------------------|-----------|-------------------------------------|
-| peak_deviation_mv | 22.16     | load_step tt, 5b7f226               |
-| undershoot_mv     | 22.16     | load_step tt, 5b7f226               |
-| overshoot_mv      | 19.38     | load_step tt, 5b7f226               |
-| phase_margin_deg  | 63.68     | stability tt iload=50u, 5b7f226     |
-| unity_gain_hz     | 5428      | stability tt iload=50u, 5b7f226     |
-| loop_gain_dc_db   | 78.59     | stability tt iload=50u, 5b7f226     |
-| phase_margin_deg  | 78.22     | stability tt iload=20m, 5b7f226     |
-| unity_gain_hz     | 4.038e+05 | stability tt iload=20m, 5b7f226     |
-| loop_gain_dc_db   | 78.44     | stability tt iload=20m, 5b7f226     |
-| psrr_1k_db        | 60.56     | psrr tt, 5b7f226                    |
-| psrr_100k_db      | 53.14     | psrr tt, 5b7f226                    |
-| search_start_us   | 25.01     | startup tt vdd=1.5, 5b7f226         |
-| search_end_us     | 36.01     | startup tt vdd=1.5, 5b7f226         |
-| cross_1188_us     | 47.25     | startup tt vdd=1.5, 5b7f226         |
-| ready_us          | 68.01     | startup tt vdd=1.5, 5b7f226         |
-| settle_time_us    | 47.25     | startup tt vdd=1.5, 5b7f226         |
-| vout_error_mv     | 0.162     | startup tt vdd=1.5, 5b7f226         |
-| trim_code         | 31        | startup tt vdd=1.5, 5b7f226         |
-| step_max_mv       | 0.5178    | trim tt, 5b7f226                    |
-| step_min_mv       | 0.5008    | trim tt, 5b7f226                    |
-| span_mv           | 32.08     | trim tt, 5b7f226                    |
-| dropout_mv        | 11.54     | dropout tt iload=2m, 5b7f226        |
-| dropout_mv        | 28.26     | dropout tt iload=5m, 5b7f226        |
-| dropout_mv        | 54.99     | dropout tt iload=10m, 5b7f226       |
-| dropout_mv        | 80.62     | dropout tt iload=15m, 5b7f226       |
-| dropout_mv        | 105.4     | dropout tt iload=20m, 5b7f226       |
-| dropout_mv        | 13.47     | dropout ss_hot iload=2m, 5b7f226    |
-| dropout_mv        | 33.09     | dropout ss_hot iload=5m, 5b7f226    |
-| dropout_mv        | 64.6      | dropout ss_hot iload=10m, 5b7f226   |
-| dropout_mv        | 94.87     | dropout ss_hot iload=15m, 5b7f226   |
-| dropout_mv        | 124.1     | dropout ss_hot iload=20m, 5b7f226   |
-| vout_error_mv     | 0.607     | regulation tt vdd=1.5, 5b7f226      |
-| error_20m_mv      | -0.728    | regulation tt vdd=1.5, 5b7f226      |
-| trim_code         | 31        | regulation tt vdd=1.5, 5b7f226      |
-| vout_error_mv     | 0.788     | regulation ss_cold vdd=1.5, 5b7f226 |
-| error_20m_mv      | -1.131    | regulation ss_cold vdd=1.5, 5b7f226 |
-| trim_code         | 31        | regulation ss_cold vdd=1.5, 5b7f226 |
-| vout_error_mv     | 0.833     | regulation ss_hot vdd=1.5, 5b7f226  |
-| error_20m_mv      | -0.749    | regulation ss_hot vdd=1.5, 5b7f226  |
-| trim_code         | 31        | regulation ss_hot vdd=1.5, 5b7f226  |
-| vout_error_mv     | 0.566     | regulation ff_hot vdd=1.5, 5b7f226  |
-| error_20m_mv      | -0.734    | regulation ff_hot vdd=1.5, 5b7f226  |
-| trim_code         | 31        | regulation ff_hot vdd=1.5, 5b7f226  |
-| noise_uv_rms      | 35.76     | noise tt, 5b7f226                   |
-| noise_1k_nv       | 303.6     | noise tt, 5b7f226                   |
-| noise_10k_nv      | 149.5     | noise tt, 5b7f226                   |
-| poly_noise_ratio  | 1         | noise tt, 5b7f226                   |
+| peak_deviation_mv | 22.16     | load_step tt, 35fb0a0               |
+| undershoot_mv     | 22.16     | load_step tt, 35fb0a0               |
+| overshoot_mv      | 19.38     | load_step tt, 35fb0a0               |
+| phase_margin_deg  | 63.68     | stability tt iload=50u, 35fb0a0     |
+| unity_gain_hz     | 5428      | stability tt iload=50u, 35fb0a0     |
+| loop_gain_dc_db   | 78.59     | stability tt iload=50u, 35fb0a0     |
+| phase_margin_deg  | 78.22     | stability tt iload=20m, 35fb0a0     |
+| unity_gain_hz     | 4.038e+05 | stability tt iload=20m, 35fb0a0     |
+| loop_gain_dc_db   | 78.44     | stability tt iload=20m, 35fb0a0     |
+| psrr_1k_db        | 60.56     | psrr tt, 35fb0a0                    |
+| psrr_100k_db      | 53.14     | psrr tt, 35fb0a0                    |
+| search_start_us   | 25.01     | startup tt vdd=1.5, 35fb0a0         |
+| search_end_us     | 36.01     | startup tt vdd=1.5, 35fb0a0         |
+| cross_1188_us     | 47.25     | startup tt vdd=1.5, 35fb0a0         |
+| ready_us          | 68.01     | startup tt vdd=1.5, 35fb0a0         |
+| settle_time_us    | 47.25     | startup tt vdd=1.5, 35fb0a0         |
+| vout_error_mv     | 0.162     | startup tt vdd=1.5, 35fb0a0         |
+| trim_code         | 31        | startup tt vdd=1.5, 35fb0a0         |
+| step_max_mv       | 0.5178    | trim tt, 35fb0a0                    |
+| step_min_mv       | 0.5008    | trim tt, 35fb0a0                    |
+| span_mv           | 32.08     | trim tt, 35fb0a0                    |
+| dropout_mv        | 11.54     | dropout tt iload=2m, 35fb0a0        |
+| dropout_mv        | 28.26     | dropout tt iload=5m, 35fb0a0        |
+| dropout_mv        | 54.99     | dropout tt iload=10m, 35fb0a0       |
+| dropout_mv        | 80.62     | dropout tt iload=15m, 35fb0a0       |
+| dropout_mv        | 105.4     | dropout tt iload=20m, 35fb0a0       |
+| dropout_mv        | 13.47     | dropout ss_hot iload=2m, 35fb0a0    |
+| dropout_mv        | 33.09     | dropout ss_hot iload=5m, 35fb0a0    |
+| dropout_mv        | 64.6      | dropout ss_hot iload=10m, 35fb0a0   |
+| dropout_mv        | 94.87     | dropout ss_hot iload=15m, 35fb0a0   |
+| dropout_mv        | 124.1     | dropout ss_hot iload=20m, 35fb0a0   |
+| vout_error_mv     | 0.607     | regulation tt vdd=1.5, 35fb0a0      |
+| error_20m_mv      | -0.728    | regulation tt vdd=1.5, 35fb0a0      |
+| trim_code         | 31        | regulation tt vdd=1.5, 35fb0a0      |
+| vout_error_mv     | 0.788     | regulation ss_cold vdd=1.5, 35fb0a0 |
+| error_20m_mv      | -1.131    | regulation ss_cold vdd=1.5, 35fb0a0 |
+| trim_code         | 31        | regulation ss_cold vdd=1.5, 35fb0a0 |
+| vout_error_mv     | 0.833     | regulation ss_hot vdd=1.5, 35fb0a0  |
+| error_20m_mv      | -0.749    | regulation ss_hot vdd=1.5, 35fb0a0  |
+| trim_code         | 31        | regulation ss_hot vdd=1.5, 35fb0a0  |
+| vout_error_mv     | 0.566     | regulation ff_hot vdd=1.5, 35fb0a0  |
+| error_20m_mv      | -0.734    | regulation ff_hot vdd=1.5, 35fb0a0  |
+| trim_code         | 31        | regulation ff_hot vdd=1.5, 35fb0a0  |
+| noise_uv_rms      | 35.76     | noise tt, 35fb0a0                   |
+| noise_1k_nv       | 303.6     | noise tt, 35fb0a0                   |
+| noise_10k_nv      | 149.5     | noise tt, 35fb0a0                   |
+| poly_noise_ratio  | 1         | noise tt, 35fb0a0                   |
