@@ -470,5 +470,7 @@ by a row, and are given for the user.
 | follower share at 20 mA   | below 0.5 at the three 1.5 V cold crossings, where the floor assist carries the gate as designed (Donbia crossings record) |
 | settling after a 20 mA step | the output comes within 1 % of the undershoot (0.22 mV) of its level at the end of the 100 us plateau only 96 us after the step, in the transistors and in the model alike, because the Rz-Cz tail is slow (section 7) |
 | model off its fitting input | every table but the residue is taken at one input, so the model is compared with the transistors at that input only (model_step at the corner's input, model_mismatch at 1.5 V) |
+| model_mismatch inputs     | each sample's offset and trim table come from a DC deck at the corner's 1.8 V while the model runs at 1.5 V; the trim table differs by up to 0.27 mV between those inputs at the ends of the code range and by under 0.01 mV near mid-scale |
+| model input source        | the model's testbenches drive VIN from an ideal source, while the transistor benches have 0.1 Ohm in series with the input |
 
 The no-load figures come from `signoff sim signoff/donbia.toml quiescent --corner ff_hot` on commit b9a4386.
