@@ -85,7 +85,15 @@ op
 let quarter = i(vtrim)/120
 let unit_current_na = 1e9*i(vtrim)/60
 set unit_current_na = $&unit_current_na
-dc Iresid -200n 200n 0.5n
+* Most DC points here need gmin stepping, so a sweep in 5 nA steps finds
+* the balance and one in 0.5 nA steps, on the grid from -200 nA, reads it
+* over 20 nA about it.
+dc Iresid -200n 200n 5n
+let imbalance = v(ea_out) - v(threshold)
+meas dc balance_coarse when imbalance=0 cross=1
+let fine_from = -200e-9 + 0.5e-9*floor((balance_coarse + 190e-9)/0.5e-9)
+let fine_to = fine_from + 20e-9
+dc Iresid $&fine_from $&fine_to 0.5n
 let imbalance = v(ea_out) - v(threshold)
 meas dc balance when imbalance=0 cross=1
 let balance_na = 1e9*balance

@@ -64,7 +64,14 @@ DECK
 # ============================================================================
 # Run and figures
 # ============================================================================
-( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 ) || fail "ngspice stopped, see $log"
+# The DC deck and the parameter benches run at once, each ngspice on one
+# thread.
+( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 ) &
+deck_job=$!
+sh benches/model_params.sh "$model_input" "$dir/bench.params" &
+params_job=$!
+wait "$deck_job" || fail "ngspice stopped, see $log"
+wait "$params_job" || fail "the parameter benches failed"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$log"; then
   fail "ngspice reported an error, see $log"
 fi
@@ -83,7 +90,6 @@ done
 # ============================================================================
 # The sample's own offset, code offsets and divider ratio replace those of
 # the parameter benches. A 5 ns step reads the same settled levels as 1 ns.
-sh benches/model_params.sh "$model_input" "$dir/bench.params"
 awk -v ratio="$divider_ratio" -v offsets="$dir/code_offsets.txt" '
   BEGIN {
     while ((getline entry < offsets) > 0) {
@@ -113,18 +119,27 @@ awk -v ratio="$divider_ratio" -v offsets="$dir/code_offsets.txt" '
 iverilog -g2012 -P model_error_tb.STEP_NS=5 -o "$dir/model_error.vvp" tests/model_error_tb.sv model/ldo_model.sv rtl/ldo_ctrl.sv \
   || fail "the model does not compile"
 
+# The calibrated and the untrimmed runs go at once.
+model_run() {
+  name=$1
+  shift
+  ( cd "$dir" && vvp -n model_error.vvp +vin="$model_input" "$@" ) > "$dir/model_$name.log" 2>&1
+}
+
 error_of() {
-  ( cd "$dir" && vvp -n model_error.vvp +vin="$model_input" "$@" ) > "$dir/model_$run.log" 2>&1 \
-    || fail "the model run failed, see $dir/model_$run.log"
-  value=$(sed -n "s/^error_mv = \(.*\)$/\1/p" "$dir/model_$run.log")
-  [ -n "$value" ] || fail "the model gave no error, see $dir/model_$run.log"
+  value=$(sed -n "s/^error_mv = \(.*\)$/\1/p" "$dir/model_$1.log")
+  [ -n "$value" ] || fail "the model gave no error, see $dir/model_$1.log"
   echo "$value"
 }
 
-run=calibrated
-error_calibrated=$(error_of)
-run=untrimmed
-error_untrimmed=$(error_of +untrimmed)
+model_run calibrated &
+calibrated_job=$!
+model_run untrimmed +untrimmed &
+untrimmed_job=$!
+wait "$calibrated_job" || fail "the model run failed, see $dir/model_calibrated.log"
+wait "$untrimmed_job" || fail "the model run failed, see $dir/model_untrimmed.log"
+error_calibrated=$(error_of calibrated)
+error_untrimmed=$(error_of untrimmed)
 
 echo "error_calibrated_mv = $error_calibrated"
 echo "error_untrimmed_mv = $error_untrimmed"

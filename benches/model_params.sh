@@ -30,6 +30,27 @@ run() {
   fi
 }
 
+# Decks that do not depend on each other run at once, each ngspice on one
+# thread; start NAME runs a deck in the background and finish waits for it.
+started=""
+start() {
+  run "$1" &
+  started="$started $!:$1"
+}
+
+# finish NAME... waits for those decks, finish alone for every one started.
+finish() {
+  remaining=""
+  for job in $started; do
+    name=${job#*:}
+    case " $* " in
+      "  " | *" $name "*) wait "${job%%:*}" || fail "the deck $name.sp failed" ;;
+      *) remaining="$remaining $job" ;;
+    esac
+  done
+  started=$remaining
+}
+
 header() {
   echo "* model_params $1"
   echo ".include \"$SIGNOFF_HEADER\""
@@ -77,15 +98,16 @@ wrdata trim_table.txt offset_code
 .end
 DECK
 } | fill > "$dir/trim.sp"
-run trim
+start trim
 
 # ============================================================================
 # Error amplifier
 # ============================================================================
 # EA_OUT is forced. With the servo on, FB moves until EA_OUT draws no current,
-# which gives the input-referred residue at each level of EA_OUT.
-{
-  header "error amplifier"
+# which gives the input-referred residue at each level of EA_OUT. Each deck
+# below starts from this circuit and its balance at THRESHOLD.
+amp_deck() {
+  header "$1"
   cat <<'DECK'
 Vsupply    vin              0         {vin_fit}
 Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
@@ -138,13 +160,36 @@ op
 let value = v(fb) - v(vref)
 set offset_mid = $&value
 echo "offset_mid = $offset_mid"
+DECK
+}
 
-* residue over the range of EA_OUT
-dc Vea 0.2 @TOP@ 0.025
-let residue = v(fb) - v(vref)
-wrdata residue.txt residue
+# The residue over the range of EA_OUT, 0.2 V to @TOP@ in 25 mV steps, takes
+# most of the amplifier's time, so three decks share its points.
+levels=$(awk -v top="$(calc "$vin - 0.3")" 'BEGIN { print int((top - 0.2) / 0.025 + 0.5) + 1 }')
+residue_parts="residue_1 residue_2 residue_3"
+first=0
+part=0
+for name in $residue_parts; do
+  part=$((part + 1))
+  last=$((levels * part / 3 - 1))
+  {
+    amp_deck "error amplifier, $name"
+    echo "dc Vea $(calc "0.2 + 0.025 * $first") $(calc "0.2 + 0.025 * $last") 0.025"
+    echo "let residue = v(fb) - v(vref)"
+    echo "wrdata $name.txt residue"
+    echo ".endc"
+    echo ".end"
+  } | fill > "$dir/$name.sp"
+  start "$name"
+  first=$((last + 1))
+done
 
-* transconductance and output current limits, servo off
+# transfer and output range, decks of their own
+{
+  amp_deck "error amplifier, transfer"
+  cat <<'DECK'
+
+* transconductance, servo off
 alter Vservo dc = 0
 alter Vea dc = $threshold
 let value = $offset_mid - 0.1
@@ -154,8 +199,22 @@ set high = $&value
 dc Vdiff $low $high 0.002
 let current = -i(Vea)
 wrdata transfer.txt current
+.endc
+.end
+DECK
+} | fill > "$dir/amp_transfer.sp"
+start amp_transfer
 
-* output range with a large input either way
+{
+  amp_deck "error amplifier, output range"
+  cat <<'DECK'
+
+* output current limits with a large input either way, servo off
+alter Vservo dc = 0
+let value = $offset_mid - 0.1
+set low = $&value
+let value = $offset_mid + 0.1
+set high = $&value
 alter Vdiff dc = $high
 dc Vea 0.02 @VIN@ 0.01
 let current = -i(Vea)
@@ -164,6 +223,18 @@ alter Vdiff dc = $low
 dc Vea 0.02 @VIN@ 0.01
 let current = -i(Vea)
 wrdata range_low.txt current
+.endc
+.end
+DECK
+} | fill > "$dir/amp_range.sp"
+start amp_range
+
+{
+  amp_deck "error amplifier"
+  cat <<'DECK'
+
+* servo off
+alter Vservo dc = 0
 
 * output and input capacitance at 10 MHz, balanced
 alter Vdiff dc = $offset_mid
@@ -241,9 +312,7 @@ echo "eq_conductance = $&eq_conductance"
 .end
 DECK
 } | fill > "$dir/amp.sp"
-run amp
-
-threshold=$(figure amp threshold)
+start amp
 
 # ============================================================================
 # Buffer and pass gate
@@ -293,7 +362,7 @@ end
 .end
 DECK
 } | fill > "$dir/buffer.sp"
-run buffer
+start buffer
 
 # ============================================================================
 # Buffer drive
@@ -333,7 +402,7 @@ wrdata pull_hold.txt pull
 .end
 DECK
 } | fill > "$dir/drive.sp"
-run drive
+start drive
 
 # ============================================================================
 # Pass device
@@ -354,7 +423,7 @@ wrdata pass_sweep.txt v(vout) pass_current
 .end
 DECK
 } | fill > "$dir/pass.sp"
-run pass
+start pass
 
 # ============================================================================
 # Divider
@@ -381,7 +450,7 @@ echo "divider_admittance_1meg_im = $&y_im"
 .end
 DECK
 } | fill > "$dir/divider.sp"
-run divider
+start divider
 
 # ============================================================================
 # Power-on detector
@@ -412,7 +481,11 @@ echo "bias_ok_falling = $&falling"
 .end
 DECK
 } | fill > "$dir/bias.sp"
-run bias
+start bias
+
+# THRESHOLD for the latch deck comes from the amplifier's balance.
+finish amp
+threshold=$(figure amp threshold)
 
 # ============================================================================
 # Latch offset
@@ -444,7 +517,11 @@ echo "latch_down = $&down_offset"
 .end
 DECK
 } | fill > "$dir/latch.sp"
-run latch
+start latch
+finish
+for name in $residue_parts; do
+  cat "$dir/$name.txt"
+done > "$dir/residue.txt"
 
 # ============================================================================
 # Parameters

@@ -36,8 +36,14 @@ wrdata transistor_step.txt v(vout)
 .end
 DECK
 } > "$dir/transistor_step.sp"
-( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b transistor_step.sp > transistor_step.log 2>&1 ) \
-  || fail "ngspice stopped, see $dir/transistor_step.log"
+# The transistor step and the parameter benches run at once, each ngspice
+# on one thread.
+( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b transistor_step.sp > transistor_step.log 2>&1 ) &
+transistor_job=$!
+sh benches/model_params.sh "$SIGNOFF_VDD" "$dir/model.params" &
+params_job=$!
+wait "$transistor_job" || fail "ngspice stopped, see $dir/transistor_step.log"
+wait "$params_job" || fail "the parameter benches failed"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/transistor_step.log"; then
   fail "ngspice reported an error, see $dir/transistor_step.log"
 fi
@@ -45,7 +51,6 @@ fi
 # ============================================================================
 # Model
 # ============================================================================
-sh benches/model_params.sh "$SIGNOFF_VDD" "$dir/model.params"
 iverilog -g2012 -o "$dir/model_step.vvp" tests/model_step_tb.sv model/ldo_model.sv rtl/ldo_ctrl.sv \
   || fail "the model does not compile"
 ( cd "$dir" && vvp -n model_step.vvp +vin="$SIGNOFF_VDD" +waveform=model_step.txt > model_step.log 2>&1 ) \
