@@ -64,14 +64,17 @@ DECK
 # ============================================================================
 # Run and figures
 # ============================================================================
-# The DC deck and the parameter benches run at once, each ngspice on one
-# thread.
+# The DC deck and the parameter benches run at once where a core is idle,
+# each ngspice on one thread.
+. benches/jobs.sh
 ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 ) &
 deck_job=$!
-sh benches/model_params.sh "$model_input" "$dir/bench.params" &
-params_job=$!
-wait "$deck_job" || fail "ngspice stopped, see $log"
-wait "$params_job" || fail "the parameter benches failed"
+if ! idle_core; then
+  wait "$deck_job" || fail "ngspice stopped, see $log"
+  deck_job=""
+fi
+sh benches/model_params.sh "$model_input" "$dir/bench.params" || fail "the parameter benches failed"
+[ -z "$deck_job" ] || wait "$deck_job" || fail "ngspice stopped, see $log"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$log"; then
   fail "ngspice reported an error, see $log"
 fi
@@ -119,7 +122,7 @@ awk -v ratio="$divider_ratio" -v offsets="$dir/code_offsets.txt" '
 iverilog -g2012 -P model_error_tb.STEP_NS=5 -o "$dir/model_error.vvp" tests/model_error_tb.sv model/ldo_model.sv rtl/ldo_ctrl.sv \
   || fail "the model does not compile"
 
-# The calibrated and the untrimmed runs go at once.
+# The calibrated and the untrimmed runs go at once where a core is idle.
 model_run() {
   name=$1
   shift
@@ -134,10 +137,12 @@ error_of() {
 
 model_run calibrated &
 calibrated_job=$!
-model_run untrimmed +untrimmed &
-untrimmed_job=$!
-wait "$calibrated_job" || fail "the model run failed, see $dir/model_calibrated.log"
-wait "$untrimmed_job" || fail "the model run failed, see $dir/model_untrimmed.log"
+if ! idle_core; then
+  wait "$calibrated_job" || fail "the model run failed, see $dir/model_calibrated.log"
+  calibrated_job=""
+fi
+model_run untrimmed +untrimmed || fail "the model run failed, see $dir/model_untrimmed.log"
+[ -z "$calibrated_job" ] || wait "$calibrated_job" || fail "the model run failed, see $dir/model_calibrated.log"
 error_calibrated=$(error_of calibrated)
 error_untrimmed=$(error_of untrimmed)
 

@@ -30,12 +30,18 @@ run() {
   fi
 }
 
-# Decks that do not depend on each other run at once, each ngspice on one
-# thread; start NAME runs a deck in the background and finish waits for it.
+# Decks that do not depend on each other run at once where cores are idle,
+# each ngspice on one thread; start NAME runs a deck in the background, or at
+# once when no core is idle, and finish waits for it.
+. "$root/benches/jobs.sh"
 started=""
 start() {
-  run "$1" &
-  started="$started $!:$1"
+  if idle_core; then
+    run "$1" &
+    started="$started $!:$1"
+  else
+    run "$1"
+  fi
 }
 
 # finish NAME... waits for those decks, finish alone for every one started.
