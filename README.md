@@ -324,7 +324,7 @@ model_step and model_mismatch share one model.
 | Deck     | Blocks                                     | Parameters                                                   |
 |----------|--------------------------------------------|--------------------------------------------------------------|
 | trim     | bias, error_amp, trim_dac, bia_buffer      | offset and the shift of each of the 64 codes, EA_OUT at THRESHOLD |
-| amp      | bias, error_amp, trim_dac, bia_buffer, pass, latch | THRESHOLD, residue over EA_OUT, gm, source and sink limits over EA_OUT, EA_OUT and FB capacitance, Rz, Cz, plate hold, EQ conductance (five decks on one circuit, see below) |
+| amp      | bias, error_amp, trim_dac, bia_buffer, pass, latch | THRESHOLD, residue over EA_OUT, gm, source and sink limits over EA_OUT, EA_OUT and FB capacitance, Rz, Cz, plate hold, EQ conductance (six decks on one circuit, see below) |
 | buffer   | bias, bia_buffer, pass                     | GATE against EA_OUT, conductance and pole at GATE at 50 uA, 1, 5 and 20 mA |
 | drive    | bias, bia_buffer, pass                     | pull-up with the follower off, pull-down, HOLD conductance    |
 | pass     | pass                                       | drain current over V_SG and V_SD, fitted                      |
@@ -332,10 +332,12 @@ model_step and model_mismatch share one model.
 | bias     | bias                                       | BIAS_OK rising and falling input thresholds                   |
 | latch    | latch                                      | latch offset from a ramp either way across THRESHOLD          |
 
-The amplifier's figures come from five decks that share one circuit and its balance at THRESHOLD: amp
+The amplifier's figures come from six decks that share one circuit and its balance at THRESHOLD: amp
 (THRESHOLD, capacitances, Rz-Cz, plate hold, EQ), amp_transfer (gm), amp_range (source and sink limits)
 and residue_1 to residue_3, which split the residue's 25 mV points between them. Decks that do not depend
-on each other run at once, one ngspice thread each; only the latch deck waits, for THRESHOLD.
+on each other run at once, one ngspice thread each, while fewer simulators than cores run on the machine
+(benches/jobs.sh), as in a fault's run; in a whole sign-off run they go one after another. Only the latch
+deck waits, for THRESHOLD.
 
 The output capacitor and its ESR are taken from benches/released.inc, as the regulator benches load it.
 
