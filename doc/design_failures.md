@@ -204,3 +204,17 @@ fast corner with no repair.
 The first flow run stopped at detailed placement (DPL-0039), because the padding of conb_1 was given the
 Liberty cell handles rather than the cell's name. The padding now names sky130_fd_sc_hd__conb_1, and only
 when such a cell is placed.
+
+## 26. Continuous integration over 30 minutes on a slower machine
+
+On a machine slower than the one that gave 1455 s, `.ci/run` took 2516 s with no change to the design: 1247 s
+for the specification and 1250 s for the planted faults. Two causes were found. Every DC point of the
+dropout sweep (76 of 76 tried at tt) and most of the latch balance sweep fell back to gmin stepping, and
+the amplifier's residue sweep and the trim servo decks did the same, at about one second a point. The
+divider fault reruns the 20 mismatch samples on the two jobs that a fault's run is given, and each sample
+ran its decks one after another in about 125 s. Dropout and latch balance now find their crossing with a
+coarse sweep and read it with a fine sweep on the old grid (the figures at all four corners are the same
+to the last digit printed); the amplifier's sweeps are split over six decks; and the model benches run
+their decks beside each other while cores are idle. A first cut that always ran them at once crowded
+the whole sign-off run (spec 1325 s, total 1893 s), so decks now go beside each other only while fewer
+simulators than cores run.
