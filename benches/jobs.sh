@@ -1,16 +1,51 @@
 # ----------------------------------------------------------------------------
-# jobs.sh  whether a bench may start one more simulator beside the others
+# jobs.sh  commands of a bench that run beside each other while cores are idle
 # ----------------------------------------------------------------------------
-# Sourced by the command benches that run decks at once. A deck goes beside
-# the others only while fewer simulators (ngspice, vvp) run on the machine
-# than it has cores, so a bench fills idle cores, as under the two jobs of a
-# fault's run, and leaves the cores to the jobs of a whole sign-off run,
-# where it runs its decks one after another. Each deck is a process of its
-# own, so the order changes no figure.
+# Sourced by the command benches that run decks at once. A command goes
+# beside the others only while fewer simulators (ngspice, vvp) run on the
+# machine than it has cores, so a bench fills idle cores, as under the two
+# jobs of a fault's run, and leaves the cores to the jobs of a whole sign-off
+# run, where it runs its commands one after another. Each deck is a process
+# of its own, so the order changes no figure.
+#
+#   beside NAME COMMAND...  runs COMMAND in the background while a core is
+#                           idle, and to its end otherwise
+#   joined [NAME...]        waits for those commands, or for every one, and
+#                           fails where any of them failed
 
 # BENCH_CORES, where set, stands for the count of cores.
 cores=${BENCH_CORES:-$(getconf _NPROCESSORS_ONLN)}
 
 idle_core() {
   [ "$(pgrep -c -x 'ngspice|vvp' || true)" -lt "$cores" ]
+}
+
+jobs_running=""
+jobs_failed=""
+
+beside() {
+  job_name=$1
+  shift
+  if idle_core; then
+    "$@" &
+    jobs_running="$jobs_running $!:$job_name"
+  elif ! "$@"; then
+    jobs_failed="$jobs_failed $job_name"
+  fi
+}
+
+joined() {
+  remaining=""
+  for job in $jobs_running; do
+    case " $* " in
+      "  " | *" ${job#*:} "*) wait "${job%%:*}" || jobs_failed="$jobs_failed ${job#*:}" ;;
+      *) remaining="$remaining $job" ;;
+    esac
+  done
+  jobs_running=$remaining
+  for job_name in $jobs_failed; do
+    case " $* " in
+      "  " | *" $job_name "*) return 1 ;;
+    esac
+  done
 }

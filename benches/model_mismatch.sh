@@ -67,14 +67,12 @@ DECK
 # The DC deck and the parameter benches run at once where a core is idle,
 # each ngspice on one thread.
 . benches/jobs.sh
-( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 ) &
-deck_job=$!
-if ! idle_core; then
-  wait "$deck_job" || fail "ngspice stopped, see $log"
-  deck_job=""
-fi
+dc_deck() {
+  ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 )
+}
+beside deck dc_deck
 sh benches/model_params.sh "$model_input" "$dir/bench.params" || fail "the parameter benches failed"
-[ -z "$deck_job" ] || wait "$deck_job" || fail "ngspice stopped, see $log"
+joined deck || fail "ngspice stopped, see $log"
 if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$log"; then
   fail "ngspice reported an error, see $log"
 fi
@@ -135,14 +133,9 @@ error_of() {
   echo "$value"
 }
 
-model_run calibrated &
-calibrated_job=$!
-if ! idle_core; then
-  wait "$calibrated_job" || fail "the model run failed, see $dir/model_calibrated.log"
-  calibrated_job=""
-fi
+beside calibrated model_run calibrated
 model_run untrimmed +untrimmed || fail "the model run failed, see $dir/model_untrimmed.log"
-[ -z "$calibrated_job" ] || wait "$calibrated_job" || fail "the model run failed, see $dir/model_calibrated.log"
+joined calibrated || fail "the model run failed, see $dir/model_calibrated.log"
 error_calibrated=$(error_of calibrated)
 error_untrimmed=$(error_of untrimmed)
 

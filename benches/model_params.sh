@@ -30,31 +30,11 @@ run() {
   fi
 }
 
-# Decks that do not depend on each other run at once where cores are idle,
-# each ngspice on one thread; start NAME runs a deck in the background, or at
-# once when no core is idle, and finish waits for it.
+# Decks that do not depend on each other run beside each other while cores
+# are idle (jobs.sh), each ngspice on one thread; start NAME runs a deck.
 . "$root/benches/jobs.sh"
-started=""
 start() {
-  if idle_core; then
-    run "$1" &
-    started="$started $!:$1"
-  else
-    run "$1"
-  fi
-}
-
-# finish NAME... waits for those decks, finish alone for every one started.
-finish() {
-  remaining=""
-  for job in $started; do
-    name=${job#*:}
-    case " $* " in
-      "  " | *" $name "*) wait "${job%%:*}" || fail "the deck $name.sp failed" ;;
-      *) remaining="$remaining $job" ;;
-    esac
-  done
-  started=$remaining
+  beside "$1" run "$1"
 }
 
 header() {
@@ -166,6 +146,11 @@ op
 let value = v(fb) - v(vref)
 set offset_mid = $&value
 echo "offset_mid = $offset_mid"
+* inputs 100 mV either side of the balance, for the transfer and range decks
+let value = $offset_mid - 0.1
+set low = $&value
+let value = $offset_mid + 0.1
+set high = $&value
 DECK
 }
 
@@ -198,10 +183,6 @@ done
 * transconductance, servo off
 alter Vservo dc = 0
 alter Vea dc = $threshold
-let value = $offset_mid - 0.1
-set low = $&value
-let value = $offset_mid + 0.1
-set high = $&value
 dc Vdiff $low $high 0.002
 let current = -i(Vea)
 wrdata transfer.txt current
@@ -217,10 +198,6 @@ start amp_transfer
 
 * output current limits with a large input either way, servo off
 alter Vservo dc = 0
-let value = $offset_mid - 0.1
-set low = $&value
-let value = $offset_mid + 0.1
-set high = $&value
 alter Vdiff dc = $high
 dc Vea 0.02 @VIN@ 0.01
 let current = -i(Vea)
@@ -490,7 +467,7 @@ DECK
 start bias
 
 # THRESHOLD for the latch deck comes from the amplifier's balance.
-finish amp
+joined amp || fail "the deck amp.sp failed"
 threshold=$(figure amp threshold)
 
 # ============================================================================
@@ -524,7 +501,7 @@ echo "latch_down = $&down_offset"
 DECK
 } | fill > "$dir/latch.sp"
 start latch
-finish
+joined || fail "a deck failed:$jobs_failed"
 for name in $residue_parts; do
   cat "$dir/$name.txt"
 done > "$dir/residue.txt"
