@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# jobs.sh  commands of a bench that run beside each other while cores are idle
+# jobs.sh  decks of a command bench, run beside each other while cores are idle
 # ----------------------------------------------------------------------------
 # Sourced by the command benches that run decks at once. A command goes
 # beside the others only while fewer simulators (ngspice, vvp) run on the
@@ -12,6 +12,9 @@
 #                           idle, and to its end otherwise
 #   joined [NAME...]        waits for those commands, or for every one, and
 #                           fails where any of them failed
+#   spice NAME              runs the deck $dir/NAME.sp in ngspice on one
+#                           thread into $dir/NAME.log, and calls the bench's
+#                           fail where ngspice stopped or reported an error
 
 # BENCH_CORES, where set, stands for the count of cores.
 cores=${BENCH_CORES:-$(getconf _NPROCESSORS_ONLN)}
@@ -48,4 +51,14 @@ joined() {
       "  " | *" $job_name "*) return 1 ;;
     esac
   done
+}
+
+# signoff's .spiceinit, found through SPICE_USERINIT_DIR, sets one thread and
+# the HSPICE compatibility that the kit's mismatch needs. A .spiceinit in a
+# run folder would take its place, so none is written.
+spice() {
+  ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$1.sp" > "$1.log" 2>&1 ) || fail "ngspice stopped on $1.sp, see $dir/$1.log"
+  if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/$1.log"; then
+    fail "ngspice reported an error in $1.sp, see $dir/$1.log"
+  fi
 }

@@ -67,15 +67,9 @@ DECK
 # The DC deck and the parameter benches run at once where a core is idle,
 # each ngspice on one thread.
 . benches/jobs.sh
-dc_deck() {
-  ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$deck" > "$log" 2>&1 )
-}
-beside deck dc_deck
+beside mismatch spice mismatch
 sh benches/model_params.sh "$model_input" "$dir/bench.params" || fail "the parameter benches failed"
-joined deck || fail "ngspice stopped, see $log"
-if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$log"; then
-  fail "ngspice reported an error, see $log"
-fi
+joined mismatch || fail "ngspice stopped, see $log"
 
 for name in $figures; do
   value=$(sed -n "s/^$name = \(.*\)$/\1/p" "$log" | tail -n 1)

@@ -20,21 +20,11 @@ fail() {
 }
 
 
-# signoff's .spiceinit, found through SPICE_USERINIT_DIR, sets one thread and
-# the HSPICE compatibility that the kit's mismatch needs. A .spiceinit in a
-# run folder would take its place, so none is written.
-run() {
-  ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b "$1.sp" > "$1.log" 2>&1 ) || fail "ngspice stopped on $1.sp, see $dir/$1.log"
-  if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/$1.log"; then
-    fail "ngspice reported an error in $1.sp, see $dir/$1.log"
-  fi
-}
-
 # Decks that do not depend on each other run beside each other while cores
 # are idle (jobs.sh), each ngspice on one thread; start NAME runs a deck.
 . "$root/benches/jobs.sh"
 start() {
-  beside "$1" run "$1"
+  beside "$1" spice "$1"
 }
 
 header() {

@@ -39,15 +39,9 @@ DECK
 # The transistor step and the parameter benches run at once where a core is
 # idle, each ngspice on one thread.
 . benches/jobs.sh
-transistor_step() {
-  ( cd "$dir" && OMP_NUM_THREADS=1 ngspice -b transistor_step.sp > transistor_step.log 2>&1 )
-}
-beside transistor transistor_step
+beside transistor_step spice transistor_step
 sh benches/model_params.sh "$SIGNOFF_VDD" "$dir/model.params" || fail "the parameter benches failed"
-joined transistor || fail "ngspice stopped, see $dir/transistor_step.log"
-if grep -Eqi '^ *(error|fatal)|timestep too small|singular matrix|simulation\(s\) aborted' "$dir/transistor_step.log"; then
-  fail "ngspice reported an error, see $dir/transistor_step.log"
-fi
+joined transistor_step || fail "ngspice stopped, see $dir/transistor_step.log"
 
 # ============================================================================
 # Model
