@@ -21,13 +21,19 @@ let v_out = v(vout)
 let v_gate = v(gate)
 let v_ea = v(ea_out)
 let v_th = v(threshold)
+let v_heavy = v(xcore.heavy)
 echo "vout_v = $&v_out"
 echo "gate_v = $&v_gate"
 echo "ea_out_v = $&v_ea"
 echo "threshold_v = $&v_th"
+echo "heavy_v = $&v_heavy"
 
 ac dec 20 10 100meg
 let tv = -v(ea_out)/v(ea_in)
+
+* compensation zero, where the plate's reactance equals the drop across Rz
+let plate_ratio = abs(v(xcore.xamp.cz_plate))/abs(v(xcore.xamp.rz_top) - v(xcore.xamp.cz_plate))
+meas ac zero_at when plate_ratio=1 cross=1
 alterparam vac = 0
 alterparam iac = 1
 reset
@@ -44,6 +50,7 @@ let dc_db = loop_db[0]
 let dc_ph = loop_ph[0]
 echo "phase_margin_deg = $&pm"
 echo "unity_gain_hz = $&fu"
+echo "zero_hz = $&ac1.zero_at"
 echo "loop_gain_dc_db = $&dc_db"
 echo "loop_phase_dc_deg = $&dc_ph"
 .endc

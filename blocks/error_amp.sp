@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * error_amp.sp  folded-cascode error amplifier
 * ----------------------------------------------------------------------------
-.subckt error_amp VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB CAL EQ READY
+.subckt error_amp VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB CAL EQ READY HEAVY
 
 * ============================================================================
 * Control inverters
@@ -95,8 +95,11 @@ XRZ5  rz_4       rz_5      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ6  rz_5       rz_6      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ7  rz_6       rz_7      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ8  rz_7       cz_plate  VSS  sky130_fd_pr__res_high_po w=0.35 l=134
-XCZ1  cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=122 l=122 $ two 30 pF plates, Cz = 60 pF
-XCZ2  cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=122 l=122
+XCS   cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=45  l=45  $ Cs = 4 pF
+XCB1  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138 $ two 38 pF plates, Cb = 76 pF
+XCB2  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138
+XCBS  cb_foot    HEAVY     VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ Cb switch, off under heavy load
+XHS   HEAVY      bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 1 uA against the replica share
 
 * network switch, closed out of CAL
 XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz
