@@ -6,9 +6,10 @@ import sys
 
 import numpy
 
-STEP_UP = 100e-6
-STEP_DOWN = 200e-6
-END = 400e-6
+STEP_UP = 10e-6
+STEP_DOWN = 100e-6
+END = 310e-6
+SETTLE_BAND = 2e-3
 
 
 def read_waveform(path):
@@ -22,20 +23,22 @@ def value_at(time, voltage, at):
     return float(numpy.interp(at, time, voltage))
 
 
-# The same reading as the load_step deck, with the settling time to 1 % of
-# the deviation about the level at the end of the 20 mA plateau.
+# The same reading as the load_step deck: the settled level is the mean of
+# the last 10 us of the 20 mA plateau, and settling ends at the last time the
+# output is outside 2 mV of it.
 def figures(time, voltage):
     before = value_at(time, voltage, STEP_UP - 1e-6)
-    heavy = value_at(time, voltage, STEP_DOWN - 1e-6)
     plateau = (time >= STEP_UP) & (time <= STEP_DOWN)
+    tail = (time >= STEP_DOWN - 10e-6) & (time <= STEP_DOWN)
+    heavy = float(numpy.mean(voltage[tail]))
     released = (time >= STEP_DOWN) & (time <= END)
     down = before - numpy.min(voltage[plateau])
     up = numpy.max(voltage[released]) - heavy
-    outside = plateau & (time <= STEP_DOWN - 1e-6) & (numpy.abs(voltage - heavy) > 0.01 * down)
+    outside = plateau & (numpy.abs(voltage - heavy) > SETTLE_BAND)
     settle = numpy.max(time[outside]) - STEP_UP if numpy.any(outside) else 0.0
     result = {
         "peak_mv": 1000 * max(down, up),
-        "settle_us": 1e6 * settle,
+        "settle_2mv_us": 1e6 * settle,
     }
     for delay in (10, 50, 200):
         result[f"release_{delay}us_mv"] = 1000 * (value_at(time, voltage, STEP_DOWN + delay * 1e-6) - before)

@@ -244,6 +244,36 @@ let y_im = imag(y)
 echo "ea_admittance_3k_open_re = $&y_re"
 echo "ea_admittance_3k_open_im = $&y_im"
 
+* the same under heavy load, where the replica switches Cb off
+alter Vcal dc = 0
+alter Vea dc = 0.4
+op
+let level = v(heavy)
+echo "heavy_at_0v4 = $&level"
+ac lin 1 3k 3k
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ea_admittance_3k_heavy_re = $&y_re"
+echo "ea_admittance_3k_heavy_im = $&y_im"
+alter Vcal dc = @VIN@
+op
+ac lin 1 3k 3k
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "ea_admittance_3k_heavy_open_re = $&y_re"
+echo "ea_admittance_3k_heavy_open_im = $&y_im"
+
+* switch point, pass current where HEAVY crosses half the input
+alter Vcal dc = 0
+dc Vea 1.4 0.3 -0.005
+let half = @VIN@/2
+meas dc heavy_ea when v(heavy)=half cross=1
+meas dc heavy_current find i(Vout) when v(heavy)=half cross=1
+let heavy_load = abs(heavy_current)
+echo "heavy_load = $&heavy_load"
+
 * plate hold before READY, at two levels of EA_OUT
 alter Vcal dc = 0
 alter Vready dc = 0

@@ -78,15 +78,34 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * Compensation
 * ============================================================================
 * A series Rz-Cz from EA_OUT to VIN turns the amplifier output resistive
-* (Rz) above the zero 1/(2 pi Rz Cz) = 2.7 kHz, so the loop cut at EA_OUT
-* falls at 20 dB a decade through its crossing, from about 5 kHz at 50 uA to
-* 0.42 MHz at 20 mA at tt, below the gate pole (4 MHz at 50 uA, 16 MHz at
-* 20 mA). The plate goes to VIN, so EA_OUT and the pass gate follow a ripple
-* on VIN.
+* (Rz) above its zero, so the loop cut at EA_OUT falls at 20 dB a decade
+* through its crossing f_u = beta gm1 Rz A_buf gm_p / (2 pi C_out), from about
+* 5 kHz at 50 uA to 0.3 to 0.8 MHz at 20 mA, below the gate pole. The plate
+* goes to VIN, so EA_OUT and the pass gate follow a ripple on VIN.
+*
+* After a load step EA_OUT must move by dV_EA (about 0.5 V from 0.1 to 20 mA)
+* while Cz follows only through Rz, so the output keeps an error of
+* dV_EA / (beta gm1 Rz) = dV_GATE gm_p / (2 pi C_out f_u), about 20 mV at tt,
+* which decays with Rz Cz. A zero low enough for the 50 uA crossing (2.4 kHz,
+* 66 us) leaves that error for over 100 us. Cz is therefore split. Cs stays
+* on the plate, and Cb is switched off once the replica share in HEAVY
+* (Iload/2500 from the buffer) exceeds the 1 uA of XHS, near 1.5 mA at tt.
+*
+*   light load  Rz (Cs + Cb) = 80 us    zero 1.5 to 2.3 kHz over the corners
+*   heavy load  Rz Cs        = 4.4 us   zero 28 to 45 kHz
+*
+* gm1 Rz is the same in both states, so the crossing and the tail's amplitude
+* do not change and only its time constant does: 20 mV falls under 2 mV in
+* about 10 us. At the switch point the 1 mA crossing (43 to 125 kHz) already
+* lies above the heavy zero, so the margin stays above 65 deg at every load.
+* Cb keeps its charge while it is off. When the load falls again it closes
+* onto the plate with the light-load level it held, which shortens the
+* release.
+*
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
 * plate is held near the level of EA_OUT at about 1 mA until READY, because the
 * output's rise would otherwise drag it far away and leave a tail of a few
-* millivolts that decays with Rz Cz (60 us).
+* millivolts that decays with Rz Cz.
 XRZ1  rz_top     rz_1      VSS  sky130_fd_pr__res_high_po w=0.35 l=134 $ eight 125 kOhm segments, Rz = 1 MOhm
 XRZ2  rz_1       rz_2      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ3  rz_2       rz_3      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
@@ -98,8 +117,8 @@ XRZ8  rz_7       cz_plate  VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XCS   cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=45  l=45  $ Cs = 4 pF
 XCB1  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138 $ two 38 pF plates, Cb = 76 pF
 XCB2  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138
-XCBS  cb_foot    HEAVY     VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ Cb switch, off under heavy load
-XHS   HEAVY      bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 1 uA against the replica share
+XCBS  cb_foot    HEAVY     VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 2 kOhm on, standard Vt for little leakage off
+XHS   HEAVY      bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 2x XNS, 1 uA against the replica share
 
 * network switch, closed out of CAL
 XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz

@@ -46,13 +46,15 @@ module ldo_model #(
     real threshold_drop;
     real fit_input;
 
-    localparam int SCALARS = 32;
+    localparam int SCALARS = 34;
     int scalars_read = 0;
     real transconductance;
     real ea_capacitance;
     real fb_capacitance;
     real zero_resistance;
     real zero_capacitance;
+    real heavy_capacitance;
+    real heavy_load;
     real plate_hold_resistance;
     real plate_hold_drop;
     real eq_conductance;
@@ -109,6 +111,8 @@ module ldo_model #(
         else if (name == "fb_capacitance")          fb_capacitance = value;
         else if (name == "zero_resistance")         zero_resistance = value;
         else if (name == "zero_capacitance")        zero_capacitance = value;
+        else if (name == "heavy_capacitance")       heavy_capacitance = value;
+        else if (name == "heavy_load")              heavy_load = value;
         else if (name == "plate_hold_resistance")   plate_hold_resistance = value;
         else if (name == "plate_hold_drop")         plate_hold_drop = value;
         else if (name == "eq_conductance")          eq_conductance = value;
@@ -271,6 +275,8 @@ module ldo_model #(
 
     real ea;          // EA_OUT
     real plate;       // Cz plate
+    real cb_voltage;  // across the switched part of Cz, plate less its foot
+    logic heavy;      // switched part off under heavy load
     real gate;        // GATE
     real fb;          // FB
     real cap_voltage; // output capacitor, behind its ESR
@@ -325,6 +331,8 @@ module ldo_model #(
             vout = fb / divider_ratio;
         end
         plate       = ea;
+        heavy       = pass_current(vin - gate, vin - vout) > heavy_load;
+        cb_voltage  = plate - vin;
         cap_voltage = vout;
         threshold   = vin - threshold_drop;
     endtask
@@ -343,6 +351,8 @@ module ldo_model #(
         step_s      = STEP_NS * 1e-9;
         ea          = 0.0;
         plate       = 0.0;
+        heavy       = 1'b0;
+        cb_voltage  = 0.0;
         gate        = 0.0;
         fb          = 0.0;
         cap_voltage = 0.0;
@@ -356,7 +366,7 @@ module ldo_model #(
 
     task integrate();
         real net_offset, input_diff, drive, source_limit, sink_limit, amp_current;
-        real network_g, equalizer_g, hold_g, capacitance, node_charge;
+        real network_g, equalizer_g, hold_g, capacitance, node_charge, switched;
         real gate_target, pull_up, follower, buffer_current, buffer_g, sink_max;
         real vout_old, upper_g, lower_g;
 
@@ -391,8 +401,18 @@ module ldo_model #(
             ea = 0.0;
         if (ea > vin)
             ea = vin;
-        node_charge = zero_capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
-        plate       = node_charge / (zero_capacitance + step_s * (network_g + hold_g));
+
+        // Cz is Cs alone under heavy load. The switched part keeps its charge
+        // while it is off and shares it with the plate when it closes again.
+        switched = zero_capacitance - heavy_capacitance;
+        if (heavy && pass_now <= heavy_load)
+            plate = vin + (heavy_capacitance * (plate - vin) + switched * cb_voltage) / zero_capacitance;
+        heavy       = pass_now > heavy_load;
+        capacitance = heavy ? heavy_capacitance : zero_capacitance;
+        node_charge = capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
+        plate       = node_charge / (capacitance + step_s * (network_g + hold_g));
+        if (!heavy)
+            cb_voltage = plate - vin;
 
         // buffer
         pass_now    = pass_current(vin - gate, vin - vout);

@@ -24,14 +24,14 @@ module model_step_tb;
 
     // load, 100 ns edges
     function automatic real load_at(input real t_ns);
-        if (t_ns < 100e3)
+        if (t_ns < 10e3)
             return 0.1e-3;
-        if (t_ns < 100.1e3)
-            return 0.1e-3 + (t_ns - 100e3) / 100.0 * 19.9e-3;
-        if (t_ns < 200e3)
+        if (t_ns < 10.1e3)
+            return 0.1e-3 + (t_ns - 10e3) / 100.0 * 19.9e-3;
+        if (t_ns < 100e3)
             return 20e-3;
-        if (t_ns < 200.1e3)
-            return 20e-3 - (t_ns - 200e3) / 100.0 * 19.9e-3;
+        if (t_ns < 100.1e3)
+            return 20e-3 - (t_ns - 100e3) / 100.0 * 19.9e-3;
         return 0.1e-3;
     endfunction
 
@@ -58,7 +58,7 @@ module model_step_tb;
         #0.5;
         dut.start_settled(iload);
         file = $fopen(waveform, "w");
-        while ($realtime < 400e3) begin
+        while ($realtime < 310e3) begin
             #10;
             iload = load_at($realtime);
             $fdisplay(file, "%.6e %.9f", $realtime * 1e-9, vout);
