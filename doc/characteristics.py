@@ -211,7 +211,9 @@ PARAMETERS = [
     ("ea_capacitance", "capacitance at EA_OUT, network open", "amp", "fF", 1e15),
     ("fb_capacitance", "capacitance at FB", "amp", "fF", 1e15),
     ("zero_resistance", "Rz", "amp", "MOhm", 1e-6),
-    ("zero_capacitance", "Cz", "amp", "pF", 1e12),
+    ("zero_capacitance", "Cz under light load (Cs + Cb)", "amp", "pF", 1e12),
+    ("heavy_capacitance", "Cz under heavy load (Cs)", "amp", "pF", 1e12),
+    ("heavy_load", "pass current where Cb is switched off", "amp", "mA", 1e3),
     ("plate_hold_resistance", "plate hold resistance", "amp", "kOhm", 1e-3),
     ("plate_hold_drop", "plate hold level below VIN", "amp", "V", 1),
     ("eq_conductance", "EQ switch conductance", "amp", "uS", 1e6),
@@ -251,7 +253,7 @@ TABLES = [
 
 STEP_FIGURES = [
     ("peak deviation (mV)", "transistor_peak_mv", "model_peak_mv"),
-    ("settling to 1 % (us)", "transistor_settle_us", "model_settle_us"),
+    ("settling to 2 mV (us)", "transistor_settle_2mv_us", "model_settle_2mv_us"),
     ("output 10 us after the release (mV)", "transistor_release_10us_mv", "model_release_10us_mv"),
     ("output 50 us after the release (mV)", "transistor_release_50us_mv", "model_release_50us_mv"),
     ("output 200 us after the release (mV)", "transistor_release_200us_mv", "model_release_200us_mv"),
