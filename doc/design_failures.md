@@ -218,3 +218,26 @@ to the last digit printed); the amplifier's sweeps are split over six decks; and
 their decks beside each other while cores are idle. A first cut that always ran them at once crowded
 the whole sign-off run (spec 1325 s, total 1893 s), so decks now go beside each other only while fewer
 simulators than cores run.
+
+## 27. Light-load zero above its bound at ff_hot
+
+The first switched compensation kept 4 pF fixed and 70 pF switched (Cb). At ff_hot and 50 uA the zero sat
+at 2448 Hz (`signoff sim` stability, ff_hot, 50 uA, schematic), above the 2.4 kHz that the lightest load
+allows, because Rz is a poly resistor that reads low at the fast corner. Cb is now 76 pF (two 138 um MIM
+plates), which puts the zero at 2277 Hz there and at 1453 to 1847 Hz at the other corners.
+
+## 28. Load-step tail too long at ss_hot with 5 pF fixed
+
+With Cs at 5 pF the heavy-load zero is at 1 / (2 pi Rz Cs), near 29 kHz at tt but lower at ss_hot, where the
+0.1 to 20 mA step settled to 2 mV in 15.8 us (load_step, ss_hot, schematic), leaving little margin to the
+20 us row. Cs is now 4 pF, which gives 12.9 us at ss_hot and keeps the phase margin at 67 degrees or more at
+every load and corner, because the heavy-load crossing (0.3 to 0.8 MHz) sits well above the zero either way.
+
+## 29. Cb switch point moved by a split replica finger
+
+The first layout of the switched compensation drew XREP as two 3.8 um fingers where the netlist has one
+7.6 um finger. The narrower fingers fall in another model size bin and carry more current at the same GATE,
+so REPP sat 16 mV lower and HEAVY switched Cb off at a lower load: 0.607 V at 1 mA, tt, against 0.326 V on
+the schematic. The extracted margin fell to 57.3 degrees at ss_cold, 20 mA, and to 62.2 degrees at ff_hot,
+2 mA, against 76.2 degrees on the schematic (`signoff run signoff/core.toml`). XREP is now drawn as one
+finger, which brings HEAVY to 0.3261 V and those margins to 59.9 and 68.8 degrees.
