@@ -76,7 +76,7 @@ ISLAND_BASE = 0.90      # diffusion bottom above the tap strip bottom
 
 AMP_PORTS = {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "EA_OUT": "EA_OUT",
              "THRESHOLD": "THRESHOLD", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
-             "IB": "IB_AMP", "CAL": "CAL", "EQ": "EQ", "READY": "READY"}
+             "IB": "IB_AMP", "CAL": "CAL", "EQ": "EQ", "READY": "READY", "HEAVY": "HEAVY"}
 AMP = {
     # control inverters
     "XICP": ("pfet", "cal_n",      "CAL",       "VIN",        "VIN",    0.84, 0.15),
@@ -124,10 +124,15 @@ AMP = {
     "XZE":  ("nfet", "zb_foot",    "ready_n",   "VSS",        "VSS",    1,    0.15),
     "XZHN": ("nfet", "cz_hold",    "ready_n",   "cz_plate",   "VSS",    1,    0.15),
     "XZHP": ("pfet", "cz_hold",    "READY",     "cz_plate",   "VIN",    1,    0.15),
+    # Cb switch and its sink
+    "XCBS": ("pfet", "cb_foot",    "HEAVY",     "VIN",        "VIN",    1,    0.15),
+    "XHS":  ("nfet", "HEAVY",      "bias_n",    "VSS",        "VSS",    16,   3),
 }
-# Rz segments (w, l) from rz_top to cz_plate, and the Cz plates (w, l)
+# Rz segments (w, l) from rz_top to cz_plate, and the plates (w, l) of Cs
+# (cz_plate to VIN) and Cb (cz_plate to cb_foot)
 AMP_RZ = [(0.35, 134)] * 8
-AMP_CZ = [(122, 122)] * 2
+AMP_CS = (45, 45)
+AMP_CB = [(138, 138)] * 2
 
 TRIM_PORTS = {"VIN": "VIN", "VSS": "VSS", "IB": "IB_TRIM", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
               **{f"T{bit}": f"T{bit}" for bit in range(6)}}
@@ -142,7 +147,8 @@ TRIM_UNIT = (0.5, 16)
 TRIM_CELLS = {f"cell{bit}": 2 ** bit for bit in range(6)}
 TRIM_REFERENCE = 60
 
-BUF_PORTS = {"VIN": "VIN", "VSS": "VSS", "EA_OUT": "EA_IN", "GATE": "GATE", "HOLD": "HOLD", "IB": "IB_BUF"}
+BUF_PORTS = {"VIN": "VIN", "VSS": "VSS", "EA_OUT": "EA_IN", "GATE": "GATE", "HOLD": "HOLD", "IB": "IB_BUF",
+             "HEAVY": "HEAVY"}
 BUF = {
     # fixed pull-up
     "XPB":  ("plvt", "IB",     "IB",     "VIN",    "VIN",    1,    2),
@@ -174,6 +180,7 @@ BUF = {
     "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",    5,    0.5),
     "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",    5,    0.5),
     "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",    2.5,  0.5),
+    "XRP3": ("plvt", "HEAVY",  "REPP",   "VIN",    "VIN",    0.5,  0.5),
     # hold
     "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",    1,    0.15),
     "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",    0.5,  0.15),
@@ -654,30 +661,56 @@ def label_ports(canvas, routing, ports):
 
 
 # ============================================================================
-# Cz plates
+# Compensation plates
 # ============================================================================
-# MIM plates stacked on the right. The met3 bottom plates are VIN and join the
-# VIN spine; the met4 top plates run left to cz_plate.
+# The Cb plates are stacked right of the spines and Cs stands above the rows,
+# left of them. Every met4 top plate is cz_plate and takes a met4 bar from its
+# spine. Each met3 bottom plate takes a met3 bar to its own spine, VIN for Cs
+# on the left and cb_foot for Cb on the right. The spines therefore run VIN,
+# cz_plate and cb_foot from left to right, and no met3 bar crosses a spine.
 
-def draw_plates(canvas, plates, x0, y0, vin_x, plate_x):
-    joints = []
-    y = y0
-    for width, length in plates:
-        canvas.box("met3", x0, y, x0 + width + 0.4, y + length + 0.4)
-        canvas.box("capm", x0 + 0.2, y + 0.2, x0 + 0.2 + width, y + 0.2 + length)
-        canvas.box("met4", x0 + 0.395, y + 0.395, x0 + width + 0.005, y + length + 0.005)
-        count = min(20, int((min(width, length) - 4.0) / 0.4))
-        for i in range(count):
-            for j in range(count):
-                canvas.square("via3", x0 + 2.0 + 0.4 * i, y + length / 2 - 0.2 * (count - 1) + 0.4 * j, VIA3)
-        middle = y + length / 2
+def draw_plate(canvas, x0, y0, width, length):
+    """MIM plate with its met3 corner at (x0, y0), giving back its middle height."""
+    canvas.box("met3", x0, y0, x0 + width + 0.4, y0 + length + 0.4)
+    canvas.box("capm", x0 + 0.2, y0 + 0.2, x0 + 0.2 + width, y0 + 0.2 + length)
+    canvas.box("met4", x0 + 0.395, y0 + 0.395, x0 + width + 0.005, y0 + length + 0.005)
+    count = min(20, int((min(width, length) - 4.0) / 0.4))
+    for i in range(count):
+        for j in range(count):
+            canvas.square("via3", x0 + 2.0 + 0.4 * i, y0 + length / 2 - 0.2 * (count - 1) + 0.4 * j, VIA3)
+    return y0 + length / 2
+
+
+def draw_plates(canvas, spine_x, rows_top):
+    """Cs and Cb with their bars. The return value is the reach of each spine."""
+    plate_x = spine_x["amp_cz_plate"]
+    joints, feet = [], []
+
+    # Cb, right of the spines
+    foot_x = spine_x["amp_cb_foot"]
+    x0, y = foot_x + 3.0, 0.0
+    for width, length in AMP_CB:
+        middle = draw_plate(canvas, x0, y, width, length)
         canvas.box("met4", plate_x - 0.3, middle - 2.0, x0 + 1.0, middle + 2.0)
-        canvas.box("met3", vin_x - SPINE_WIDTH / 2, y + 1.0, x0 + 0.2, y + 5.0)
-        bar_top = y + 5.0
+        canvas.box("met3", foot_x - SPINE_WIDTH / 2, y + 1.0, x0 + 0.2, y + 5.0)
         joints.append(middle)
+        feet.append(y + 5.0)
         y += length + 0.4 + 3.0
+
+    # Cs, above the rows
+    width, length = AMP_CS
+    vin_x = spine_x["VIN"]
+    x0, y = vin_x - 3.0 - width - 0.4, rows_top + 3.0
+    middle = draw_plate(canvas, x0, y, width, length)
+    canvas.box("met4", x0 + width - 1.0, middle - 2.0, plate_x + 0.3, middle + 2.0)
+    canvas.box("met3", x0 + width + 0.2, y + 1.0, vin_x + SPINE_WIDTH / 2, y + 5.0)
+    joints.append(middle)
+
     canvas.box("met4", plate_x - 0.3, min(joints) - 2.0, plate_x + 0.3, max(joints) + 2.0)
-    return bar_top, joints
+    for middle in joints:
+        canvas.square("via3", plate_x, middle, VIA3)
+    return {"VIN": (y + 1.0, y + 5.0), "amp_cb_foot": (1.0, max(feet)),
+            "amp_cz_plate": (min(joints), max(joints))}
 
 
 # ============================================================================
@@ -711,12 +744,15 @@ def build():
     # amplifier, folding sinks
     # XN1/XN2 interleave drain by drain in 8 um fingers, as wide as XNS, and
     # swap places about the middle. Both ends of the island are drains, so the
-    # dummies stand apart.
+    # dummies stand apart. XHS is a copy of XNS in two of the same 8 um
+    # fingers and stands right beside it, because its 1 uA against XRP3 sets
+    # the Cb switch point.
     folding = ["XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2"]
     sink_dummy = dummy_island("nfet", AMP["XNS"][5], AMP["XNS"][6], "VSS")
     rows.append(Row("folding", [
         Group("VSS", [sink_dummy, interleaved(AMP, AMP_PORTS, "amp", folding), sink_dummy,
-                      amp("XNS"), amp("XZB", 8), amp("XNP"), amp("XNCT"), amp("XNCB")]),
+                      amp("XNS"), amp("XHS", 2), amp("XZB", 8), amp("XNP"), amp("XNCT"), amp("XNCB")]),
+        Group("VIN", [amp("XCBS")]),
     ]))
 
     # input pair, tail and mirror
@@ -765,25 +801,23 @@ def build():
     ]))
 
     # buffer, pull-ups and replica
+    # XRP3 stands beside XRP1, whose current it copies a tenth into HEAVY.
+    # XREP keeps the single 7.6 um finger of its netlist. Two 3.8 um fingers
+    # fall in another model bin and carry more current at the same GATE,
+    # which moved the Cb switch point well below the schematic's.
     rows.append(Row("buffer drivers", [
         Group("VSS", [buf("XRN1"), buf("XRN2")]),
-        Group("VIN", [buf("XCU", 10), buf("XPU"), buf("XRP2"), buf("XHU"), buf("XREP", 2), buf("XRP1"),
-                      buf("XAT", 2)] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
+        Group("VIN", [buf("XCU", 10), buf("XPU"), buf("XRP2"), buf("XHU"), buf("XREP"), buf("XRP1"),
+                      buf("XRP3"), buf("XAT", 2)] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
     ]))
     rows.append(Row("floor string", [ResistorChain(BUF_FLOOR, "buf_FLOOR", "VSS")]))
     rows.append(Row("ceiling string", [ResistorChain(BUF_CEIL, "VIN", "buf_CEIL")]))
 
     ports = ["VIN", "VSS", "VREF", "FB", "EA_OUT", "EA_IN", "GATE", "THRESHOLD", "IB_AMP", "IB_TRIM", "IB_BUF",
              "CAL", "EQ", "HOLD", "READY"] + [f"T{bit}" for bit in range(6)]
-    routing = place_rows(canvas, rows, ["amp_cz_plate", "VIN"], {"EA_OUT", "EA_IN", "amp_rz_top"})
-
-    # plates right of the spines
-    spine_x = routing.spine_x
-    plate_x0 = spine_x["VIN"] + 3.0
-    plate_top, joints = draw_plates(canvas, AMP_CZ, plate_x0, 0.0, spine_x["VIN"], spine_x["amp_cz_plate"])
-    for middle in joints:
-        canvas.square("via3", spine_x["amp_cz_plate"], middle, VIA3)
-    reach = {"VIN": (1.0, plate_top), "amp_cz_plate": (min(joints), max(joints))}
+    routing = place_rows(canvas, rows, ["VIN", "amp_cz_plate", "amp_cb_foot"], {"EA_OUT", "EA_IN", "amp_rz_top"})
+    rows_top = max(y for _, _, tracks in routing.rows for y in tracks.values()) + 0.3
+    reach = draw_plates(canvas, routing.spine_x, rows_top)
     draw_spines(canvas, routing, reach)
     label_ports(canvas, routing, ports)
 
