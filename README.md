@@ -172,8 +172,8 @@ layout/core.py, a klayout.db script run by `make layout`, which writes build/cor
 renders doc/core_layout.png. The script holds one device table for each block, copied from its netlist, and
 places the devices in rows of diffusion islands with a tap strip under each well group. Every terminal rises
 in metal 1 to a metal 2 track in the channel above its row, and nets that leave a row run on metal 3 spines.
-The two Cz plates stand to the right, and the three resistor strings (Rz, FLOOR and CEIL) each fill a row of
-their own.
+The two Cb plates stand to the right of the spines and the Cs plate above the rows, and the three resistor
+strings (Rz, FLOOR and CEIL) each fill a row of their own.
 
 Matching is drawn as follows:
 
@@ -186,6 +186,8 @@ Matching is drawn as follows:
 | XNAD, XNA1 to XNA12  | as XND, each XNA unit two 4 um fingers                                     |
 | XA1, XA2             | ABBA in units of two 1 um fingers, own well on ATAIL, end dummies          |
 | XC1, XC2             | ABBA in units of two 0.5 um fingers, end dummies                           |
+| XNS, XHS             | side by side in 8 um fingers, XHS two of them                              |
+| XRP1, XRP3           | side by side, single fingers as in the netlist                             |
 | trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
 
 Every dummy has its gate, source and drain on one net, so LVS drops it. The capacitance of EA_OUT, EA_IN and
@@ -195,23 +197,30 @@ short islands, and these nets take the lowest track of their channel. signoff/co
 the kit's KLayout deck, Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase
 margin on the extracted core. signoff/donbia.toml gives the core the same layout, so every bench that
 instantiates `core` simulates the extracted netlist. The buffer_loop, trim, latch_residual and model_mismatch
-benches instantiate the blocks themselves and stay on the schematic.
+benches instantiate the blocks themselves and stay on the schematic. The replica XREP is drawn as the single
+7.6 um finger of its netlist, because two 3.8 um fingers fall in another model bin and lower the load at
+which HEAVY turns the Cb switch off.
 
-The results of `signoff run signoff/core.toml` in `.ci/run` on a clean clone of main at b9a4386 (SIGNOFF
-PASS) are listed below, with the wiring figures of the extraction.
+The results of `signoff run signoff/core.toml` on commit 9659d6e (SIGNOFF PASS) are listed below, with the
+wiring figures of the extraction.
 
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
 | DRC, kit's KLayout deck and Magic            | clean                                   |
-| LVS, Magic and netgen                        | match, 192 devices                      |
-| area (core.area_um2)                         | 67 426 um2, 271 um by 248 um            |
-| wiring capacitance (core.wiring_fF)          | 4907 fF, 2528 fF of it from Cz's top plate to VIN |
-| EA_OUT, EA_IN and rz_top wiring              | 9.5 fF, 11.6 fF and 8.2 fF              |
-| GATE wiring                                  | 60.1 fF                                 |
-| phase margin, tt                             | 63.7 deg (50 uA) to 86.4 deg            |
-| phase margin, ss_cold                        | 58.0 deg (20 mA) to 85.2 deg            |
-| phase margin, ss_hot                         | 59.6 deg (20 mA) to 85.4 deg            |
-| phase margin, ff_hot                         | 63.1 deg (50 uA) to 84.3 deg            |
+| LVS, Magic and netgen                        | match, 196 devices                      |
+| area (core.area_um2)                         | 80 855 um2, 289 um by 280 um            |
+| wiring capacitance (core.wiring_fF)          | 6029 fF, 3223 fF of it between the Cb plates and 513 fF from cb_foot to VSS |
+| EA_OUT, EA_IN and rz_top wiring              | 9.5 fF, 11.5 fF and 8.2 fF              |
+| GATE wiring                                  | 62.8 fF                                 |
+| phase margin, tt                             | 68.5 deg (50 uA) to 86.9 deg            |
+| phase margin, ss_cold                        | 59.9 deg (20 mA) to 87.9 deg            |
+| phase margin, ss_hot                         | 60.7 deg (20 mA) to 86.1 deg            |
+| phase margin, ff_hot                         | 68.4 deg (50 uA) to 83.9 deg            |
+| compensation zero, 50 uA                     | 1397 Hz (ss_hot) to 2173 Hz (ff_hot)    |
+| compensation zero, 20 mA                     | 24.3 kHz (ss_hot) to 36.8 kHz (ff_hot)  |
+
+Under heavy load the wiring from cb_foot to VSS, in series with Cb, adds to Cs, so the extracted zero at
+20 mA lies about 16 % below the schematic's (30.4 kHz against 36.2 kHz, stability bench at tt).
 
 At the crossings (doc/crossings.md, eight loads) the extracted core gave at least 55.2 deg, at
 ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
