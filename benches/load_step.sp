@@ -11,7 +11,7 @@
 Vjoin ea_in ea_out 0
 Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 100u 20m 100.1u 0.1m)
 
-.save v(vout) v(gate) v(ea_out) v(xcore.xamp.cz_plate) v(xcore.heavy)
+.save v(vout) v(gate) v(ea_out) v(xcore.xamp.cz_plate) v(xcore.xamp.cb_off)
 
 .control
 tran 5n 310u 0 20n
@@ -26,7 +26,7 @@ meas tran v_release_50u find v(vout) at=150u
 meas tran v_release_200u find v(vout) at=300u
 meas tran gate_release_10u find v(gate) at=110u
 meas tran gate_heavy find v(gate) at=99u
-meas tran heavy_at_20ma find v(xcore.heavy) at=99u
+meas tran cb_off_at_20ma find v(xcore.xamp.cb_off) at=99u
 let dev_down = v_before - v_low
 let dev_up = v_high - v_heavy
 let peak_deviation_mv = 1000*dev_down
@@ -51,7 +51,7 @@ echo "plateau_drift_mv_per_10us = $&plateau_drift_mv_per_10us"
 echo "undershoot_mv = $&dev_down_mv"
 echo "overshoot_mv = $&dev_up_mv"
 echo "gate_at_20ma_v = $&gate_heavy"
-echo "heavy_at_20ma_v = $&heavy_at_20ma"
+echo "cb_off_at_20ma_v = $&cb_off_at_20ma"
 echo "release_10us_mv = $&release_10us_mv"
 echo "release_50us_mv = $&release_50us_mv"
 echo "release_200us_mv = $&release_200us_mv"

@@ -209,6 +209,7 @@ def main():
                       figure(amp, "ea_admittance_3k_heavy_im") - figure(amp, "ea_admittance_3k_heavy_open_im"))
     put("heavy_capacitance", -1.0 / (omega * (1.0 / network).imag))
     put("heavy_load", figure(amp, "heavy_load"))
+    put("heavy_release", figure(amp, "heavy_release"))
 
     # plate hold, from the plate at two levels of EA_OUT
     plate_low, plate_high = figure(amp, "plate_at_0v3"), figure(amp, "plate_at_1v0")

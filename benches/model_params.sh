@@ -112,7 +112,7 @@ Vfb        fb_source        fb        0
 Cw_fb      fb               0         20f
 
 * forced output
-Vea        ea_out           0         DC 0.6 AC 1
+Vea        ea_out           0         DC 0.6 AC 1 PWL(0 0.6)
 
 * amplifier with its loads: trim DAC, buffer, pass gate and latch
 Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready heavy error_amp
@@ -248,8 +248,8 @@ echo "ea_admittance_3k_open_im = $&y_im"
 alter Vcal dc = 0
 alter Vea dc = 0.4
 op
-let level = v(heavy)
-echo "heavy_at_0v4 = $&level"
+let level = v(xamp.cb_off)
+echo "cb_off_at_0v4 = $&level"
 ac lin 1 3k 3k
 let y = -i(Vea)
 let y_re = real(y)
@@ -265,14 +265,21 @@ let y_im = imag(y)
 echo "ea_admittance_3k_heavy_open_re = $&y_re"
 echo "ea_admittance_3k_heavy_open_im = $&y_im"
 
-* switch point, pass current where HEAVY crosses half the input
+* switch points, pass current where Cb goes off and on again
+* A slow sweep of EA_OUT down and back up shows the comparator's hysteresis,
+* which a DC sweep loses wherever a point falls back to source stepping.
 alter Vcal dc = 0
-dc Vea 1.4 0.3 -0.005
+alter @Vea[pwl] = [ 0 1.4 10u 1.4 110u 0.3 120u 0.3 220u 1.4 ]
+tran 0.1u 220u
 let half = @VIN@/2
-meas dc heavy_ea when v(heavy)=half cross=1
-meas dc heavy_current find i(Vout) when v(heavy)=half cross=1
+meas tran heavy_on_time when v(xamp.cb_off)=half rise=1
+meas tran heavy_off_time when v(xamp.cb_off)=half fall=1
+meas tran heavy_current find i(Vout) at=heavy_on_time
+meas tran release_current find i(Vout) at=heavy_off_time
 let heavy_load = abs(heavy_current)
+let heavy_release = abs(release_current)
 echo "heavy_load = $&heavy_load"
+echo "heavy_release = $&heavy_release"
 
 * plate hold before READY, at two levels of EA_OUT
 alter Vcal dc = 0

@@ -89,7 +89,7 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * which decays with Rz Cz. A zero low enough for the 50 uA crossing (2.4 kHz,
 * 66 us) leaves that error for over 100 us. Cz is therefore split. Cs stays
 * on the plate, and Cb is switched off once the replica share in HEAVY
-* (Iload/2500 from the buffer) exceeds the 1 uA of XHS, near 1.5 mA at tt.
+* (Iload/2500 from the buffer) exceeds the sink on HEAVY.
 *
 *   light load  Rz (Cs + Cb) = 80 us    zero 1.5 to 2.3 kHz over the corners
 *   heavy load  Rz Cs        = 4.4 us   zero 28 to 45 kHz
@@ -101,6 +101,13 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * Cb keeps its charge while it is off. When the load falls again it closes
 * onto the plate with the light-load level it held, which shortens the
 * release.
+*
+* HEAVY compares the replica share with 1 uA, plus 0.5 uA while Cb is on, so
+* Cb goes off near 5 mA and back on near 3.5 mA at tt. A comparator without
+* that hysteresis hovered or toggled under mismatch when its point fell near
+* the 1 mA of start-up, and a half-on switch left Cb behind a large
+* resistance that settled over hundreds of microseconds. MIM on HEAVY keeps
+* the kick of Cb's own charge from flipping it back.
 *
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
 * plate is held near the level of EA_OUT at about 1 mA until READY, because the
@@ -117,8 +124,23 @@ XRZ8  rz_7       cz_plate  VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XCS   cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=45  l=45  $ Cs = 4 pF
 XCB1  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138 $ two 38 pF plates, Cb = 76 pF
 XCB2  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138
-XCBS  cb_foot    HEAVY     VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 2 kOhm on, standard Vt for little leakage off
-XHS   HEAVY      bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 2x XNS, 1 uA against the replica share
+XCBS  cb_foot    cb_off    VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 2 kOhm on, standard Vt for little leakage off
+
+* Cb switch control
+* HEAVY is held near VIN - 0.25 V by XHPC and the sinks sit near 0.13 V under
+* XHSC, so the comparator swings only heavy_cmp. Without the cascodes its
+* swing coupled through XHS into bias_n and through XRP3 into REPP, and the
+* kick to EA_OUT and GATE flipped the comparator back within a microsecond.
+XHPC  heavy_cmp  cascode_p HEAVY      VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ keeps XRP3 in saturation
+XHSC  heavy_cmp  cascode_n heavy_sink VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ density of XNC1
+XHS   heavy_sink bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 2x XNS, 1 uA against the replica share
+XHX   hys_foot   bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one XNS, 0.5 uA of hysteresis
+XHE   heavy_sink heavy_n   hys_foot   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on while Cb is on
+XHC   heavy_cmp  VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 1 us to cross with 0.5 uA
+XHIP  heavy_n    heavy_cmp VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while heavy_cmp crosses
+XHIN  heavy_n    heavy_cmp VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XHOP  cb_off     heavy_n   VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XHON  cb_off     heavy_n   VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * network switch, closed out of CAL
 XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz

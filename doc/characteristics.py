@@ -214,6 +214,7 @@ PARAMETERS = [
     ("zero_capacitance", "Cz under light load (Cs + Cb)", "amp", "pF", 1e12),
     ("heavy_capacitance", "Cz under heavy load (Cs)", "amp", "pF", 1e12),
     ("heavy_load", "pass current where Cb is switched off", "amp", "mA", 1e3),
+    ("heavy_release", "pass current where Cb is switched on again", "amp", "mA", 1e3),
     ("plate_hold_resistance", "plate hold resistance", "amp", "kOhm", 1e-3),
     ("plate_hold_drop", "plate hold level below VIN", "amp", "V", 1),
     ("eq_conductance", "EQ switch conductance", "amp", "uS", 1e6),

@@ -46,7 +46,7 @@ module ldo_model #(
     real threshold_drop;
     real fit_input;
 
-    localparam int SCALARS = 34;
+    localparam int SCALARS = 35;
     int scalars_read = 0;
     real transconductance;
     real ea_capacitance;
@@ -55,6 +55,7 @@ module ldo_model #(
     real zero_capacitance;
     real heavy_capacitance;
     real heavy_load;
+    real heavy_release;
     real plate_hold_resistance;
     real plate_hold_drop;
     real eq_conductance;
@@ -113,6 +114,7 @@ module ldo_model #(
         else if (name == "zero_capacitance")        zero_capacitance = value;
         else if (name == "heavy_capacitance")       heavy_capacitance = value;
         else if (name == "heavy_load")              heavy_load = value;
+        else if (name == "heavy_release")           heavy_release = value;
         else if (name == "plate_hold_resistance")   plate_hold_resistance = value;
         else if (name == "plate_hold_drop")         plate_hold_drop = value;
         else if (name == "eq_conductance")          eq_conductance = value;
@@ -367,6 +369,7 @@ module ldo_model #(
     task integrate();
         real net_offset, input_diff, drive, source_limit, sink_limit, amp_current;
         real network_g, equalizer_g, hold_g, capacitance, node_charge, switched;
+        logic heavy_next;
         real gate_target, pull_up, follower, buffer_current, buffer_g, sink_max;
         real vout_old, upper_g, lower_g;
 
@@ -404,10 +407,12 @@ module ldo_model #(
 
         // Cz is Cs alone under heavy load. The switched part keeps its charge
         // while it is off and shares it with the plate when it closes again.
+        // Cb goes off above heavy_load and on again below heavy_release.
         switched = zero_capacitance - heavy_capacitance;
-        if (heavy && pass_now <= heavy_load)
+        heavy_next = heavy ? pass_now > heavy_release : pass_now > heavy_load;
+        if (heavy && !heavy_next)
             plate = vin + (heavy_capacitance * (plate - vin) + switched * cb_voltage) / zero_capacitance;
-        heavy       = pass_now > heavy_load;
+        heavy       = heavy_next;
         capacitance = heavy ? heavy_capacitance : zero_capacitance;
         node_charge = capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
         plate       = node_charge / (capacitance + step_s * (network_g + hold_g));
