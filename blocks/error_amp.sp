@@ -106,8 +106,8 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * Cb goes off near 5 mA and back on near 3.5 mA at tt. A comparator without
 * that hysteresis hovered or toggled under mismatch when its point fell near
 * the 1 mA of start-up, and a half-on switch left Cb behind a large
-* resistance that settled over hundreds of microseconds. MIM on HEAVY keeps
-* the kick of Cb's own charge from flipping it back.
+* resistance that settled over hundreds of microseconds. The MIM on heavy_cmp
+* keeps a short kick at the switching from flipping it back.
 *
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
 * plate is held near the level of EA_OUT at about 1 mA until READY, because the
