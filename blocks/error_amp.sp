@@ -103,7 +103,7 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * release.
 *
 * HEAVY compares the replica share with 1 uA, plus 0.5 uA while Cb is on, so
-* Cb goes off near 5 mA and back on near 3.5 mA at tt. A comparator without
+* Cb goes off near 5.4 mA and back on near 3.3 mA at tt. A comparator without
 * that hysteresis hovered or toggled under mismatch when its point fell near
 * the 1 mA of start-up, and a half-on switch left Cb behind a large
 * resistance that settled over hundreds of microseconds. The MIM on heavy_cmp

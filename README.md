@@ -318,7 +318,7 @@ The model's equations are summarized below. The tables named in them are read fr
 |-------------------|-----------------------------------------------------------------------------------------|
 | error amplifier   | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim) with v_d = FB - VREF - (offset_v - shift(code)). The residue r is the input that holds EA_OUT at each level, zero at THRESHOLD = VIN - drop and read at the same distance from THRESHOLD at any input, and I_lim is the source or sink limit at that level of EA_OUT |
 | switches          | CAL ties the input to VREF and opens Rz-Cz; EQ joins EA_OUT to THRESHOLD through its measured conductance |
-| compensation      | Rz in series with Cz to VIN, Cz = Cs + Cb below the switch load and Cs above it, Cb keeping its charge while off; until READY the plate is held at VIN - hold drop through the hold resistance |
+| compensation      | Rz in series with Cz to VIN, Cz = Cs + Cb until the pass current rises above one switch point and Cs until it falls below the other, Cb keeping its charge while off; until READY the plate is held at VIN - hold drop through the hold resistance |
 | buffer            | i = I_up (1 - exp((GATE - g(EA_OUT)) / V_f)), I_up = I_fixed + I_pass / N, limited to the pull-down current at that GATE; GATE capacitance interpolated between four loads; HOLD opens the follower and adds a conductance to VIN |
 | pass device       | I = I_s (F(x_f)^2 - F(x_r)^2)(1 + lambda V_SD) / (1 + theta V_ov), F(x) = ln(1 + e^(x/2)), x_f = (V_SG - V_T + eta V_SD) / (n U_T), x_r = x_f - V_SD / (k U_T) |
 | output            | C dV_C/dt = I_pass - I_load - (VOUT - FB)/R1, VOUT = V_C + ESR C dV_C/dt                |

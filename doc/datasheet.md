@@ -17,8 +17,9 @@ where the follower runs out of headroom at low input and heavy load, and a ceili
 within 13 mV of VIN at light load (fs, 85 C, 1.95 V, Donbia design review, section 3, L1). The pass device is
 a 1900 um pfet_01v8_lvt at L 0.5 um. The divider is made of res_high_po legs of 120 kOhm with a 1 pF
 cap_mim_m3_1 feedforward capacitor, and the loop is compensated by a series Rz-Cz from EA_OUT to VIN (1 MOhm
-with 80 pF under light load). Above about 1.5 mA the replica switches 76 pF of Cz off, so the zero follows the
-load and the output settles within 2 mV about 10 us after a full load step.
+with 80 pF under light load). Above about 5 mA the replica switches 76 pF of Cz off, and below about 3.3 mA it
+switches it on again, so the zero follows the load and the output settles within 2 mV about 11 us after a full
+load step.
 
 At start-up a controller holds the pass device off, ties both amplifier inputs to VREF and runs a
 successive-approximation search on a 6-bit current trim DAC in the amplifier's folding nodes. A StrongARM
@@ -208,9 +209,13 @@ were checked to make thermal noise in the same run. Run: 35fb0a0, noise, tt.
 Once READY is asserted the loop regulates with the trim code fixed. The output pole is dominant at light load.
 The Rz-Cz network puts the amplifier's pole low and its zero below the crossing, so the amplifier output is
 resistive through the crossing, which moves from about 5 kHz at 50 uA to 0.3 to 0.8 MHz at 20 mA (section 4.2).
-Cz is a 4 pF part Cs that stays on the plate and a 76 pF part Cb that a pfet switch removes once a tenth of the
-replica current (Iload/2500) exceeds a 1 uA bias, near 1.5 mA. The zero is therefore 1.5 to 2.3 kHz at light
-load and 28 to 45 kHz at heavy load over the corners, while gm1 Rz, and with it the crossing, stays the same.
+Cz is a 4 pF part Cs that stays on the plate and a 76 pF part Cb that a pfet switch removes under heavy load. A
+cascoded current comparator sets a share of the replica current (Iload/2500) against 1.5 uA while Cb is on and
+1 uA while it is off. Cb therefore goes off at 4.0 to 7.2 mA and on again at 2.3 to 4.4 mA over the corners
+(5.4 and 3.3 mA at tt, cb_switch on the schematic), and the comparator neither hovers nor toggles at a steady
+load. The zero is 1.5 to
+2.3 kHz at light load and 28 to 45 kHz at heavy load over the corners, while gm1 Rz, and with it the crossing,
+stays the same. Both states are stable between the two switch points.
 After a load step EA_OUT must move, and the output keeps an error of about dV_EA/(beta gm1 Rz), 20 mV at tt,
 until Cz has followed. With Cb off that error decays with Rz Cs (4.4 us) instead of 80 us. Cb keeps its charge
 while it is off and brings the plate back toward its light-load level when the load falls. The gate
@@ -351,7 +356,7 @@ model_mismatch, which reads settled levels only), short against the gate pole of
 |-----------------|------------------------------------------------------------------------------------------------------|
 | amplifier       | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim), v_d = FB - VREF - (V_os - shift(code))                   |
 | EA_OUT          | C_ea dEA_OUT/dt = i + (plate - EA_OUT)/Rz + G_eq (THRESHOLD - EA_OUT)                                 |
-| Cz plate        | Cz dplate/dt = (EA_OUT - plate)/Rz + (V_hold - plate)/R_hold until READY, Cz = Cs + Cb below I_heavy and Cs above it |
+| Cz plate        | Cz dplate/dt = (EA_OUT - plate)/Rz + (V_hold - plate)/R_hold until READY, Cz = Cs + Cb until the pass current rises above I_on, Cs until it falls below I_off |
 | Cb              | keeps its charge while off, and shares it with the plate when it closes                                 |
 | buffer          | C_g(GATE) dGATE/dt = I_up (1 - exp((GATE - g(EA_OUT))/V_f)), I_up = I_fixed + I_pass/N, down to -I_down(GATE) |
 | pass device     | I_pass = I_s (q_f^2 - q_r^2)(1 + lambda V_SD)/(1 + 2 theta n U_T q_f), q = ln(1 + exp(x/2))            |

@@ -241,3 +241,18 @@ so REPP sat 16 mV lower and HEAVY switched Cb off at a lower load: 0.607 V at 1 
 the schematic. The extracted margin fell to 57.3 degrees at ss_cold, 20 mA, and to 62.2 degrees at ff_hot,
 2 mA, against 76.2 degrees on the schematic (`signoff run signoff/core.toml`). XREP is now drawn as one
 finger, which brings HEAVY to 0.3261 V and those margins to 59.9 and 68.8 degrees.
+
+## 30. Cb switch hovering and toggling near its switch point
+
+The first Cb switch drove XCBS straight from HEAVY, where the replica share (Iload/2500) met a 1 uA sink, near
+1.5 mA at tt. Under mismatch at ss_cold the switch point ranged from 0.86 to 2.84 mA over 8 samples, so at the
+1 mA of start-up HEAVY hovered near 0.3 V in two samples, which left Cb behind a half-on switch, and toggled
+between 0 and 1.4 V in a third. Three of the 8 start-up samples did not settle (errors of 4.9 to 18.5 mV, drift
+up to 6.5 mV per 10 us at ss_cold). A comparator node with an inverter pair, 0.5 uA of hysteresis and a 0.5 pF
+filter was tried next, with XRP3 at L 2 um for matching. It still toggled at about 1 us a cycle in one of 16
+ss_cold samples during a slow load ramp, because the comparator node swung the drain of XHS, whose channel
+coupled into bias_n and moved the folding sinks, and the drain of XRP3, which coupled into REPP and moved the
+gate pull-up. The kick of 90 mV on EA_OUT flipped the comparator back. The comparator node is now cascoded on
+both sides (XHPC on cascode_p, XHSC on cascode_n), so HEAVY and the sink drains stay put. Cb goes off at 4.0 to
+7.2 mA and on at 2.3 to 4.4 mA over the corners (cb_switch, schematic), and all 16 ss_cold samples of the same
+ramp switch exactly once each way. The row cb_switch_edges holds the count at every corner.
