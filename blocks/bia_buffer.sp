@@ -36,16 +36,25 @@ XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=2   
 * ground lowered, and the gate side there is that of the signed-off buffer,
 * whose follower and amplifier are unchanged. The drain floor is taken
 * with the saturation voltage that the model reports, so the follower still
-* carries 0.62 of the diode current at ff_hot in triode (buffer_loop ff_hot).
-* Neither floor is met at tt, ss_hot or ss_cold, so the load-following
-* assist carries the gate there, with the gate pole held by its feedback
-* from GATE. A follower of 20 um at 0.35 um brought the tt gate floor to
-* 0.57 V, but at ff_hot it conducted at so small a VSG that EA_OUT reached
-* its own ceiling from 0.2 to 5 mA and the gate pole fell to 1.4 times the
-* crossing. The amplifier floor is left as it is, because lvt folding sinks
-* and cascodes move the amplifier's gain, offset and trim. The pass device
-* keeps its width, because with its gate at VIN it already leaks 44 uA at
-* fs, 85 C, 1.95 V against the 55 uA of the lightest load and the divider.
+* carries about 0.6 of the diode current at ff_hot in triode.
+*
+* Neither floor is met at tt, ss_hot or ss_cold. The follower alone would
+* carry its share with EA_OUT at 50 mV at tt and 6 mV at ss_hot, and at
+* ss_cold not even with EA_OUT at ground, because its VSG there exceeds the
+* GATE that the pass device needs. The amplifier's floor is the folding node
+* (near 0.13 V) plus the drop of the nfet cascode. Both devices need about
+* 4 kT/q to saturate in weak inversion whatever their threshold, so
+* low-threshold folding sinks and cascodes would only lower their gate bias,
+* and the floor cannot come much below 0.2 V against the 0.05 V needed.
+* A follower of 16 to 32 um at 0.35 um carried 0.53 to 0.67 of the diode
+* current at tt (buffer_loop tt, 1.5 V, 20 mA), but at ff_hot it conducts at
+* so small a VSG that EA_OUT reaches its ceiling at medium load. One of 20 um
+* at 0.5 um already let the gate pole fall to 2.9 times the crossing at 1 mA
+* (buffer_loop ff_hot).
+* The follower keeps its size and the floor assist carries the gate there.
+* The pass device keeps its width, because with its gate at VIN it already
+* leaks 44 uA at fs, 85 C, 1.95 V against the 55 uA of the lightest load and
+* the divider.
 
 * ============================================================================
 * Follower
@@ -74,11 +83,9 @@ XNS8   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5 
 * ============================================================================
 * floor assist
 * A pair compares EA_OUT with FLOOR and steers a fixed tail into its own
-* diode and shunt, for the floor of GATE in dropout and for large steps. Its
-* tail does not follow the replica, because against a fixed FLOOR a tail
-* that rises as GATE falls latches GATE low. The assist has its own diode,
-* because lifting the follower's diode above GATE runs the follower
-* backwards into GATE at low input.
+* diode and shunt, for the floor of GATE in dropout and for large steps. The
+* assist has its own diode, because lifting the follower's diode above GATE
+* runs the follower backwards into GATE at low input.
 XFP    FLOOR   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=2     ad=0.15  as=0.15  pd=1.58   ps=1.58    $ 0.5 uA
 XRF1   FLOOR   rf1     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125                                                    $ FLOOR 0.22 V at tt, 0.15 V at ss_cold
 XRF2   rf1     rf2     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
@@ -87,21 +94,19 @@ XAT    ATAIL   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=8     l=2   
 XA1    ADIODE  EA_OUT  ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ standard Vt, so ATAIL keeps ADIODE out of triode
 XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA1, turn-on at EA_OUT = FLOOR
 
-* load-following assist
-* A pair compares EA_OUT with GATE, offset by the difference of the standard
-* and low thresholds, and steers a fifth of the replica current into the
-* assist diode. It pulls GATE toward EA_OUT plus that offset, so it shares the
-* pull-up with the follower under heavy load and takes most of it where the
-* follower runs out of headroom (0.56 of the diode current at tt, 1.8 V, 20 mA
-* and 0.92 at 1.5 V, buffer_loop tt). Its current rises with the load, and its
-* feedback from GATE gives the gate the conductance of a follower, so the gate
-* pole follows the load. The tail rises as GATE falls, which closes the
-* regenerative loop of the replica with the shunt. XG2 clamps it, because it
-* takes the tail away once GATE falls to the offset above EA_OUT. At light
-* load the tail is too small to matter at the ceiling.
-XGT    GTAIL   REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ fifth of the replica
-XG1    ADIODE  EA_OUT  GTAIL   GTAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ standard Vt, sets the offset
-XG2    VSS     GATE    GTAIL   GTAIL sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ clamp, takes the tail as GATE falls
+* replica part of the floor assist
+* A second tail mirrored from the replica feeds its own copy of the pair,
+* so the assist current follows the load where EA_OUT comes down to FLOOR
+* (1.5 V under heavy load, dropout and large steps) and stays off where
+* EA_OUT sits above FLOOR. XAC is the clamp against the regenerative loop of
+* this tail with the shunt. It takes the tail as GATE falls, which also
+* gives GATE the conductance that holds the gate pole. The part has its own
+* tail node, because on ATAIL the clamp would also take the fixed tail and
+* hold GATE far above its dropout level.
+XAR    RTAIL   REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ fifth of the replica
+XA3    ADIODE  EA_OUT  RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA1
+XA4    VSS     FLOOR   RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA2
+XAC    VSS     GATE    RTAIL   RTAIL sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ clamp, 4 um and 16 um each missed the gate pole at one ss corner
 
 * assist diode and shunt, K = 24
 XNAD   ADIODE  ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the assist mirror
