@@ -26,20 +26,18 @@ XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=2   
 *   tt       signed-off   0.599   0.256     0.555   0.811       0.843
 *            this         0.599   0.256     0.549   0.804       0.728
 *   ss_cold  signed-off   0.487   0.242     0.728   0.970       0.857
-*            this         no operating point of the copy
+*            this         0.487   0.242     0.721   0.962       0.746
 *   ss_hot   signed-off   0.560   0.292     0.554   0.846       0.853
 *            this         0.560   0.292     0.547   0.840       0.747
 *   ff_hot   signed-off   0.704   0.306     0.371   0.677       0.837
 *            this         0.704   0.306     0.366   0.672       0.718
 *
-* At ss_cold the copy of this buffer finds no operating point with its
-* ground lowered, and the gate side there is that of the signed-off buffer,
-* whose follower and amplifier are unchanged. The drain floor is taken
-* with the saturation voltage that the model reports, so the follower still
-* carries about 0.6 of the diode current at ff_hot in triode.
+* The drain floor is taken with the saturation voltage that the model
+* reports, so the follower still carries about 0.6 of the diode current at
+* ff_hot in triode.
 *
 * Neither floor is met at tt, ss_hot or ss_cold. The follower alone would
-* carry its share with EA_OUT at 50 mV at tt and 6 mV at ss_hot, and at
+* carry its share with EA_OUT at 50 mV at tt and 12 mV at ss_hot, and at
 * ss_cold not even with EA_OUT at ground, because its VSG there exceeds the
 * GATE that the pass device needs. The amplifier's floor is the folding node
 * (near 0.13 V) plus the drop of the nfet cascode. Both devices need about
