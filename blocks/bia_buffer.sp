@@ -3,31 +3,85 @@
 * ----------------------------------------------------------------------------
 .subckt bia_buffer VIN VSS EA_OUT GATE HOLD IB HEAVY
 
-* fixed pull-up
+* ============================================================================
+* Bias and fixed pull-up
+* ============================================================================
 XPB    IB      IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=2     ad=0.29  as=0.29  pd=2.58   ps=2.58    $ diode for the 1 uA bias sink
 XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=2     ad=0.87  as=0.87  pd=6.58   ps=6.58    $ 3 uA, gate pole 4 MHz at no load, follower near 0.3 uA
 
-* follower
-* Sized for 4 uA at tt, 20 mA with EA_OUT near 0.42 V. A wider follower
-* conducts more at fs, 85 C, where the ceiling pull-up must overcome it.
+* ============================================================================
+* Gate side at 1.5 V and 20 mA
+* ============================================================================
+* The pull-up is XPU and half the replica current, about 53 uA at tt, because
+* the pass device sits near triode at 1.5 V and the replica runs above its
+* 1/250. The follower's share with K = 8 is a ninth of it. The follower can
+* carry the gate where the GATE that the pass device needs lies above both
+* of its own floors: the amplifier's EA_OUT floor at 55 dB plus the
+* follower's VSG at its share (gate side), and the shunt diode plus the drop
+* of XSW plus the follower's saturation voltage (drain side). The figures
+* below are from buffer_table at 1.5 V and each corner, for the signed-off
+* buffer and for this one (low-threshold shunt mirror).
+*
+*   corner   buffer       GATE    EA floor  VSG     gate floor  drain floor
+*   tt       signed-off   0.599   0.256     0.555   0.811       0.843
+*            this         0.599   0.256     0.549   0.804       0.728
+*   ss_cold  signed-off   0.487   0.242     0.728   0.970       0.857
+*            this         0.487   0.242     0.721   0.962       0.746
+*   ss_hot   signed-off   0.560   0.292     0.554   0.846       0.853
+*            this         0.560   0.292     0.547   0.840       0.747
+*   ff_hot   signed-off   0.704   0.306     0.371   0.677       0.837
+*            this         0.704   0.306     0.366   0.672       0.718
+*
+* The drain floor is taken with the saturation voltage that the model
+* reports, so the follower still carries about 0.6 of the diode current at
+* ff_hot in triode.
+*
+* Neither floor is met at tt, ss_hot or ss_cold. The follower alone would
+* carry its share with EA_OUT at 50 mV at tt and 12 mV at ss_hot, and at
+* ss_cold not even with EA_OUT at ground, because its VSG there exceeds the
+* GATE that the pass device needs. The amplifier's floor is the folding node
+* (near 0.13 V) plus the drop of the nfet cascode. Both devices need about
+* 4 kT/q to saturate in weak inversion whatever their threshold, so
+* low-threshold folding sinks and cascodes would only lower their gate bias,
+* and the floor cannot come much below 0.2 V against the 0.05 V needed.
+* A follower of 16 to 32 um at 0.35 um carried 0.53 to 0.67 of the diode
+* current at tt (buffer_loop tt, 1.5 V, 20 mA), but at ff_hot it conducts at
+* so small a VSG that EA_OUT reaches its ceiling at medium load. One of 20 um
+* at 0.5 um already let the gate pole fall to 2.9 times the crossing at 1 mA
+* (buffer_loop ff_hot).
+* The follower keeps its size and the floor assist carries the gate there.
+* The pass device keeps its width, because with its gate at VIN it already
+* leaks 44 uA at fs, 85 C, 1.95 V against the 55 uA of the lightest load and
+* the divider.
+
+* ============================================================================
+* Follower
+* ============================================================================
+* Sized for 4 uA at tt, 20 mA with EA_OUT near 0.42 V. A wider or shorter
+* follower conducts at so small a VSG at ff_hot that EA_OUT reaches its own
+* ceiling from 0.2 to 5 mA, where the ceiling pull-up then carries GATE.
 XSF    FOLLOW  EA_OUT  GATE    GATE  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ 0.53 V VSG at 4 uA, tt
 XSW    FOLLOW  HOLD_N  DIODE   VSS   sky130_fd_pr__nfet_01v8      w=2     l=0.15  ad=0.58  as=0.58  pd=4.58   ps=4.58    $ HOLD opens the follower path
 
 * follower diode and shunt, K = 8
-XND    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the shunt mirror
-XNS1   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS2   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS3   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS4   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS5   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS6   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS7   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
-XNS8   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+* Low threshold, so the diode sits about 0.1 V lower and the follower keeps
+* more of its drain headroom at 1.5 V.
+XND    DIODE   DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the shunt mirror
+XNS1   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS2   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS3   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS4   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS5   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS6   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS7   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
+XNS8   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58
 
+* ============================================================================
+* Assists
+* ============================================================================
 * floor assist
 * A pair compares EA_OUT with FLOOR and steers a fixed tail into its own
-* diode and shunt. The tail does not follow the replica, because a tail that
-* rises as GATE falls closes a regenerative loop and latches GATE low. The
+* diode and shunt, for the floor of GATE in dropout and for large steps. The
 * assist has its own diode, because lifting the follower's diode above GATE
 * runs the follower backwards into GATE at low input.
 XFP    FLOOR   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=2     ad=0.15  as=0.15  pd=1.58   ps=1.58    $ 0.5 uA
@@ -37,6 +91,20 @@ XRF3   rf2     VSS     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
 XAT    ATAIL   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 8 uA at tt, 5 uA at ss_cold
 XA1    ADIODE  EA_OUT  ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ standard Vt, so ATAIL keeps ADIODE out of triode
 XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA1, turn-on at EA_OUT = FLOOR
+
+* replica part of the floor assist
+* A second tail mirrored from the replica feeds its own copy of the pair,
+* so the assist current follows the load where EA_OUT comes down to FLOOR
+* (1.5 V under heavy load, dropout and large steps) and stays off where
+* EA_OUT sits above FLOOR. XAC is the clamp against the regenerative loop of
+* this tail with the shunt. It takes the tail as GATE falls, which also
+* gives GATE the conductance that holds the gate pole. The part has its own
+* tail node, because on ATAIL the clamp would also take the fixed tail and
+* hold GATE far above its dropout level.
+XAR    RTAIL   REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ fifth of the replica
+XA3    ADIODE  EA_OUT  RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA1
+XA4    VSS     FLOOR   RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA2
+XAC    VSS     GATE    RTAIL   RTAIL sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ clamp, 4 um and 16 um each missed the gate pole at one ss corner
 
 * assist diode and shunt, K = 24
 XNAD   ADIODE  ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ unit of the assist mirror
@@ -53,6 +121,9 @@ XNA10   GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5
 XNA11   GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
 XNA12   GATE    ADIODE  VSS     VSS   sky130_fd_pr__nfet_01v8      w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58
 
+* ============================================================================
+* Ceiling, replica and hold
+* ============================================================================
 * ceiling pull-up
 * GATE must come within 14 mV of VIN at fs, 85 C, 1.95 V and 50 uA, where the
 * pass device leaks 44 uA. No follower that still works at tt under full
