@@ -256,3 +256,48 @@ gate pull-up. The kick of 90 mV on EA_OUT flipped the comparator back. The compa
 both sides (XHPC on cascode_p, XHSC on cascode_n), so HEAVY and the sink drains stay put. Cb goes off at 4.0 to
 7.2 mA and on at 2.3 to 4.4 mA over the corners (cb_switch, schematic), and all 16 ss_cold samples of the same
 ramp switch exactly once each way. The row cb_switch_edges holds the count at every corner.
+
+## 31. A load-following pair that took the gate from the follower
+
+The first assist built for 1.5 V and heavy load compared EA_OUT with GATE through a standard-threshold and a
+low-threshold pfet and steered a fifth of the replica current into the assist diode. It held GATE near EA_OUT
+plus the difference of the two thresholds, which is less than the follower's VSG, so it took the gate wherever
+its tail had current. At tt, 1.8 V, 20 mA the follower was left with 0.439 of the diode current against 0.925
+before (buffer_loop, tt), which broke the follower_share row. The replica tail now feeds its own copy of the
+floor pair (XA3 at EA_OUT, XA4 at FLOOR), so it is off wherever EA_OUT sits above FLOOR. The share there is
+0.839.
+
+## 32. Clamp and replica tail of the floor assist
+
+A replica tail that rises as GATE falls latches GATE low unless something takes it away (failure 11). XAC,
+with its gate at GATE, takes the tail as GATE falls, and its width sets how far. At 4 um the gate pole fell to
+4.89 times the crossing at ss_cold, 5 mA, where the crossing rose to 561 kHz. At 16 um it gave 4.86 at ss_hot,
+20 mA. A tail of 2 um (two fifths of XRP1) with the 8 um clamp gave 4.41 at ss_cold, 2 mA, with the buffer loop
+at 43.4 degrees. The 1 um tail with the 8 um clamp has its lowest ratio, 5.72, at ss_hot, 20 mA (buffer_loop at
+every corner and load, at the corner's own input and at 1.5 V).
+
+## 33. Follower share at 1.5 V and 20 mA out of reach at tt, ss_hot and ss_cold
+
+The follower carries its share only if the GATE that the pass device needs lies above the EA_OUT floor plus the
+follower's VSG at that share. buffer_table at 1.5 V gives a needed GATE of 0.599 V at tt against a gate floor of
+0.804 V (EA floor 0.256 V, VSG 0.549 V), 0.560 against 0.840 V at ss_hot, and 0.487 against 0.962 V at ss_cold,
+where EA_OUT would have to sit at -0.234 V. Three attempts were made, each read as the share at tt, ss_hot and
+ss_cold from buffer_loop at 1.5 V and 20 mA.
+
+| Attempt                                                            | tt    | ss_hot | ss_cold |
+|--------------------------------------------------------------------|-------|--------|---------|
+| signed-off buffer                                                  | 0.085 | 0.047  | 0.0005  |
+| 1. low-threshold shunt mirror, follower 4 um at 0.5 um             | 0.109 | 0.057  | not run |
+| 2. follower 16 um and 32 um at 0.35 um behind a current limit      | 0.559 and 0.669 | 0.358 and 0.473 | not run at 20 mA |
+| 2a. follower 20 um at 0.5 um                                       | 0.199 | 0.090  | 0.0007  |
+| 3. replica-tailed floor assist with the clamp (the circuit kept)   | 0.094 | 0.043  | 0.0005  |
+
+The wide followers of attempt 2 conduct at so small a VSG at ff_hot that EA_OUT reaches its own ceiling from
+0.2 to 5 mA, and the gate pole fell to 1.4 times the crossing there (20 um at 0.35 um) and to 2.89 times at
+1 mA with 20 um at 0.5 um, so they were not kept. Low-threshold folding sinks and cascodes were not tried: the
+EA_OUT floor is the folding node (about 0.13 V) plus the cascode's drop, each device needs a few kT/q to
+saturate whatever its threshold, and the floor cannot come much below 0.2 V against the 0.05 V (tt) and 0.01 V
+(ss_hot) needed. The pass width was left, because with its gate at VIN it already leaks 44 uA at fs, 85 C,
+1.95 V against the 55 uA of the lightest load and the divider. The row follower_share_1v5 is met at ff_hot
+(0.643) and stays in signoff/pending for the other three corners, where the replica-tailed assist keeps the
+gate pole at 5.72 times the crossing or more.
