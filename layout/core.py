@@ -73,6 +73,9 @@ ISLAND_BASE = 0.90      # diffusion bottom above the tap strip bottom
 # ============================================================================
 # name: (kind, drain, gate, source, body, w, l), as in the block netlists.
 # Nets are local to the block, and its PORTS table maps them to core nets.
+# Kinds are nfet, nlvt, pfet and plvt (the 1.8 V devices of the kit).
+
+NMOS = ("nfet", "nlvt")
 
 AMP_PORTS = {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "EA_OUT": "EA_OUT",
              "THRESHOLD": "THRESHOLD", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
@@ -124,15 +127,25 @@ AMP = {
     "XZE":  ("nfet", "zb_foot",    "ready_n",   "VSS",        "VSS",    1,    0.15),
     "XZHN": ("nfet", "cz_hold",    "ready_n",   "cz_plate",   "VSS",    1,    0.15),
     "XZHP": ("pfet", "cz_hold",    "READY",     "cz_plate",   "VIN",    1,    0.15),
-    # Cb switch and its sink
-    "XCBS": ("pfet", "cb_foot",    "HEAVY",     "VIN",        "VIN",    1,    0.15),
-    "XHS":  ("nfet", "HEAVY",      "bias_n",    "VSS",        "VSS",    16,   3),
+    # Cb switch
+    "XCBS": ("pfet", "cb_foot",    "cb_off",    "VIN",        "VIN",    1,    0.15),
+    # Cb switch control
+    "XHPC": ("plvt", "heavy_cmp",  "cascode_p", "HEAVY",      "VIN",    1,    0.5),
+    "XHSC": ("nfet", "heavy_cmp",  "cascode_n", "heavy_sink", "VSS",    1,    1),
+    "XHS":  ("nfet", "heavy_sink", "bias_n",    "VSS",        "VSS",    16,   3),
+    "XHX":  ("nfet", "hys_foot",   "bias_n",    "VSS",        "VSS",    8,    3),
+    "XHE":  ("nfet", "heavy_sink", "heavy_n",   "hys_foot",   "VSS",    1,    0.15),
+    "XHIP": ("pfet", "heavy_n",    "heavy_cmp", "VIN",        "VIN",    0.42, 1),
+    "XHIN": ("nfet", "heavy_n",    "heavy_cmp", "VSS",        "VSS",    0.42, 1),
+    "XHOP": ("pfet", "cb_off",     "heavy_n",   "VIN",        "VIN",    0.84, 0.15),
+    "XHON": ("nfet", "cb_off",     "heavy_n",   "VSS",        "VSS",    0.42, 0.15),
 }
 # Rz segments (w, l) from rz_top to cz_plate, and the plates (w, l) of Cs
-# (cz_plate to VIN) and Cb (cz_plate to cb_foot)
+# (cz_plate to VIN), Cb (cz_plate to cb_foot) and XHC (heavy_cmp to VSS)
 AMP_RZ = [(0.35, 134)] * 8
 AMP_CS = (45, 45)
 AMP_CB = [(138, 138)] * 2
+AMP_HC = (16, 16)
 
 TRIM_PORTS = {"VIN": "VIN", "VSS": "VSS", "IB": "IB_TRIM", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
               **{f"T{bit}": f"T{bit}" for bit in range(6)}}
@@ -180,7 +193,7 @@ BUF = {
     "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",    5,    0.5),
     "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",    5,    0.5),
     "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",    2.5,  0.5),
-    "XRP3": ("plvt", "HEAVY",  "REPP",   "VIN",    "VIN",    0.5,  0.5),
+    "XRP3": ("plvt", "HEAVY",  "REPP",   "VIN",    "VIN",    2,    2),
     # hold
     "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",    1,    0.15),
     "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",    0.5,  0.15),
@@ -208,7 +221,7 @@ class Island:
         assert len(cols) == len(gates) + 1
         self.kind, self.body, self.width, self.length = kind, body, width, length
         self.cols, self.gates = cols, gates
-        self.sd = 0.5 if length >= 0.3 else 0.65
+        self.sd = snap(max(0.3, 0.8 - length))
 
     @property
     def extent(self):
@@ -341,9 +354,9 @@ def draw_island(canvas, island, x0, y0, pins):
             x += island.length
     right = x
     canvas.box("diff", x0, y0, right, top)
-    implant = "nsdm" if island.kind == "nfet" else "psdm"
+    implant = "nsdm" if island.kind in NMOS else "psdm"
     canvas.box(implant, x0 - 0.125, y0 - 0.125, right + 0.125, top + 0.125)
-    if island.kind == "plvt":
+    if island.kind in ("plvt", "nlvt"):
         canvas.box("lvtn", x0 - 0.18, y0 - 0.18, right + 0.18, top + 0.18)
     head_y = top + HEAD_LICON + CONTACT / 2
     for role, xc, net in centres:
@@ -366,13 +379,37 @@ def tap_strip(canvas, x0, x1, y, pwell):
     return middle
 
 
+class TapColumn:
+    """Upright tap beside an island too tall for the latch-up distance to the
+    group's tap strip, which it joins at the bottom."""
+
+    extent = TAP_HEIGHT
+
+    def __init__(self, pwell, body, width):
+        self.kind, self.body, self.width = ("nfet" if pwell else "pfet"), body, width
+        self.height = width
+
+    def draw(self, canvas, x0, base, y0):
+        top = y0 + self.width
+        canvas.box("tap", x0, base, x0 + TAP_HEIGHT, top)
+        implant = "psdm" if self.kind in NMOS else "nsdm"
+        canvas.box(implant, x0 - 0.125, base - 0.125, x0 + TAP_HEIGHT + 0.125, top + 0.125)
+        middle = x0 + TAP_HEIGHT / 2
+        for k in range(int((top - y0 - CONTACT) / 0.5) + 1):
+            canvas.square("licon", middle, y0 + CONTACT / 2 + 0.5 * k, CONTACT)
+        canvas.box("li", middle - CONTACT / 2, base + TAP_HEIGHT / 2, middle + CONTACT / 2, top)
+        return x0 + TAP_HEIGHT
+
+
 class Group:
-    """Islands in one well (or on the substrate) with their tap strip and its riser."""
+    """Islands in one well (or on the substrate) with their tap strip and its riser.
+    Islands and groups stand with their tops level under the channel, so the
+    risers of short devices stay short beside a tall one."""
 
     def __init__(self, body, islands):
         self.body, self.islands = body, islands
-        self.pwell = all(island.kind == "nfet" for island in islands)
-        assert self.pwell or all(island.kind != "nfet" for island in islands)
+        self.pwell = all(island.kind in NMOS for island in islands)
+        assert self.pwell or all(island.kind not in NMOS for island in islands)
         assert all(island.body == body for island in islands), [island.body for island in islands]
 
     def width(self):
@@ -385,8 +422,14 @@ class Group:
         x1 = x0 + self.width()
         y0 = base + ISLAND_BASE
         x = x0 + 1.2
+        tallest = max(island.width for island in self.islands)
+        if tallest > 13.0 and not any(isinstance(island, TapColumn) for island in self.islands):
+            raise SystemExit(f"a {tallest} um island is beyond the latch-up distance of its tap strip")
         for island in self.islands:
-            x = draw_island(canvas, island, x, y0, pins) + ISLAND_GAP
+            if isinstance(island, TapColumn):
+                x = island.draw(canvas, x, base, y0) + ISLAND_GAP
+            else:
+                x = draw_island(canvas, island, x, y0 + tallest - island.width, pins) + ISLAND_GAP
         middle = tap_strip(canvas, x0, x1, base, self.pwell)
         canvas.square("mcon", x0 + 0.3, middle, CONTACT)
         pins.append((x0 + 0.3, middle - CONTACT / 2 - 0.06, self.body))
@@ -573,25 +616,27 @@ class Routing:
         self.right = 0.0
 
 
-def channel(nets, quiet):
+def channel(nets, quiet, loud):
     """Track slots of a channel. Quiet nets take the lowest slots, where their
-    risers are shortest, each with an empty slot above it."""
+    risers are shortest, each with an empty slot above it. Loud nets take the
+    highest, in their given order upward, where no spine runs over them."""
     slots = []
-    for net in sorted(nets, key=lambda one: (one not in quiet, one)):
+    for net in sorted(nets - set(loud), key=lambda one: (one not in quiet, one)):
         slots += [net, None] if net in quiet else [net]
-    return slots
+    return slots + [net for net in loud if net in nets]
 
 
-def place_rows(canvas, rows, forced_right, quiet):
+def place_rows(canvas, rows, forced_right, quiet, loud):
     routing = Routing()
     base = 0.0
     for row in rows:
         pins, x = [], 0.0
+        height = max(block.height() for block in row.blocks)
         for block in row.blocks:
-            x = block.draw(canvas, x, base, pins) + GROUP_GAP
+            x = block.draw(canvas, x, base + height - block.height(), pins) + GROUP_GAP
         routing.right = max(routing.right, x)
-        top = base + max(block.height() for block in row.blocks) + 0.6
-        slots = channel({net for _, _, net in pins}, quiet)
+        top = base + height + 0.6
+        slots = channel({net for _, _, net in pins}, quiet, loud)
         tracks = {net: top + 0.3 + k * TRACK_PITCH for k, net in enumerate(slots) if net}
         routing.rows.append((row, pins, tracks))
         base = top + 0.3 + len(slots) * TRACK_PITCH + 1.5
@@ -605,7 +650,13 @@ def place_rows(canvas, rows, forced_right, quiet):
             xs_of.setdefault(net, []).append(x)
     spined = [net for net, ys in rows_of.items() if len(ys) > 1 or net in forced_right]
     spined.sort(key=lambda net: (net not in forced_right, net not in quiet, net))
+    # Other spines keep three pitches from a quiet one, whose capacitance
+    # sets the output pole.
     taken = []
+
+    def taken_by(net):
+        return [(x, lo, hi, 3 if (net in quiet) != other_quiet else 1) for x, lo, hi, other_quiet in taken]
+
     edge = routing.right + 1.0
     for net in spined:
         low, high = min(rows_of[net]) - 0.3, max(rows_of[net]) + 0.3
@@ -616,12 +667,12 @@ def place_rows(canvas, rows, forced_right, quiet):
             want = round(xs[len(xs) // 2] / SPINE_PITCH) * SPINE_PITCH
             for step in range(1000):
                 x = want + (step + 1) // 2 * SPINE_PITCH * (1 if step % 2 else -1)
-                if x > 1.0 and all(abs(x - other) > SPINE_PITCH - 0.01 or high + 0.6 < lo or low - 0.6 > hi
-                                   for other, lo, hi in taken):
+                if x > 1.0 and all(abs(x - other) > pitch * SPINE_PITCH - 0.01 or high + 0.6 < lo or low - 0.6 > hi
+                                   for other, lo, hi, pitch in taken_by(net)):
                     break
             else:
                 raise SystemExit(f"no room for the spine of {net}")
-        taken.append((x, low, high))
+        taken.append((x, low, high, net in quiet))
         routing.spine_x[net] = x
         routing.spans[net] = (low + 0.3, high - 0.3)
 
@@ -713,6 +764,47 @@ def draw_plates(canvas, spine_x, rows_top):
             "amp_cz_plate": (min(joints), max(joints))}
 
 
+def draw_comparator_cap(canvas, routing, rows_top):
+    """XHC over the Cb switch row. A met3 riser from the heavy_cmp track takes
+    a via3 and a met4 bar into the top plate, and the VSS spine rises into the
+    bottom plate or reaches it with a met3 bar. The return value is its reach."""
+    net = "amp_heavy_cmp"
+    _, pins, tracks = next(one for one in routing.rows if net in one[2])
+    xs = [x for x, _, one in pins if one == net]
+    track_y = tracks[net]
+    vss_x = routing.spine_x["VSS"]
+
+    # The riser keeps clear of every spine that ends in this channel.
+    near = [x for one, x in routing.spine_x.items() if one == "VSS" or routing.spans[one][1] > track_y - 3.0]
+    want = (min(xs) + max(xs)) / 2
+    for step in range(200):
+        riser_x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+        if all(abs(riser_x - x) > SPINE_PITCH + 0.1 for x in near):
+            break
+    else:
+        raise SystemExit("no room for the heavy_cmp riser")
+    width, length = AMP_HC
+    x0, y0 = max(0.0, riser_x - width / 2), rows_top + 3.0
+    assert x0 + 1.0 < riser_x < x0 + width - 0.5
+
+    # heavy_cmp riser and bar
+    joint_y = y0 - 1.5
+    canvas.square("via2", riser_x, track_y, VIA2)
+    canvas.box("met2", min(riser_x - 0.3, min(xs)), track_y - TRACK_WIDTH / 2, max(riser_x + 0.3, max(xs)),
+               track_y + TRACK_WIDTH / 2)
+    canvas.box("met3", riser_x - SPINE_WIDTH / 2, track_y - 0.2, riser_x + SPINE_WIDTH / 2, joint_y + 0.2)
+    canvas.square("via3", riser_x, joint_y, VIA3)
+    canvas.box("met4", riser_x - 0.5, joint_y - 0.3, riser_x + 0.5, y0 + 3.0)
+    draw_plate(canvas, x0, y0, width, length)
+
+    # VSS into the bottom plate
+    right = x0 + width + 0.4
+    if x0 + 0.3 < vss_x < right - 0.3:
+        return {"VSS": (track_y, y0 + 1.0)}
+    canvas.box("met3", min(vss_x - SPINE_WIDTH / 2, x0 + 1.0), y0 + 1.0, max(vss_x + SPINE_WIDTH / 2, right - 1.0), y0 + 5.0)
+    return {"VSS": (track_y, y0 + 5.0)}
+
+
 # ============================================================================
 # Floorplan
 # ============================================================================
@@ -744,26 +836,27 @@ def build():
     # amplifier, folding sinks
     # XN1/XN2 interleave drain by drain in 8 um fingers, as wide as XNS, and
     # swap places about the middle. Both ends of the island are drains, so the
-    # dummies stand apart. XHS is a copy of XNS in two of the same 8 um
-    # fingers and stands right beside it, because its 1 uA against XRP3 sets
-    # the Cb switch point.
+    # dummies stand apart. XHS (two fingers) and XHX (one) copy XNS in the
+    # same 8 um fingers and stand on either side of it, because their 1 uA and
+    # 0.5 uA against XRP3 set the Cb switch points.
     folding = ["XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2"]
     sink_dummy = dummy_island("nfet", AMP["XNS"][5], AMP["XNS"][6], "VSS")
     rows.append(Row("folding", [
         Group("VSS", [sink_dummy, interleaved(AMP, AMP_PORTS, "amp", folding), sink_dummy,
-                      amp("XNS"), amp("XHS", 2), amp("XZB", 8), amp("XNP"), amp("XNCT"), amp("XNCB")]),
-        Group("VIN", [amp("XCBS")]),
+                      amp("XHX"), amp("XNS"), amp("XHS", 2), amp("XZB", 8), amp("XNP"), amp("XNCT"),
+                      amp("XNCB")]),
     ]))
 
     # input pair, tail and mirror
     # XP1/XP2 in units of two 10 um fingers, (ABBA) x 6, in their own well on
     # tail. The end dummies are tied to tail because a VIN diffusion would
-    # forward-bias that well.
+    # forward-bias that well. XPM1/XPM2 keep their single fingers side by side
+    # on a shared source, between dummies.
     pair = ["XP1", "XP2", "XP2", "XP1"] * 6
-    mirror = ["XPM1", "XPM2", "XPM2", "XPM1"]
+    mirror_dummy = dummy_island("plvt", AMP["XPM1"][5], AMP["XPM1"][6], "VIN")
     rows.append(Row("input pair", [
         Group("amp_tail", [paired(AMP, AMP_PORTS, "amp", pair, dummy="amp_tail")]),
-        Group("VIN", [paired(AMP, AMP_PORTS, "amp", mirror, dummy="VIN"),
+        Group("VIN", [mirror_dummy, merged(AMP, AMP_PORTS, "amp", "XPM1", "XPM2"), mirror_dummy,
                       amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN")]),
     ]))
     rows.append(Row("amplifier bias", [
@@ -778,46 +871,65 @@ def build():
     # the output pole Rz C(EA_OUT).
     rows.append(Row("output", [
         Group("VSS", [amp(name) for name in ("XNC1", "XNC2", "XEQN", "XZSN")]),
-        Group("VIN", [amp("XZSP"), amp("XEQP"), amp("XPC2", 2), amp("XPC1", 2)]),
+        Group("VIN", [amp("XZSP"), amp("XEQP"), amp("XPC2"), amp("XPC1")]),
     ]))
     rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
 
     # buffer, shunt mirrors
-    # Every shunt unit stands in a diffusion of its own, in fingers of 4 um,
-    # with its diode in the middle and a dummy at each end.
+    # Every shunt unit stands in a diffusion of its own, in the one finger of
+    # its netlist, with its diode in the middle and a dummy at each end.
     follower = mirror_islands(buf("XND"), [buf(f"XNS{k}") for k in range(1, 9)])
-    assist = mirror_islands(buf("XNAD"), [buf(f"XNA{k}", 2) for k in range(1, 13)])
+    assist = mirror_islands(buf("XNAD"), [buf(f"XNA{k}") for k in range(1, 13)])
     rows.append(Row("buffer sinks", [Group("VSS", follower), Group("VSS", assist)]))
 
     # buffer, input
     # Every device on EA_IN sits in this row of short islands, so its risers
-    # stay short. XA1/XA2 and XC1/XC2 are ABBA pairs with end dummies.
-    assist_pair = paired(BUF, BUF_PORTS, "buf", ["XA1", "XA2", "XA2", "XA1"], dummy="buf_ATAIL")
-    ceiling_pair = paired(BUF, BUF_PORTS, "buf", ["XC1", "XC2", "XC2", "XC1"], dummy="buf_CTAIL")
+    # stay short. XA1/XA2 and XC1/XC2 stand in single fingers on a shared
+    # source, between dummies.
+    assist_dummy = dummy_island("pfet", BUF["XA1"][5], BUF["XA1"][6], "buf_ATAIL")
+    ceiling_dummy = dummy_island("nfet", BUF["XC1"][5], BUF["XC1"][6], "VSS")
+    assist_pair = [assist_dummy, merged(BUF, BUF_PORTS, "buf", "XA1", "XA2"), assist_dummy]
+    ceiling_pair = [ceiling_dummy, merged(BUF, BUF_PORTS, "buf", "XC1", "XC2"), ceiling_dummy]
     rows.append(Row("buffer input", [
-        Group("GATE", [buf("XSF", 2)]),
-        Group("buf_ATAIL", [assist_pair]),
-        Group("VSS", [ceiling_pair] + [buf(name) for name in ("XCT", "XCS", "XCB", "XSW", "XNC", "XNAC", "XIN")]),
+        Group("GATE", [buf("XSF")]),
+        Group("buf_ATAIL", assist_pair),
+        Group("VSS", ceiling_pair + [buf(name) for name in ("XCT", "XCS", "XCB", "XSW", "XNC", "XNAC", "XIN")]),
     ]))
 
     # buffer, pull-ups and replica
     # XRP3 stands beside XRP1, whose current it copies a tenth into HEAVY.
-    # XREP keeps the single 7.6 um finger of its netlist. Two 3.8 um fingers
-    # fall in another model bin and carry more current at the same GATE,
-    # which moved the Cb switch point well below the schematic's.
+    # Every device here keeps the single finger of its netlist, XCU at 40 um
+    # included. Split fingers fall in other model bins and carry other
+    # currents at the same bias, which moved the Cb switch point of XREP
+    # well below the schematic's. The 40 um finger is beyond the latch-up
+    # distance from the tap strip, so a tap column stands beside it.
     rows.append(Row("buffer drivers", [
         Group("VSS", [buf("XRN1"), buf("XRN2")]),
-        Group("VIN", [buf("XCU", 10), buf("XPU"), buf("XRP2"), buf("XHU"), buf("XREP"), buf("XRP1"),
-                      buf("XRP3"), buf("XAT", 2)] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
+        Group("VIN", [TapColumn(False, "VIN", BUF["XCU"][5]), buf("XCU")]),
+        Group("VIN", [buf("XPU"), buf("XRP2"), buf("XHU"), buf("XREP"), buf("XRP1"),
+                      buf("XRP3"), buf("XAT")] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
     ]))
     rows.append(Row("floor string", [ResistorChain(BUF_FLOOR, "buf_FLOOR", "VSS")]))
     rows.append(Row("ceiling string", [ResistorChain(BUF_CEIL, "VIN", "buf_CEIL")]))
 
+    # Cb switch control
+    # heavy_cmp swings rail to rail, so the comparator, its inverters and XCBS
+    # take the top row, far from EA_OUT, EA_IN, rz_top and bias_n, with XHC
+    # right above. heavy_cmp takes the top track of the channel, where no
+    # spine crosses it. HEAVY and the sinks carry little swing under the
+    # cascodes and come up on spines.
+    rows.append(Row("Cb switch", [
+        Group("VSS", [amp(name) for name in ("XHE", "XHON", "XHIN", "XHSC")]),
+        Group("VIN", [amp(name) for name in ("XHPC", "XHIP", "XHOP", "XCBS")]),
+    ]))
+
     ports = ["VIN", "VSS", "VREF", "FB", "EA_OUT", "EA_IN", "GATE", "THRESHOLD", "IB_AMP", "IB_TRIM", "IB_BUF",
              "CAL", "EQ", "HOLD", "READY"] + [f"T{bit}" for bit in range(6)]
-    routing = place_rows(canvas, rows, ["VIN", "amp_cz_plate", "amp_cb_foot"], {"EA_OUT", "EA_IN", "amp_rz_top"})
+    routing = place_rows(canvas, rows, ["VIN", "amp_cz_plate", "amp_cb_foot"], {"EA_OUT", "EA_IN", "amp_rz_top"},
+                         ["amp_cb_off", "amp_heavy_n", "amp_heavy_cmp"])
     rows_top = max(y for _, _, tracks in routing.rows for y in tracks.values()) + 0.3
     reach = draw_plates(canvas, routing.spine_x, rows_top)
+    reach.update(draw_comparator_cap(canvas, routing, rows_top))
     draw_spines(canvas, routing, reach)
     label_ports(canvas, routing, ports)
 
