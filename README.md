@@ -170,10 +170,17 @@ signoff/pending with its reason.
 The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell `core` by
 layout/core.py, a klayout.db script run by `make layout`, which writes build/core.gds. `make picture`
 renders doc/core_layout.png. The script holds one device table for each block, copied from its netlist, and
-places the devices in rows of diffusion islands with a tap strip under each well group. Every terminal rises
-in metal 1 to a metal 2 track in the channel above its row, and nets that leave a row run on metal 3 spines.
-The two Cb plates stand to the right of the spines and the Cs plate above the rows, and the three resistor
-strings (Rz, FLOOR and CEIL) each fill a row of their own.
+places the devices in rows of diffusion islands with a tap strip under each well group. Islands and groups
+stand with their tops level under the channel, so short devices beside a tall one keep short risers. Every
+terminal rises in metal 1 to a metal 2 track in the channel above its row, and nets that leave a row run on
+metal 3 spines. The two Cb plates stand to the right of the spines and the Cs plate above the rows, and the
+three resistor strings (Rz, FLOOR and CEIL) each fill a row of their own. The Cb switch, its comparator and
+inverters take the top row, with the XHC plate right above it, because heavy_cmp swings rail to rail and
+must stay away from EA_OUT, EA_IN, rz_top and bias_n. heavy_cmp takes the top track of that channel, where
+no spine runs over it.
+
+Every device is drawn in the fingers of its netlist, one unless nf is given, because split fingers fall in
+other model bins. XCU is therefore one 40 um finger, with a tap column beside it for the latch-up distance.
 
 Matching is drawn as follows:
 
@@ -181,12 +188,12 @@ Matching is drawn as follows:
 |----------------------|---------------------------------------------------------------------------|
 | XP1, XP2             | (ABBA) x 6 in units of two 10 um fingers, own well on tail, end dummies    |
 | XN1, XN2             | drains alternate ABAB and swap about the middle, 8 um fingers, end dummies |
-| XPM1, XPM2           | ABBA in units of two 1.5 um fingers, end dummies                           |
+| XPM1, XPM2           | single fingers on a shared source, dummies on either side                  |
 | XND, XNS1 to XNS8    | single units in their own diffusions, diode in the middle, end dummies     |
-| XNAD, XNA1 to XNA12  | as XND, each XNA unit two 4 um fingers                                     |
-| XA1, XA2             | ABBA in units of two 1 um fingers, own well on ATAIL, end dummies          |
-| XC1, XC2             | ABBA in units of two 0.5 um fingers, end dummies                           |
-| XNS, XHS             | side by side in 8 um fingers, XHS two of them                              |
+| XNAD, XNA1 to XNA12  | as XND                                                                     |
+| XA1, XA2             | single fingers on a shared source, own well on ATAIL, dummies on either side |
+| XC1, XC2             | single fingers on a shared source, dummies on either side                  |
+| XHX, XNS, XHS        | side by side in 8 um fingers, XHS two of them                              |
 | XRP1, XRP3           | side by side, single fingers as in the netlist                             |
 | trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
 
@@ -197,33 +204,34 @@ short islands, and these nets take the lowest track of their channel. signoff/co
 the kit's KLayout deck, Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase
 margin on the extracted core. signoff/donbia.toml gives the core the same layout, so every bench that
 instantiates `core` simulates the extracted netlist. The buffer_loop, trim, latch_residual and model_mismatch
-benches instantiate the blocks themselves and stay on the schematic. The replica XREP is drawn as the single
-7.6 um finger of its netlist, because two 3.8 um fingers fall in another model bin and lower the load at
-which HEAVY turns the Cb switch off.
+benches instantiate the blocks themselves and stay on the schematic.
 
-The results of `signoff run signoff/core.toml` on commit 9659d6e (SIGNOFF PASS) are listed below, with the
+The results of `signoff run signoff/core.toml` on commit ccfa9f1 (SIGNOFF PASS) are listed below, with the
 wiring figures of the extraction.
 
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
 | DRC, kit's KLayout deck and Magic            | clean                                   |
-| LVS, Magic and netgen                        | match, 196 devices                      |
-| area (core.area_um2)                         | 80 855 um2, 289 um by 280 um            |
-| wiring capacitance (core.wiring_fF)          | 6029 fF, 3223 fF of it between the Cb plates and 513 fF from cb_foot to VSS |
-| EA_OUT, EA_IN and rz_top wiring              | 9.5 fF, 11.5 fF and 8.2 fF              |
-| GATE wiring                                  | 62.8 fF                                 |
-| phase margin, tt                             | 68.5 deg (50 uA) to 86.9 deg            |
-| phase margin, ss_cold                        | 59.9 deg (20 mA) to 87.9 deg            |
-| phase margin, ss_hot                         | 60.7 deg (20 mA) to 86.1 deg            |
-| phase margin, ff_hot                         | 68.4 deg (50 uA) to 83.9 deg            |
-| compensation zero, 50 uA                     | 1397 Hz (ss_hot) to 2173 Hz (ff_hot)    |
-| compensation zero, 20 mA                     | 24.3 kHz (ss_hot) to 36.8 kHz (ff_hot)  |
+| LVS, Magic and netgen                        | match, 205 devices                      |
+| area (core.area_um2)                         | 94 460 um2, 289 um by 327 um            |
+| wiring capacitance (core.wiring_fF)          | 6071 fF, 3235 fF of it between the Cb plates and 520 fF from cb_foot to VSS |
+| EA_OUT, EA_IN and rz_top wiring              | 7.5 fF, 5.0 fF and 6.8 fF               |
+| GATE wiring                                  | 68.7 fF                                 |
+| heavy_cmp wiring                             | 32.5 fF, 27.6 fF of it to VSS, none to EA_OUT, EA_IN, rz_top, bias_n or REPP |
+| phase margin, tt                             | 70.3 deg (50 uA) to 87.2 deg            |
+| phase margin, ss_cold                        | 60.1 deg (20 mA) to 85.6 deg            |
+| phase margin, ss_hot                         | 60.4 deg (20 mA) to 86.1 deg            |
+| phase margin, ff_hot                         | 69.5 deg (50 uA) to 85.5 deg            |
+| compensation zero, 50 uA                     | 1396 Hz (ss_hot) to 2173 Hz (ff_hot)    |
+| compensation zero, 20 mA                     | 24.2 kHz (ss_hot) to 36.8 kHz (ff_hot)  |
 
 Under heavy load the wiring from cb_foot to VSS, in series with Cb, adds to Cs, so the extracted zero at
-20 mA lies about 16 % below the schematic's (30.4 kHz against 36.2 kHz, stability bench at tt).
+20 mA lies about 16 % below the schematic's (30.3 kHz against 36.2 kHz, stability bench at tt). At ss_hot
+and 20 mA the schematic gives 68.3 deg against 60.4 deg extracted (stability bench). The wiring behind that
+difference is spread over EA_OUT, rz_top, the folding nodes and the rails, with no single net dominating.
 
-At the crossings (doc/crossings.md, eight loads) the extracted core gave at least 55.2 deg, at
-ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
+At the crossings (doc/crossings.md, eight loads) the extracted core of an earlier layout gave at least
+55.2 deg, at ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
 ## 5. Controller

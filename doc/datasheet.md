@@ -447,15 +447,15 @@ whole trim span a quarter step apart. Its results are in the Donbia model record
 ![Core layout](core_layout.png)
 
 The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell by a klayout.db
-script. Its figures from `signoff run signoff/core.toml` on commit 9659d6e (SIGNOFF PASS) are listed below.
+script. Its figures from `signoff run signoff/core.toml` on commit ccfa9f1 (SIGNOFF PASS) are listed below.
 
 | Item                            | Figure                                |
 |---------------------------------|---------------------------------------|
-| area                            | 80 855 um2, 289 um by 280 um          |
-| devices (LVS, Magic and netgen) | 196, match                            |
+| area                            | 94 460 um2, 289 um by 327 um          |
+| devices (LVS, Magic and netgen) | 205, match                            |
 | DRC, kit's KLayout deck, Magic  | clean                                 |
-| wiring capacitance              | 6029 fF                               |
-| phase margin, extracted core    | 59.9 deg (ss_cold, 20 mA) to 87.9 deg |
+| wiring capacitance              | 6071 fF                               |
+| phase margin, extracted core    | 60.1 deg (ss_cold, 20 mA) to 87.2 deg |
 
 ### 8.2 Controller
 
