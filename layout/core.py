@@ -169,13 +169,18 @@ BUF = {
     # follower and its shunt
     "XSF":  ("plvt", "FOLLOW", "EA_OUT", "GATE",   "GATE",   4,    0.5),
     "XSW":  ("nfet", "FOLLOW", "HOLD_N", "DIODE",  "VSS",    2,    0.15),
-    "XND":  ("nfet", "DIODE",  "DIODE",  "VSS",    "VSS",    4,    0.5),
-    **{f"XNS{k}": ("nfet", "GATE", "DIODE", "VSS", "VSS", 4, 0.5) for k in range(1, 9)},
+    "XND":  ("nlvt", "DIODE",  "DIODE",  "VSS",    "VSS",    4,    0.5),
+    **{f"XNS{k}": ("nlvt", "GATE", "DIODE", "VSS", "VSS", 4, 0.5) for k in range(1, 9)},
     # floor assist
     "XFP":  ("plvt", "FLOOR",  "IB",     "VIN",    "VIN",    0.5,  2),
     "XAT":  ("plvt", "ATAIL",  "IB",     "VIN",    "VIN",    8,    2),
     "XA1":  ("pfet", "ADIODE", "EA_OUT", "ATAIL",  "ATAIL",  4,    0.5),
     "XA2":  ("pfet", "VSS",    "FLOOR",  "ATAIL",  "ATAIL",  4,    0.5),
+    # replica part of the floor assist
+    "XAR":  ("plvt", "RTAIL",  "REPP",   "VIN",    "VIN",    1,    0.5),
+    "XA3":  ("pfet", "ADIODE", "EA_OUT", "RTAIL",  "RTAIL",  4,    0.5),
+    "XA4":  ("pfet", "VSS",    "FLOOR",  "RTAIL",  "RTAIL",  4,    0.5),
+    "XAC":  ("plvt", "VSS",    "GATE",   "RTAIL",  "RTAIL",  8,    0.5),
     "XNAD": ("nfet", "ADIODE", "ADIODE", "VSS",    "VSS",    4,    0.5),
     **{f"XNA{k}": ("nfet", "GATE", "ADIODE", "VSS", "VSS", 8, 0.5) for k in range(1, 13)},
     # ceiling pull-up
@@ -884,20 +889,25 @@ def build():
 
     # buffer, input
     # Every device on EA_IN sits in this row of short islands, so its risers
-    # stay short. XA1/XA2 and XC1/XC2 stand in single fingers on a shared
-    # source, between dummies.
+    # stay short. XA1/XA2, XA3/XA4 and XC1/XC2 stand in single fingers on a
+    # shared source, between dummies. XA3/XA4 and the clamp XAC share the
+    # RTAIL well, and the two assist pairs stand side by side.
     assist_dummy = dummy_island("pfet", BUF["XA1"][5], BUF["XA1"][6], "buf_ATAIL")
+    replica_dummy = dummy_island("pfet", BUF["XA3"][5], BUF["XA3"][6], "buf_RTAIL")
     ceiling_dummy = dummy_island("nfet", BUF["XC1"][5], BUF["XC1"][6], "VSS")
     assist_pair = [assist_dummy, merged(BUF, BUF_PORTS, "buf", "XA1", "XA2"), assist_dummy]
+    replica_pair = [replica_dummy, merged(BUF, BUF_PORTS, "buf", "XA3", "XA4"), replica_dummy, buf("XAC")]
     ceiling_pair = [ceiling_dummy, merged(BUF, BUF_PORTS, "buf", "XC1", "XC2"), ceiling_dummy]
     rows.append(Row("buffer input", [
         Group("GATE", [buf("XSF")]),
         Group("buf_ATAIL", assist_pair),
+        Group("buf_RTAIL", replica_pair),
         Group("VSS", ceiling_pair + [buf(name) for name in ("XCT", "XCS", "XCB", "XSW", "XNC", "XNAC", "XIN")]),
     ]))
 
     # buffer, pull-ups and replica
-    # XRP3 stands beside XRP1, whose current it copies a tenth into HEAVY.
+    # XRP2, XRP3 and XAR stand beside XRP1, whose current they copy into
+    # GATE, HEAVY and RTAIL.
     # Every device here keeps the single finger of its netlist, XCU at 40 um
     # included. Split fingers fall in other model bins and carry other
     # currents at the same bias, which moved the Cb switch point of XREP
@@ -906,8 +916,8 @@ def build():
     rows.append(Row("buffer drivers", [
         Group("VSS", [buf("XRN1"), buf("XRN2")]),
         Group("VIN", [TapColumn(False, "VIN", BUF["XCU"][5]), buf("XCU")]),
-        Group("VIN", [buf("XPU"), buf("XRP2"), buf("XHU"), buf("XREP"), buf("XRP1"),
-                      buf("XRP3"), buf("XAT")] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
+        Group("VIN", [buf("XPU"), buf("XHU"), buf("XREP"), buf("XRP2"), buf("XRP1"),
+                      buf("XRP3"), buf("XAR"), buf("XAT")] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
     ]))
     rows.append(Row("floor string", [ResistorChain(BUF_FLOOR, "buf_FLOOR", "VSS")]))
     rows.append(Row("ceiling string", [ResistorChain(BUF_CEIL, "VIN", "buf_CEIL")]))
