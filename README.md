@@ -189,12 +189,13 @@ Matching is drawn as follows:
 | XP1, XP2             | (ABBA) x 6 in units of two 10 um fingers, own well on tail, end dummies    |
 | XN1, XN2             | drains alternate ABAB and swap about the middle, 8 um fingers, end dummies |
 | XPM1, XPM2           | single fingers on a shared source, dummies on either side                  |
-| XND, XNS1 to XNS8    | single units in their own diffusions, diode in the middle, end dummies     |
-| XNAD, XNA1 to XNA12  | as XND                                                                     |
+| XND, XNS1 to XNS8    | single units in their own diffusions, diode in the middle, end dummies, each unit under its own lvtn |
+| XNAD, XNA1 to XNA12  | as XND, standard threshold                                                 |
 | XA1, XA2             | single fingers on a shared source, own well on ATAIL, dummies on either side |
+| XA3, XA4             | as XA1 and XA2, own well on RTAIL shared with the clamp XAC, beside XA1 and XA2 |
+| XRP1, XRP2, XRP3, XAR | side by side, single fingers as in the netlist                            |
 | XC1, XC2             | single fingers on a shared source, dummies on either side                  |
 | XHX, XNS, XHS        | side by side in 8 um fingers, XHS two of them                              |
-| XRP1, XRP3           | side by side, single fingers as in the netlist                             |
 | trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
 
 Every dummy has its gate, source and drain on one net, so LVS drops it. The capacitance of EA_OUT, EA_IN and
@@ -206,28 +207,42 @@ margin on the extracted core. signoff/donbia.toml gives the core the same layout
 instantiates `core` simulates the extracted netlist. The buffer_loop, trim, latch_residual and model_mismatch
 benches instantiate the blocks themselves and stay on the schematic.
 
-The results of `signoff run signoff/core.toml` on commit ccfa9f1 (SIGNOFF PASS) are listed below, with the
+The results of `signoff run signoff/core.toml` on commit 5953556 (SIGNOFF PASS) are listed below, with the
 wiring figures of the extraction.
 
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
 | DRC, kit's KLayout deck and Magic            | clean                                   |
-| LVS, Magic and netgen                        | match, 205 devices                      |
-| area (core.area_um2)                         | 94 460 um2, 289 um by 327 um            |
-| wiring capacitance (core.wiring_fF)          | 6071 fF, 3235 fF of it between the Cb plates and 520 fF from cb_foot to VSS |
-| EA_OUT, EA_IN and rz_top wiring              | 7.5 fF, 5.0 fF and 6.8 fF               |
-| GATE wiring                                  | 68.7 fF                                 |
+| LVS, Magic and netgen                        | match, 209 devices                      |
+| area (core.area_um2)                         | 96 018 um2, 289 um by 333 um            |
+| wiring capacitance (core.wiring_fF)          | 6117 fF, 3235 fF of it between the Cb plates and 520 fF from cb_foot to VSS |
+| EA_OUT, EA_IN and rz_top wiring              | 7.5 fF, 7.7 fF and 6.8 fF               |
+| GATE wiring                                  | 71.5 fF                                 |
+| RTAIL wiring                                 | 38.9 fF, 20.0 fF of it to VSS           |
 | heavy_cmp wiring                             | 32.5 fF, 27.6 fF of it to VSS, none to EA_OUT, EA_IN, rz_top, bias_n or REPP |
-| phase margin, tt                             | 70.3 deg (50 uA) to 87.2 deg            |
-| phase margin, ss_cold                        | 60.1 deg (20 mA) to 85.6 deg            |
-| phase margin, ss_hot                         | 60.4 deg (20 mA) to 86.1 deg            |
-| phase margin, ff_hot                         | 69.5 deg (50 uA) to 85.5 deg            |
+| phase margin, tt                             | 70.0 deg (50 uA) to 86.9 deg            |
+| phase margin, ss_cold                        | 62.7 deg (20 mA) to 85.1 deg            |
+| phase margin, ss_hot                         | 65.6 deg (20 mA) to 86.1 deg            |
+| phase margin, ff_hot                         | 69.1 deg (50 uA) to 84.3 deg            |
 | compensation zero, 50 uA                     | 1396 Hz (ss_hot) to 2173 Hz (ff_hot)    |
 | compensation zero, 20 mA                     | 24.2 kHz (ss_hot) to 36.8 kHz (ff_hot)  |
 
+The phase margin of that run at every corner and load is listed below, in degrees.
+
+| Corner  | 50 uA | 200 uA | 500 uA | 1 mA | 2 mA | 5 mA | 10 mA | 20 mA |
+|---------|-------|--------|--------|------|------|------|-------|-------|
+| tt      | 70.0  | 82.9   | 86.0   | 86.8 | 86.9 | 86.0 | 75.9  | 72.0  |
+| ss_cold | 73.9  | 84.3   | 85.1   | 82.4 | 78.3 | 66.1 | 64.6  | 62.7  |
+| ss_hot  | 71.9  | 83.5   | 86.1   | 86.0 | 85.4 | 75.2 | 72.1  | 65.6  |
+| ff_hot  | 69.1  | 84.1   | 81.9   | 77.2 | 72.8 | 84.3 | 75.5  | 76.8  |
+
+The EA_IN track of the buffer input row spans four well groups, because XA3, XA4 and the clamp XAC stand in
+a well of their own on RTAIL beside the XA1/XA2 pair. Its wiring is 7.7 fF, against 5.0 fF without the
+replica part of the floor assist (core.toml on ccfa9f1).
+
 Under heavy load the wiring from cb_foot to VSS, in series with Cb, adds to Cs, so the extracted zero at
 20 mA lies about 16 % below the schematic's (30.3 kHz against 36.2 kHz, stability bench at tt). At ss_hot
-and 20 mA the schematic gives 68.3 deg against 60.4 deg extracted (stability bench). The wiring behind that
+and 20 mA the schematic gives 73.3 deg against 65.6 deg extracted (stability bench). The wiring behind that
 difference is spread over EA_OUT, rz_top, the folding nodes and the rails, with no single net dominating.
 
 At the crossings (doc/crossings.md, eight loads) the extracted core of an earlier layout gave at least
