@@ -301,3 +301,18 @@ saturate whatever its threshold, and the floor cannot come much below 0.2 V agai
 1.95 V against the 55 uA of the lightest load and the divider. The row follower_share_1v5 is met at ff_hot
 (0.643) and stays in signoff/pending for the other three corners, where the replica-tailed assist keeps the
 gate pole at 5.72 times the crossing or more.
+
+## 34. Latch-up distance of a single 40 um finger
+
+Drawing XCU in the one 40 um finger of its netlist put part of the finger more than 15 um from its tap strip,
+and the kit's DRC flagged LU.3 twice (`signoff run signoff/core.toml`). A tap column now stands beside XCU in its
+own group, and the layout script refuses any island taller than 13 um without one.
+
+## 35. Longer risers from single fingers
+
+With every device in its netlist's fingers and the islands aligned at their bottoms, the tall islands (XPC1 and
+XPC2 at 10 um, XSF, XNA1 to XNA12, XCU) stretched every riser in their rows, and the extracted phase margin fell
+to 55.4 degrees at ss_hot, 20 mA against 60.7 before. The same extraction with its wiring capacitance removed
+gave 69.0 degrees, so the loss was in the wiring and not in the model bins. Islands and groups are now aligned
+at the top, under their channel, and the contact columns are max(0.3, 0.8 - L) um wide, which gives 60.4
+degrees there.
