@@ -3,6 +3,7 @@
 * ----------------------------------------------------------------------------
 * The bias drives the core it feeds (about 1000 um2 of consumer gates) with
 * every control as the controller holds it in reset.
+* Simulated time 60 us a run, one run a corner.
 
 .include blocks/core.sp
 

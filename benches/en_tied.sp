@@ -3,7 +3,8 @@
 * ----------------------------------------------------------------------------
 * EN never falls, so only the power-on detector resets the controller. The
 * 100 us ramp would let a sequence started at 1 V end below 1.5 V. The output
-* is read about 150 us after READY, with the drift across the read window.
+* is read over the 20 us that end about 60 us after READY, with the drift
+* across that window. Simulated time 210 us a run, one run a corner.
 
 .include blocks/ldo.sp
 
@@ -23,10 +24,10 @@ Resr  esr   0     20m
 Rload vout  0     1.2k
 
 .control
-tran 10n 320u 0 50n
-meas tran vout_final avg v(vout) from=300u to=320u
-meas tran vout_early avg v(vout) from=300u to=305u
-meas tran vout_late avg v(vout) from=315u to=320u
+tran 10n 210u 0 50n
+meas tran vout_final avg v(vout) from=190u to=210u
+meas tran vout_early avg v(vout) from=190u to=195u
+meas tran vout_late avg v(vout) from=205u to=210u
 let vout_error_mv = 1000*abs(vout_final - 1.2)
 let drift_mv_per_10us = 1000*abs(vout_late - vout_early)*10/15
 meas tran reset_release when v(xldo.bias_ok)=0.75 rise=1

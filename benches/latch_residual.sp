@@ -5,7 +5,7 @@
 * either side of the current that balances EA_OUT against THRESHOLD with EQ
 * open, which is a quarter of the two units that one code step moves between
 * the folding nodes. The transient runs at the step of the whole-regulator
-* decks.
+* decks. Simulated time 5 us a run, one run a corner.
 
 .param ibalance = 0 iquarter = 10n eq_closed = 0
 

@@ -1,32 +1,32 @@
 * ----------------------------------------------------------------------------
 * load_step.sp  0.1 to 20 mA load step, 100 ns edges
 * ----------------------------------------------------------------------------
-* Simulated time 310 us: the step at 10 us, a 90 us plateau at 20 mA whose
-* last 10 us give the settled value, and 200 us after the release, where the
-* light-load zero sets the pace. Settling is taken from the start of the step
-* to the last time the output is outside 2 mV of the settled value.
+* The step comes at 10 us and the release at 60 us. Settling is taken from
+* the start of the step to the last time the output is outside 2 mV of the
+* settled value, the mean of the last 10 us of the 20 mA plateau. The
+* overshoot peaks about 2 us after the release, so the run ends 20 us later.
+* The slow release under the light-load zero is followed in the model_step
+* bench. Simulated time 80 us a run, one run a corner.
 
 .param vin_ac = 0
 .include benches/released.inc
 Vjoin ea_in ea_out 0
-Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 100u 20m 100.1u 0.1m)
+Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 60u 20m 60.1u 0.1m)
 
 .save v(vout) v(gate) v(ea_out) v(xcore.xamp.cz_plate) v(xcore.heavy)
 
 .control
-tran 5n 310u 0 20n
+tran 5n 80u 0 20n
 meas tran v_before find v(vout) at=9u
-meas tran v_low min v(vout) from=10u to=100u
-meas tran v_heavy avg v(vout) from=90u to=100u
-meas tran v_heavy_early avg v(vout) from=80u to=85u
-meas tran v_heavy_late avg v(vout) from=95u to=100u
-meas tran v_high max v(vout) from=100u to=310u
-meas tran v_release_10u find v(vout) at=110u
-meas tran v_release_50u find v(vout) at=150u
-meas tran v_release_200u find v(vout) at=300u
-meas tran gate_release_10u find v(gate) at=110u
-meas tran gate_heavy find v(gate) at=99u
-meas tran heavy_at_20ma find v(xcore.heavy) at=99u
+meas tran v_low min v(vout) from=10u to=60u
+meas tran v_heavy avg v(vout) from=50u to=60u
+meas tran v_heavy_early avg v(vout) from=40u to=45u
+meas tran v_heavy_late avg v(vout) from=55u to=60u
+meas tran v_high max v(vout) from=60u to=80u
+meas tran v_release_10u find v(vout) at=70u
+meas tran gate_release_10u find v(gate) at=70u
+meas tran gate_heavy find v(gate) at=59u
+meas tran heavy_at_20ma find v(xcore.heavy) at=59u
 let dev_down = v_before - v_low
 let dev_up = v_high - v_heavy
 let peak_deviation_mv = 1000*dev_down
@@ -35,7 +35,7 @@ if dev_up > dev_down
 end
 
 * settling to 2 mV of the 20 mA value
-let plateau = (time ge 10u) and (time le 100u)
+let plateau = (time ge 10u) and (time le 60u)
 let outside = plateau and (abs(v(vout) - v_heavy) gt 2m)
 let settle_2mv_us = 1e6*(vecmax(outside*time) - 10u)
 let plateau_drift_mv_per_10us = 1000*abs(v_heavy_late - v_heavy_early)*10/15
@@ -43,8 +43,6 @@ let plateau_drift_mv_per_10us = 1000*abs(v_heavy_late - v_heavy_early)*10/15
 let dev_down_mv = 1000*dev_down
 let dev_up_mv = 1000*dev_up
 let release_10us_mv = 1000*(v_release_10u - v_before)
-let release_50us_mv = 1000*(v_release_50u - v_before)
-let release_200us_mv = 1000*(v_release_200u - v_before)
 echo "peak_deviation_mv = $&peak_deviation_mv"
 echo "settle_2mv_us = $&settle_2mv_us"
 echo "plateau_drift_mv_per_10us = $&plateau_drift_mv_per_10us"
@@ -53,8 +51,6 @@ echo "overshoot_mv = $&dev_up_mv"
 echo "gate_at_20ma_v = $&gate_heavy"
 echo "heavy_at_20ma_v = $&heavy_at_20ma"
 echo "release_10us_mv = $&release_10us_mv"
-echo "release_50us_mv = $&release_50us_mv"
-echo "release_200us_mv = $&release_200us_mv"
 echo "gate_release_10us_v = $&gate_release_10u"
 .endc
 .end

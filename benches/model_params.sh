@@ -460,6 +460,7 @@ start divider
 # ============================================================================
 # The input stays at 0.9 V and above, where the output inverters
 # can swing, and rises and falls by 4 mV/us through both thresholds.
+# Simulated time 420 us.
 {
   header "power-on detector"
   cat <<'DECK'
@@ -494,7 +495,7 @@ threshold=$(figure amp threshold)
 # Latch offset
 # ============================================================================
 # INP ramps 60 mV either side of INN at THRESHOLD, up and then down, with
-# 160 strobes at 20 MHz each way.
+# 160 strobes at 20 MHz each way. Simulated time 16 us.
 {
   header "latch"
   echo ".param threshold = $threshold"

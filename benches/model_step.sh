@@ -2,8 +2,8 @@
 # ----------------------------------------------------------------------------
 # model_step.sh  load step on the transistors and on the model
 # ----------------------------------------------------------------------------
-# The transistor view is the load_step deck with the extracted core from
-# $SIGNOFF_NETLIST. The model's parameters come from the schematic blocks in
+# The transistor view is the released regulator of the load_step deck with
+# the extracted core from $SIGNOFF_NETLIST. The model's parameters come from the schematic blocks in
 # the same netlist (see model_params.sh). Both views start released at code
 # 100000 from their DC point, so neither runs the calibration.
 set -eu
@@ -20,7 +20,10 @@ fail() {
 # Transistors
 # ============================================================================
 # The bench sources of released.inc without its schematic core, and the
-# load of load_step.sp.
+# step of the model's bench. It keeps a 90 us plateau and 210 us after the
+# release, longer than the load_step deck, because the datasheet compares the
+# two views up to 200 us after the release, where the light-load zero sets
+# the pace. Simulated time 310 us, one run at tt.
 sed '/^\.include blocks\/core.sp/d' benches/released.inc > "$dir/released.inc"
 {
   echo "* model_step  transistor load step"
@@ -28,9 +31,12 @@ sed '/^\.include blocks\/core.sp/d' benches/released.inc > "$dir/released.inc"
   echo ".include \"$SIGNOFF_NETLIST\""
   echo ".param vin_ac = 0"
   echo ".include \"$dir/released.inc\""
-  grep -E '^(Vjoin|Iload) ' benches/load_step.sp
-  grep -E '^tran ' benches/load_step.sp | sed 's/^/.control\n/'
   cat <<'DECK'
+Vjoin ea_in ea_out 0
+Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 100u 20m 100.1u 0.1m)
+
+.control
+tran 5n 310u 0 20n
 wrdata transistor_step.txt v(vout)
 .endc
 .end

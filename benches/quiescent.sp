@@ -5,7 +5,10 @@
 * latch metastable. The latch is idle once the code is held.
 * The output capacitor is metered and its charge current subtracted, because
 * the output is still moving by a few tenths of a millivolt when the
-* window opens and 1 uF turns that into tens of microamperes.
+* window opens and 1 uF turns that into tens of microamperes. The input
+* current itself settles last and still falls by about 0.1 uA over the final
+* 20 us at tt, so the window stays at 280 to 300 us. Simulated time 300 us a
+* run, one run at tt.
 
 .include benches/ldo_bench.inc
 

@@ -2,21 +2,23 @@
 * regulation.sp  output error from 50 uA to 10 mA with the found code
 * ----------------------------------------------------------------------------
 * The load only steps upward, because an overshoot at 50 uA drains at about
-* 55 mV/ms. Each step leaves a tail that decays with Rz Cz, so every plateau
-* lasts 200 us and is read over its last 20 us, with the drift across that
-* window printed for the worst level. The first plateau lasts 450 us, because
-* the plate waits at its 1 mA level and the loop is slowest at 50 uA.
+* 55 mV/ms. Each plateau is read over its last 20 us, with the drift across
+* that window printed for the worst level. The first plateau ends at 340 us,
+* because the plate waits at its 1 mA level and the loop is slowest at 50 uA.
+* Cb stays switched in below about 1.5 mA, so the plateaus at 200 uA and 1 mA
+* last 140 us and 180 us, and those at 5 mA and 10 mA, with Cb off, 50 us.
+* Simulated time 760 us a run, one run a corner.
 
 .include benches/ldo_bench.inc
 Rload vout  0     24k
-Istep vout  0     PWL(0 0 450u 0 450.1u 150u 650u 150u 650.1u 950u
-+                   850u 950u 850.1u 4.95m 1050u 4.95m 1050.1u 9.95m)
+Istep vout  0     PWL(0 0 340u 0 340.1u 150u 480u 150u 480.1u 950u
++                   660u 950u 660.1u 4.95m 710u 4.95m 710.1u 9.95m)
 
 .control
-tran 10n 1250u 0 50n
+tran 10n 760u 0 50n
 let worst = 0
 let drift = 0
-foreach end 450e-6 650e-6 850e-6 1050e-6 1250e-6
+foreach end 340e-6 480e-6 660e-6 710e-6 760e-6
   let from = $end - 20e-6
   let early_end = $end - 15e-6
   let late_from = $end - 5e-6
@@ -34,11 +36,11 @@ foreach end 450e-6 650e-6 850e-6 1050e-6 1250e-6
 end
 let vout_error_mv = 1000*worst
 let drift_mv_per_10us = 1000*drift*10/15
-meas tran level_50u avg v(vout) from=430u to=450u
-meas tran level_10m avg v(vout) from=1230u to=1250u
-meas tran gate_10m find v(xldo.gate) at=1249u
-meas tran ea_10m find v(xldo.ea_out) at=1249u
-meas tran th_10m find v(xldo.threshold) at=1249u
+meas tran level_50u avg v(vout) from=320u to=340u
+meas tran level_10m avg v(vout) from=740u to=760u
+meas tran gate_10m find v(xldo.gate) at=759u
+meas tran ea_10m find v(xldo.ea_out) at=759u
+meas tran th_10m find v(xldo.threshold) at=759u
 let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
 let code = code_vec[length(code_vec) - 1]
 echo "vout_error_mv = $&vout_error_mv"

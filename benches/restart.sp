@@ -3,24 +3,25 @@
 * ----------------------------------------------------------------------------
 * The output falls about 20 mV/us while the search runs. Nothing that follows
 * VOUT may reach the folding node during CAL, or the code found again moves
-* away from the cold-start code. The plate waits at its 1 mA level, so at
-* 20 mA the output settles with Rz Cz after READY and is read 210 us later,
-* with the drift across the read window printed beside it.
+* away from the cold-start code. READY rises again at 173 us. At 20 mA Cb is
+* off, so the output settles with Rz Cs within about 40 us and is read over
+* the 20 us that end 67 us after READY, with the drift across that window
+* printed beside it. Simulated time 240 us a run, one run a corner.
 
 .include benches/ldo_bench.inc
 .param toff = 100u ton = 115u
 Rload vout  0     60
 
 .control
-tran 10n 400u 0 50n
+tran 10n 240u 0 50n
 let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
 meas tran code_first find code_vec at=99u
-meas tran code_again find code_vec at=399u
+meas tran code_again find code_vec at=239u
 meas tran vout_before find v(vout) at=99u
-meas tran vout_final avg v(vout) from=380u to=400u
-meas tran vout_early avg v(vout) from=380u to=385u
-meas tran vout_late avg v(vout) from=395u to=400u
-meas tran vout_min min v(vout) from=100u to=400u
+meas tran vout_final avg v(vout) from=220u to=240u
+meas tran vout_early avg v(vout) from=220u to=225u
+meas tran vout_late avg v(vout) from=235u to=240u
+meas tran vout_min min v(vout) from=100u to=240u
 let code_shift = abs(code_again - code_first)
 let vout_error_mv = 1000*abs(vout_final - 1.2)
 let drift_mv_per_10us = 1000*abs(vout_late - vout_early)*10/15
