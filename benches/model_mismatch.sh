@@ -64,12 +64,14 @@ DECK
 # ============================================================================
 # Run and figures
 # ============================================================================
-# The DC deck and the parameter benches run at once where a core is idle,
-# each ngspice on one thread.
+# The DC deck runs first. Its code offsets stand in for the trim deck of the
+# parameter benches, because the model takes this sample's offset and trim
+# shifts from them below in any case.
 . benches/jobs.sh
-beside mismatch spice mismatch
-sh benches/model_params.sh "$model_input" "$dir/bench.params" || fail "the parameter benches failed"
-joined mismatch || fail "ngspice stopped, see $log"
+spice mismatch
+awk '{ print $1, $2 / 1000 }' "$dir/code_offsets.txt" > "$dir/code_table.txt"
+TRIM_TABLE="$dir/code_table.txt" sh benches/model_params.sh "$model_input" "$dir/bench.params" \
+  || fail "the parameter benches failed"
 
 for name in $figures; do
   value=$(sed -n "s/^$name = \(.*\)$/\1/p" "$log" | tail -n 1)

@@ -57,12 +57,17 @@ figure() {
 # Trim table
 # ============================================================================
 # The servo deck of the mismatch bench, at the model's input. Each code's
-# offset is read with EA_OUT equal to THRESHOLD.
-{
-  header "trim table"
-  echo ".param vdd = $vin"
-  echo ".include \"$root/benches/trim_servo.inc\""
-  cat <<'DECK'
+# offset is read with EA_OUT equal to THRESHOLD. TRIM_TABLE names a table
+# to take instead, because model_mismatch replaces the offset and every trim
+# shift with those of its own deck and need not run this one.
+if [ -n "${TRIM_TABLE:-}" ]; then
+  cp "$TRIM_TABLE" "$dir/trim_table.txt" || fail "no trim table $TRIM_TABLE"
+else
+  {
+    header "trim table"
+    echo ".param vdd = $vin"
+    echo ".include \"$root/benches/trim_servo.inc\""
+    cat <<'DECK'
 Rhold      vin              hold      1k
 Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
 
@@ -73,8 +78,9 @@ wrdata trim_table.txt offset_code
 .endc
 .end
 DECK
-} | fill > "$dir/trim.sp"
-start trim
+  } | fill > "$dir/trim.sp"
+  start trim
+fi
 
 # ============================================================================
 # Error amplifier
