@@ -4,9 +4,10 @@
 * The step comes at 10 us and the release at 60 us. Settling is taken from
 * the start of the step to the last time the output is outside 2 mV of the
 * settled value, the mean of the last 10 us of the 20 mA plateau. The
-* overshoot peaks about 2 us after the release, so the run ends 20 us later.
-* The slow release under the light-load zero is followed in the model_step
-* bench. Simulated time 80 us a run, one run a corner.
+* overshoot peaks about 2 us after the release. The gate then climbs slowly,
+* because the pull-up falls with the replica current, so the output is also
+* read 10, 50 and 200 us after the release. Simulated time 260 us a run, one
+* run a corner.
 
 .param vin_ac = 0
 .include benches/released.inc
@@ -16,14 +17,16 @@ Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 60u 20m 60.1u 0.1m)
 .save v(vout) v(gate) v(ea_out) v(xcore.xamp.cz_plate) v(xcore.heavy)
 
 .control
-tran 5n 80u 0 20n
+tran 5n 260u 0 20n
 meas tran v_before find v(vout) at=9u
 meas tran v_low min v(vout) from=10u to=60u
 meas tran v_heavy avg v(vout) from=50u to=60u
 meas tran v_heavy_early avg v(vout) from=40u to=45u
 meas tran v_heavy_late avg v(vout) from=55u to=60u
-meas tran v_high max v(vout) from=60u to=80u
+meas tran v_high max v(vout) from=60u to=260u
 meas tran v_release_10u find v(vout) at=70u
+meas tran v_release_50u find v(vout) at=110u
+meas tran v_release_200u find v(vout) at=260u
 meas tran gate_release_10u find v(gate) at=70u
 meas tran gate_heavy find v(gate) at=59u
 meas tran heavy_at_20ma find v(xcore.heavy) at=59u
@@ -43,6 +46,8 @@ let plateau_drift_mv_per_10us = 1000*abs(v_heavy_late - v_heavy_early)*10/15
 let dev_down_mv = 1000*dev_down
 let dev_up_mv = 1000*dev_up
 let release_10us_mv = 1000*(v_release_10u - v_before)
+let release_50us_mv = 1000*(v_release_50u - v_before)
+let release_200us_mv = 1000*(v_release_200u - v_before)
 echo "peak_deviation_mv = $&peak_deviation_mv"
 echo "settle_2mv_us = $&settle_2mv_us"
 echo "plateau_drift_mv_per_10us = $&plateau_drift_mv_per_10us"
@@ -51,6 +56,8 @@ echo "overshoot_mv = $&dev_up_mv"
 echo "gate_at_20ma_v = $&gate_heavy"
 echo "heavy_at_20ma_v = $&heavy_at_20ma"
 echo "release_10us_mv = $&release_10us_mv"
+echo "release_50us_mv = $&release_50us_mv"
+echo "release_200us_mv = $&release_200us_mv"
 echo "gate_release_10us_v = $&gate_release_10u"
 .endc
 .end
