@@ -6,6 +6,11 @@
 
 .param vin_ac = 0
 .include benches/released.inc
+
+* KLU solves this deck a fifth faster than the default solver, with the
+* same figures.
+.option klu
+
 Vjoin ea_in ea_out 0
 Iload vout  0     20m
 

@@ -8,6 +8,10 @@
 
 .include blocks/ldo.sp
 
+* KLU solves the whole regulator with its controller a fifth to two fifths
+* faster than the default solver, with the same figures.
+.option klu
+
 Vsrc  src   0     PWL(0 0 100u {vdd})
 Rsrc  src   vin   0.1
 Vref0 ref0  0     0.6

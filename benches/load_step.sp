@@ -11,6 +11,11 @@
 
 .param vin_ac = 0
 .include benches/released.inc
+
+* KLU solves this deck a fifth faster than the default solver, with the
+* same figures. The AC and noise decks that share released.inc keep the
+* default, because KLU breaks .noise.
+.option klu
 Vjoin ea_in ea_out 0
 Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 60u 20m 60.1u 0.1m)
 

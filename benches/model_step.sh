@@ -20,10 +20,11 @@ fail() {
 # Transistors
 # ============================================================================
 # The bench sources of released.inc without its schematic core, and the
-# step of the model's bench. It keeps a 90 us plateau and 210 us after the
-# release, longer than the load_step deck, because the datasheet compares the
-# two views up to 200 us after the release, where the light-load zero sets
-# the pace. Simulated time 310 us, one run at tt.
+# step of the model's bench, which holds 20 mA for 90 us where the load_step
+# deck holds it for 50 us. The run ends 210 us after the release, because the
+# datasheet compares the two views up to 200 us after it, where the
+# light-load zero sets the pace. KLU solves it faster than the default
+# solver, with the same figures. Simulated time 310 us, one run at tt.
 sed '/^\.include blocks\/core.sp/d' benches/released.inc > "$dir/released.inc"
 {
   echo "* model_step  transistor load step"
@@ -34,6 +35,7 @@ sed '/^\.include blocks\/core.sp/d' benches/released.inc > "$dir/released.inc"
   cat <<'DECK'
 Vjoin ea_in ea_out 0
 Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 100u 20m 100.1u 0.1m)
+.option klu
 
 .control
 tran 5n 310u 0 20n
