@@ -187,9 +187,9 @@ def main():
 
     # output current limits over the range of EA_OUT
     level, current = read_table(f"{run_dir}/range_high.txt", (0, 1))
-    table("source", level[::2], numpy.maximum(-current[::2], 0.0))
+    table("source", level, numpy.maximum(-current, 0.0))
     level, current = read_table(f"{run_dir}/range_low.txt", (0, 1))
-    table("sink", level[::2], numpy.maximum(current[::2], 0.0))
+    table("sink", level, numpy.maximum(current, 0.0))
 
     # capacitances at 10 MHz
     omega = 2 * math.pi * 10e6

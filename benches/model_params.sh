@@ -87,8 +87,9 @@ fi
 # ============================================================================
 # EA_OUT is forced. With the servo on, FB moves until EA_OUT draws no current,
 # which gives the input-referred residue at each level of EA_OUT. Each deck
-# below starts from this circuit and its balance at THRESHOLD.
-amp_deck() {
+# below starts from this circuit, and all but the residue decks from its
+# balance at THRESHOLD.
+amp_circuit() {
   header "$1"
   cat <<'DECK'
 Vsupply    vin              0         {vin_fit}
@@ -130,6 +131,12 @@ Vout       vout             0         1.2
 Xlatch     vin 0 ea_out threshold strobe decision latch
 Vstrobe    strobe           0         0
 Cdec       decision         0         5f
+DECK
+}
+
+amp_deck() {
+  amp_circuit "$1"
+  cat <<'DECK'
 
 .control
 * balance at THRESHOLD
@@ -151,7 +158,12 @@ DECK
 }
 
 # The residue over the range of EA_OUT, 0.2 V to @TOP@ in 25 mV steps, takes
-# most of the amplifier's time, so three decks share its points.
+# most of the amplifier's time, so three decks share its points. They skip
+# the balance, which they do not read. Note that a finer sweep, which starts
+# each point from the last, can leave the latch's SR pair at its metastable
+# point and the feet of the switched Cz elsewhere, and move the residue by
+# up to 0.17 uV. The 25 mV points fall back to a solution from scratch
+# instead, which is slower but does not depend on the path.
 levels=$(awk -v top="$(calc "$vin - 0.3")" 'BEGIN { print int((top - 0.2) / 0.025 + 0.5) + 1 }')
 residue_parts="residue_1 residue_2 residue_3"
 first=0
@@ -160,7 +172,9 @@ for name in $residue_parts; do
   part=$((part + 1))
   last=$((levels * part / 3 - 1))
   {
-    amp_deck "error amplifier, $name"
+    amp_circuit "error amplifier, $name"
+    echo ""
+    echo ".control"
     echo "dc Vea $(calc "0.2 + 0.025 * $first") $(calc "0.2 + 0.025 * $last") 0.025"
     echo "let residue = v(fb) - v(vref)"
     echo "wrdata $name.txt residue"
@@ -195,11 +209,11 @@ start amp_transfer
 * output current limits with a large input either way, servo off
 alter Vservo dc = 0
 alter Vdiff dc = $high
-dc Vea 0.02 @VIN@ 0.01
+dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
 wrdata range_high.txt current
 alter Vdiff dc = $low
-dc Vea 0.02 @VIN@ 0.01
+dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
 wrdata range_low.txt current
 .endc
@@ -272,11 +286,16 @@ echo "ea_admittance_3k_heavy_open_re = $&y_re"
 echo "ea_admittance_3k_heavy_open_im = $&y_im"
 
 * switch point, pass current where HEAVY crosses half the input
+* Nearly every point here needs gmin stepping, so a sweep in 25 mV steps
+* finds the crossing and one in 5 mV steps, on the grid from 1.4 V, reads it.
 alter Vcal dc = 0
-dc Vea 1.4 0.3 -0.005
-let half = @VIN@/2
-meas dc heavy_ea when v(heavy)=half cross=1
-meas dc heavy_current find i(Vout) when v(heavy)=half cross=1
+dc Vea 1.4 0.3 -0.025
+meas dc heavy_coarse when v(heavy)=@HALF@ cross=1
+let fine_from = 1.4 - 0.005*floor((1.4 - heavy_coarse - 0.025)/0.005)
+let fine_to = fine_from - 0.055
+dc Vea $&fine_from $&fine_to -0.005
+meas dc heavy_ea when v(heavy)=@HALF@ cross=1
+meas dc heavy_current find i(Vout) when v(heavy)=@HALF@ cross=1
 let heavy_load = abs(heavy_current)
 echo "heavy_load = $&heavy_load"
 

@@ -8,7 +8,7 @@
 // +offset=V         amplifier offset written before EN
 // +heavy            adds a 20 mA level
 // +only=K           reads load level K alone
-// +plateau_us=N     time at each load
+// +plateau_us=N     time at each load, in place of the table below
 module model_error_tb;
 
     parameter real STEP_NS = 1.0;
@@ -22,6 +22,11 @@ module model_error_tb;
     logic [5:0] trim;
 
     real    loads [LEVELS] = '{50e-6, 200e-6, 1e-3, 5e-3, 10e-3, 20e-3};
+
+    // Time at each load in us. Cb is off from 5 mA up, and those levels read
+    // the same to the printed digit from 75 us on.
+    real    plateaus [LEVELS] = '{300.0, 300.0, 300.0, 100.0, 100.0, 100.0};
+
     real    offset, plateau, early, late, level, worst, drift;
     integer levels, first;
 
@@ -51,8 +56,9 @@ module model_error_tb;
             $display("model_error_tb: +vin= is missing");
             $finish(1);
         end
-        if (!$value$plusargs("plateau_us=%f", plateau))
-            plateau = 300.0;
+        if ($value$plusargs("plateau_us=%f", plateau))
+            foreach (plateaus[k])
+                plateaus[k] = plateau;
         levels = $test$plusargs("heavy") ? LEVELS : LEVELS - 1;
         first  = 0;
         if ($value$plusargs("only=%d", first))
@@ -82,7 +88,7 @@ module model_error_tb;
         drift = 0.0;
         for (int k = first; k < levels; k++) begin
             iload = loads[k];
-            #((plateau - 15.0) * 1e3);
+            #((plateaus[k] - 15.0) * 1e3);
             average(5e3, early);
             average(5e3, level);
             average(5e3, late);
