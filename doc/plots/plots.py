@@ -21,6 +21,12 @@ CORNERS = ["tt", "ss_cold", "ss_hot", "ff_hot"]
 SIZE = (6.4, 4.0)
 DPI = 100
 
+# The model_step bench holds 20 mA for 90 us and the load_step deck for 50 us.
+# Both have settled well before 50 us, so the model's curve is drawn with the
+# extra 40 us of its plateau cut out and its release on the deck's.
+DECK_RELEASE_US = 60.0
+MODEL_STEP_RELEASE_US = 100.0
+
 # ============================================================================
 # Plot decks
 # ============================================================================
@@ -31,9 +37,10 @@ DPI = 100
 
 WRITE = ["set wr_singlescale", "set wr_vecnames"]
 
-# The regulation deck gets a 20 mA plateau after its last one. Its own five
-# windows end before it, so the bench's figures do not move.
-PLATEAUS = [("50u", 450), ("200u", 650), ("1m", 850), ("5m", 1050), ("10m", 1250), ("20m", 1450)]
+# The regulation deck gets a 20 mA plateau of 50 us after its last one, as
+# long as those at 5 and 10 mA, where Cb is off. Its own five windows end
+# before it, so the bench's figures do not move.
+PLATEAUS = [("50u", 340), ("200u", 480), ("1m", 660), ("5m", 710), ("10m", 760), ("20m", 810)]
 
 
 def plateau_lines():
@@ -55,9 +62,9 @@ EDITS = {
                         "wrdata curve.dat v(vin) v(vout) v(ready) code_vec"]},
     "trim": {"add": ["wrdata curve.dat offset_mv"]},
     "dropout": {"replace": {"Iload vout  0     20m": ".param iload = 20m\nIload vout  0     {iload}",
-                            "dc vsrc 1.95 1.2 -2m": "dc vsrc 1.95 1.1 -2m"}},
-    "regulation": {"replace": {"1050.1u 9.95m)": "1050.1u 9.95m 1250u 9.95m 1250.1u 19.95m)",
-                               "tran 10n 1250u 0 50n": "tran 10n 1450u 0 50n"},
+                            "dc vsrc 1.95 1.2 -10m": "dc vsrc 1.95 1.1 -10m"}},
+    "regulation": {"replace": {"710.1u 9.95m)": "710.1u 9.95m 760u 9.95m 760.1u 19.95m)",
+                               "tran 10n 760u 0 50n": "tran 10n 810u 0 50n"},
                    "add": plateau_lines()},
     "noise": {"add": ["setplot noise1", "wrdata curve.dat onoise_spectrum"]},
 }
@@ -179,13 +186,14 @@ def finish(fig, axes, run, path):
     plt.close(fig)
 
 
-def plot_load_step(run, path, model=None):
+def plot_load_step(run, path, model=None, model_release_us=DECK_RELEASE_US):
     """VOUT and GATE through the 0.1 to 20 mA step and its release.
 
     model is a text file of two columns, time in seconds and VOUT in volts, on
-    the bench's time base (step at 100 us, release at 200 us), such as the
+    the bench's time base (step at 10 us, release at 60 us), such as the
     real-number model's load-step output. It is drawn over the transistors'
     VOUT when given (make plots MODEL_STEP=FILE, or --model-step FILE).
+    model_release_us is the release time of that file where it differs.
     """
     data = run.curve()
     time_us, vout, gate = data[:, 0] * 1e6, data[:, 1], data[:, 2]
@@ -193,6 +201,7 @@ def plot_load_step(run, path, model=None):
     top.plot(time_us, vout, color="C0", linewidth=0.9, label="transistors")
     if model is not None:
         reference = np.loadtxt(model, comments="#", delimiter="," if model.suffix == ".csv" else None, ndmin=2)
+        reference = on_deck_time(reference, model_release_us)
         top.plot(reference[:, 0] * 1e6, reference[:, 1], color="C3", linewidth=0.9, linestyle="--", label="model")
         top.legend(fontsize=7, loc="upper right")
     top.set_ylabel("VOUT (V)")
@@ -201,7 +210,7 @@ def plot_load_step(run, path, model=None):
     bottom.plot(time_us, gate, color="C1", linewidth=0.9)
     bottom.set_ylabel("GATE (V)")
     bottom.set_xlabel("time (us)")
-    bottom.set_xlim(80, 400)
+    bottom.set_xlim(0, 260)
     finish(fig, [top, bottom], run, path)
 
 
@@ -414,9 +423,20 @@ def write_noise(doc):
 # Model load step
 # ============================================================================
 # The model's curve comes from the model_step bench of the sign-off
-# configuration, which runs the same step on the model at tt.
+# configuration, which runs the 0.1 to 20 mA step on the model at tt.
 
 MODEL_STEP_CURVE = pathlib.Path("spec", "model_step", "tt", "model_step.txt")
+
+
+def on_deck_time(reference, release_us):
+    shift = (release_us - DECK_RELEASE_US) * 1e-6
+    if shift <= 0:
+        return reference
+    time = reference[:, 0]
+    kept = (time <= DECK_RELEASE_US * 1e-6) | (time > release_us * 1e-6)
+    moved = reference[kept].copy()
+    moved[moved[:, 0] > release_us * 1e-6, 0] -= shift
+    return moved
 
 
 def simulate_model_step(runs, commit):
@@ -480,7 +500,8 @@ def main():
         if bench not in args.only:
             continue
         if bench == "load_step":
-            draw(RUNS[bench], doc / png, model)
+            generated = model is not None and args.model_step is None
+            draw(RUNS[bench], doc / png, model, MODEL_STEP_RELEASE_US if generated else DECK_RELEASE_US)
         else:
             draw(RUNS[bench], doc / png)
         print("wrote", doc / png)
