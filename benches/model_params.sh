@@ -87,9 +87,8 @@ fi
 # ============================================================================
 # EA_OUT is forced. With the servo on, FB moves until EA_OUT draws no current,
 # which gives the input-referred residue at each level of EA_OUT. Each deck
-# below starts from this circuit, and all but the residue decks from its
-# balance at THRESHOLD.
-amp_circuit() {
+# below starts from this circuit and its balance at THRESHOLD.
+amp_deck() {
   header "$1"
   cat <<'DECK'
 Vsupply    vin              0         {vin_fit}
@@ -131,12 +130,6 @@ Vout       vout             0         1.2
 Xlatch     vin 0 ea_out threshold strobe decision latch
 Vstrobe    strobe           0         0
 Cdec       decision         0         5f
-DECK
-}
-
-amp_deck() {
-  amp_circuit "$1"
-  cat <<'DECK'
 
 .control
 * balance at THRESHOLD
@@ -158,12 +151,12 @@ DECK
 }
 
 # The residue over the range of EA_OUT, 0.2 V to @TOP@ in 25 mV steps, takes
-# most of the amplifier's time, so three decks share its points. They skip
-# the balance, which they do not read. Note that a finer sweep, which starts
+# most of the amplifier's time, so three decks share its points. Most points
+# fall back to a solution from scratch. Note that a finer sweep, which starts
 # each point from the last, can leave the latch's SR pair at its metastable
 # point and the feet of the switched Cz elsewhere, and move the residue by
-# up to 0.17 uV. The 25 mV points fall back to a solution from scratch
-# instead, which is slower but does not depend on the path.
+# up to 0.17 uV. The balance before the sweep is not read, but dropping it
+# moves the residue of some samples by as much, so it stays.
 levels=$(awk -v top="$(calc "$vin - 0.3")" 'BEGIN { print int((top - 0.2) / 0.025 + 0.5) + 1 }')
 residue_parts="residue_1 residue_2 residue_3"
 first=0
@@ -172,9 +165,7 @@ for name in $residue_parts; do
   part=$((part + 1))
   last=$((levels * part / 3 - 1))
   {
-    amp_circuit "error amplifier, $name"
-    echo ""
-    echo ".control"
+    amp_deck "error amplifier, $name"
     echo "dc Vea $(calc "0.2 + 0.025 * $first") $(calc "0.2 + 0.025 * $last") 0.025"
     echo "let residue = v(fb) - v(vref)"
     echo "wrdata $name.txt residue"
