@@ -1,32 +1,40 @@
 * ----------------------------------------------------------------------------
 * load_step.sp  0.1 to 20 mA load step, 100 ns edges
 * ----------------------------------------------------------------------------
-* Simulated time 310 us: the step at 10 us, a 90 us plateau at 20 mA whose
-* last 10 us give the settled value, and 200 us after the release, where the
-* light-load zero sets the pace. Settling is taken from the start of the step
-* to the last time the output is outside 2 mV of the settled value.
+* The step comes at 10 us and the release at 60 us. Settling is taken from
+* the start of the step to the last time the output is outside 2 mV of the
+* settled value, the mean of the last 10 us of the 20 mA plateau. The
+* overshoot peaks about 2 us after the release. The gate then climbs slowly,
+* because the pull-up falls with the replica current, so the output is also
+* read 10, 50 and 200 us after the release. Simulated time 260 us a run, one
+* run a corner.
 
 .param vin_ac = 0
 .include benches/released.inc
+
+* KLU solves this deck a fifth faster than the default solver, with the
+* same figures. The AC and noise decks that share released.inc keep the
+* default, because KLU breaks .noise.
+.option klu
 Vjoin ea_in ea_out 0
-Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 100u 20m 100.1u 0.1m)
+Iload vout  0     PWL(0 0.1m 10u 0.1m 10.1u 20m 60u 20m 60.1u 0.1m)
 
 .save v(vout) v(gate) v(ea_out) v(xcore.xamp.cz_plate) v(xcore.xamp.cb_off)
 
 .control
-tran 5n 310u 0 20n
+tran 5n 260u 0 20n
 meas tran v_before find v(vout) at=9u
-meas tran v_low min v(vout) from=10u to=100u
-meas tran v_heavy avg v(vout) from=90u to=100u
-meas tran v_heavy_early avg v(vout) from=80u to=85u
-meas tran v_heavy_late avg v(vout) from=95u to=100u
-meas tran v_high max v(vout) from=100u to=310u
-meas tran v_release_10u find v(vout) at=110u
-meas tran v_release_50u find v(vout) at=150u
-meas tran v_release_200u find v(vout) at=300u
-meas tran gate_release_10u find v(gate) at=110u
-meas tran gate_heavy find v(gate) at=99u
-meas tran cb_off_at_20ma find v(xcore.xamp.cb_off) at=99u
+meas tran v_low min v(vout) from=10u to=60u
+meas tran v_heavy avg v(vout) from=50u to=60u
+meas tran v_heavy_early avg v(vout) from=40u to=45u
+meas tran v_heavy_late avg v(vout) from=55u to=60u
+meas tran v_high max v(vout) from=60u to=260u
+meas tran v_release_10u find v(vout) at=70u
+meas tran v_release_50u find v(vout) at=110u
+meas tran v_release_200u find v(vout) at=260u
+meas tran gate_release_10u find v(gate) at=70u
+meas tran gate_heavy find v(gate) at=59u
+meas tran cb_off_at_20ma find v(xcore.xamp.cb_off) at=59u
 let dev_down = v_before - v_low
 let dev_up = v_high - v_heavy
 let peak_deviation_mv = 1000*dev_down
@@ -35,7 +43,7 @@ if dev_up > dev_down
 end
 
 * settling to 2 mV of the 20 mA value
-let plateau = (time ge 10u) and (time le 100u)
+let plateau = (time ge 10u) and (time le 60u)
 let outside = plateau and (abs(v(vout) - v_heavy) gt 2m)
 let settle_2mv_us = 1e6*(vecmax(outside*time) - 10u)
 let plateau_drift_mv_per_10us = 1000*abs(v_heavy_late - v_heavy_early)*10/15

@@ -57,12 +57,17 @@ figure() {
 # Trim table
 # ============================================================================
 # The servo deck of the mismatch bench, at the model's input. Each code's
-# offset is read with EA_OUT equal to THRESHOLD.
-{
-  header "trim table"
-  echo ".param vdd = $vin"
-  echo ".include \"$root/benches/trim_servo.inc\""
-  cat <<'DECK'
+# offset is read with EA_OUT equal to THRESHOLD. TRIM_TABLE names a table
+# to take instead, because model_mismatch replaces the offset and every trim
+# shift with those of its own deck and need not run this one.
+if [ -n "${TRIM_TABLE:-}" ]; then
+  cp "$TRIM_TABLE" "$dir/trim_table.txt" || fail "no trim table $TRIM_TABLE"
+else
+  {
+    header "trim table"
+    echo ".param vdd = $vin"
+    echo ".include \"$root/benches/trim_servo.inc\""
+    cat <<'DECK'
 Rhold      vin              hold      1k
 Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
 
@@ -73,8 +78,9 @@ wrdata trim_table.txt offset_code
 .endc
 .end
 DECK
-} | fill > "$dir/trim.sp"
-start trim
+  } | fill > "$dir/trim.sp"
+  start trim
+fi
 
 # ============================================================================
 # Error amplifier
@@ -145,7 +151,12 @@ DECK
 }
 
 # The residue over the range of EA_OUT, 0.2 V to @TOP@ in 25 mV steps, takes
-# most of the amplifier's time, so three decks share its points.
+# most of the amplifier's time, so three decks share its points. Most points
+# fall back to a solution from scratch. Note that a finer sweep, which starts
+# each point from the last, can leave the latch's SR pair at its metastable
+# point and the feet of the switched Cz elsewhere, and move the residue by
+# up to 0.17 uV. The balance before the sweep is not read, but dropping it
+# moves the residue of some samples by as much, so it stays.
 levels=$(awk -v top="$(calc "$vin - 0.3")" 'BEGIN { print int((top - 0.2) / 0.025 + 0.5) + 1 }')
 residue_parts="residue_1 residue_2 residue_3"
 first=0
@@ -189,11 +200,11 @@ start amp_transfer
 * output current limits with a large input either way, servo off
 alter Vservo dc = 0
 alter Vdiff dc = $high
-dc Vea 0.02 @VIN@ 0.01
+dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
 wrdata range_high.txt current
 alter Vdiff dc = $low
-dc Vea 0.02 @VIN@ 0.01
+dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
 wrdata range_low.txt current
 .endc
@@ -467,6 +478,7 @@ start divider
 # ============================================================================
 # The input stays at 0.9 V and above, where the output inverters
 # can swing, and rises and falls by 4 mV/us through both thresholds.
+# Simulated time 420 us.
 {
   header "power-on detector"
   cat <<'DECK'
@@ -501,7 +513,7 @@ threshold=$(figure amp threshold)
 # Latch offset
 # ============================================================================
 # INP ramps 60 mV either side of INN at THRESHOLD, up and then down, with
-# 160 strobes at 20 MHz each way.
+# 160 strobes at 20 MHz each way. Simulated time 16 us.
 {
   header "latch"
   echo ".param threshold = $threshold"
