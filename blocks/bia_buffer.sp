@@ -103,10 +103,10 @@ XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5 
 * hold GATE far above its dropout level. With the pair at 4 um in moderate
 * inversion, it still steered part of the tail 0.2 V above FLOOR at ss_cold,
 * 1.95 V, 20 mA, where its gain tripled the loop crossing (1.98 MHz) and left
-* 28 degrees of margin. At 16 um it is in weak inversion and off there.
+* 28 degrees of margin. At 12 um it is near weak inversion and off there.
 XAR    RTAIL   REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=1     l=0.5   ad=0.29  as=0.29  pd=2.58   ps=2.58    $ fifth of the replica
-XA3    ADIODE  EA_OUT  RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=16    l=0.5   ad=4.64  as=4.64  pd=32.58  ps=32.58    $ weak inversion, so the pair is off 0.2 V above FLOOR
-XA4    VSS     FLOOR   RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=16    l=0.5   ad=4.64  as=4.64  pd=32.58  ps=32.58    $ matched to XA3
+XA3    ADIODE  EA_OUT  RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=12    l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58    $ weak inversion, so the pair is off 0.2 V above FLOOR
+XA4    VSS     FLOOR   RTAIL   RTAIL sky130_fd_pr__pfet_01v8      w=12    l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58    $ matched to XA3
 XAC    VSS     GATE    RTAIL   RTAIL sky130_fd_pr__pfet_01v8_lvt  w=8     l=0.5   ad=2.32  as=2.32  pd=16.58  ps=16.58   $ clamp, 4 um and 16 um each missed the gate pole at one ss corner
 
 * assist diode and shunt, K = 24

@@ -178,8 +178,8 @@ BUF = {
     "XA2":  ("pfet", "VSS",    "FLOOR",  "ATAIL",  "ATAIL",  4,    0.5),
     # replica part of the floor assist
     "XAR":  ("plvt", "RTAIL",  "REPP",   "VIN",    "VIN",    1,    0.5),
-    "XA3":  ("pfet", "ADIODE", "EA_OUT", "RTAIL",  "RTAIL",  4,    0.5),
-    "XA4":  ("pfet", "VSS",    "FLOOR",  "RTAIL",  "RTAIL",  4,    0.5),
+    "XA3":  ("pfet", "ADIODE", "EA_OUT", "RTAIL",  "RTAIL",  12,   0.5),
+    "XA4":  ("pfet", "VSS",    "FLOOR",  "RTAIL",  "RTAIL",  12,   0.5),
     "XAC":  ("plvt", "VSS",    "GATE",   "RTAIL",  "RTAIL",  8,    0.5),
     "XNAD": ("nfet", "ADIODE", "ADIODE", "VSS",    "VSS",    4,    0.5),
     **{f"XNA{k}": ("nfet", "GATE", "ADIODE", "VSS", "VSS", 8, 0.5) for k in range(1, 13)},
