@@ -207,23 +207,23 @@ margin on the extracted core. signoff/donbia.toml gives the core the same layout
 instantiates `core` simulates the extracted netlist. The buffer_loop, trim, latch_residual and model_mismatch
 benches instantiate the blocks themselves and stay on the schematic.
 
-The results of `signoff run signoff/core.toml` on commit 5953556 (SIGNOFF PASS) are listed below, with the
+The results of `signoff run signoff/core.toml` on commit 5832d4d (SIGNOFF PASS) are listed below, with the
 wiring figures of the extraction.
 
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
 | DRC, kit's KLayout deck and Magic            | clean                                   |
 | LVS, Magic and netgen                        | match, 209 devices                      |
-| area (core.area_um2)                         | 96 018 um2, 289 um by 333 um            |
-| wiring capacitance (core.wiring_fF)          | 6117 fF, 3235 fF of it between the Cb plates and 520 fF from cb_foot to VSS |
-| EA_OUT, EA_IN and rz_top wiring              | 7.5 fF, 7.7 fF and 6.8 fF               |
-| GATE wiring                                  | 71.5 fF                                 |
-| RTAIL wiring                                 | 38.9 fF, 20.0 fF of it to VSS           |
+| area (core.area_um2)                         | 97 173 um2                              |
+| wiring capacitance (core.wiring_fF)          | 6129 fF, 3235 fF of it between the Cb plates and 520 fF from cb_foot to VSS |
+| EA_OUT, EA_IN and rz_top wiring              | 7.5 fF, 8.4 fF and 6.8 fF               |
+| GATE wiring                                  | 71.8 fF                                 |
+| RTAIL wiring                                 | 47.3 fF, 25.8 fF of it to VSS           |
 | heavy_cmp wiring                             | 32.5 fF, 27.6 fF of it to VSS, none to EA_OUT, EA_IN, rz_top, bias_n or REPP |
-| phase margin, tt                             | 70.0 deg (50 uA) to 86.9 deg            |
-| phase margin, ss_cold                        | 62.7 deg (20 mA) to 85.1 deg            |
-| phase margin, ss_hot                         | 65.6 deg (20 mA) to 86.1 deg            |
-| phase margin, ff_hot                         | 69.1 deg (50 uA) to 84.3 deg            |
+| phase margin, tt                             | 69.0 deg (20 mA) to 86.6 deg            |
+| phase margin, ss_cold                        | 58.2 deg (5 mA) to 84.8 deg             |
+| phase margin, ss_hot                         | 64.3 deg (20 mA) to 86.0 deg            |
+| phase margin, ff_hot                         | 69.0 deg (50 uA) to 83.5 deg            |
 | compensation zero, 50 uA                     | 1396 Hz (ss_hot) to 2173 Hz (ff_hot)    |
 | compensation zero, 20 mA                     | 24.2 kHz (ss_hot) to 36.8 kHz (ff_hot)  |
 
@@ -231,18 +231,18 @@ The phase margin of that run at every corner and load is listed below, in degree
 
 | Corner  | 50 uA | 200 uA | 500 uA | 1 mA | 2 mA | 5 mA | 10 mA | 20 mA |
 |---------|-------|--------|--------|------|------|------|-------|-------|
-| tt      | 70.0  | 82.9   | 86.0   | 86.8 | 86.9 | 86.0 | 75.9  | 72.0  |
-| ss_cold | 73.9  | 84.3   | 85.1   | 82.4 | 78.3 | 66.1 | 64.6  | 62.7  |
-| ss_hot  | 71.9  | 83.5   | 86.1   | 86.0 | 85.4 | 75.2 | 72.1  | 65.6  |
-| ff_hot  | 69.1  | 84.1   | 81.9   | 77.2 | 72.8 | 84.3 | 75.5  | 76.8  |
+| tt      | 69.9  | 82.8   | 85.8   | 86.6 | 86.6 | 85.4 | 75.1  | 69.0  |
+| ss_cold | 73.8  | 84.2   | 84.8   | 81.3 | 75.3 | 58.2 | 59.4  | 62.0  |
+| ss_hot  | 71.9  | 83.4   | 86.0   | 85.7 | 85.0 | 73.9 | 67.0  | 64.3  |
+| ff_hot  | 69.0  | 83.5   | 80.5   | 75.5 | 71.5 | 83.5 | 74.6  | 75.7  |
 
 The EA_IN track of the buffer input row spans four well groups, because XA3, XA4 and the clamp XAC stand in
-a well of their own on RTAIL beside the XA1/XA2 pair. Its wiring is 7.7 fF, against 5.0 fF without the
+a well of their own on RTAIL beside the XA1/XA2 pair. Its wiring is 8.4 fF, against 5.0 fF without the
 replica part of the floor assist (core.toml on ccfa9f1).
 
 Under heavy load the wiring from cb_foot to VSS, in series with Cb, adds to Cs, so the extracted zero at
 20 mA lies about 16 % below the schematic's (30.3 kHz against 36.2 kHz, stability bench at tt). At ss_hot
-and 20 mA the schematic gives 73.3 deg against 65.6 deg extracted (stability bench). The wiring behind that
+and 20 mA the schematic gave 73.3 deg against 65.6 deg extracted (stability bench on 5953556). The wiring behind that
 difference is spread over EA_OUT, rz_top, the folding nodes and the rails, with no single net dominating.
 
 At the crossings (doc/crossings.md, eight loads) the extracted core of an earlier layout gave at least

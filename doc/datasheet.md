@@ -452,15 +452,15 @@ whole trim span a quarter step apart. Its results are in the Donbia model record
 ![Core layout](core_layout.png)
 
 The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell by a klayout.db
-script. Its figures from `signoff run signoff/core.toml` on commit 5953556 (SIGNOFF PASS) are listed below.
+script. Its figures from `signoff run signoff/core.toml` on commit 5832d4d (SIGNOFF PASS) are listed below.
 
 | Item                            | Figure                                |
 |---------------------------------|---------------------------------------|
-| area                            | 96 018 um2, 289 um by 333 um          |
+| area                            | 97 173 um2                            |
 | devices (LVS, Magic and netgen) | 209, match                            |
 | DRC, kit's KLayout deck, Magic  | clean                                 |
-| wiring capacitance              | 6117 fF                               |
-| phase margin, extracted core    | 62.7 deg (ss_cold, 20 mA) to 86.9 deg |
+| wiring capacitance              | 6129 fF                               |
+| phase margin, extracted core    | 58.2 deg (ss_cold, 5 mA) to 86.6 deg  |
 
 ### 8.2 Controller
 
