@@ -290,7 +290,8 @@ ss_cold from buffer_loop at 1.5 V and 20 mA.
 | 1. low-threshold shunt mirror, follower 4 um at 0.5 um             | 0.109 | 0.057  | not run |
 | 2. follower 16 um and 32 um at 0.35 um behind a current limit      | 0.559 and 0.669 | 0.358 and 0.473 | not run at 20 mA |
 | 2a. follower 20 um at 0.5 um                                       | 0.199 | 0.090  | 0.0007  |
-| 3. replica-tailed floor assist with the clamp (the circuit kept)   | 0.094 | 0.043  | 0.0005  |
+| 3. replica-tailed floor assist with the clamp, pair at 4 um        | 0.094 | 0.043  | 0.0005  |
+| 3a. the same with the pair at 12 um (the circuit kept)             | 0.081 | 0.036  | 0.0004  |
 
 The wide followers of attempt 2 conduct at so small a VSG at ff_hot that EA_OUT reaches its own ceiling from
 0.2 to 5 mA, and the gate pole fell to 1.4 times the crossing there (20 um at 0.35 um) and to 2.89 times at
@@ -299,8 +300,8 @@ EA_OUT floor is the folding node (about 0.13 V) plus the cascode's drop, each de
 saturate whatever its threshold, and the floor cannot come much below 0.2 V against the 0.05 V (tt) and 0.01 V
 (ss_hot) needed. The pass width was left, because with its gate at VIN it already leaks 44 uA at fs, 85 C,
 1.95 V against the 55 uA of the lightest load and the divider. The row follower_share_1v5 is met at ff_hot
-(0.643) and stays in signoff/pending for the other three corners, where the replica-tailed assist keeps the
-gate pole at 5.72 times the crossing or more.
+(0.632) and stays in signoff/pending for the other three corners, where the replica-tailed assist keeps the
+gate pole at 5.34 times the crossing or more (ss_cold, 5 mA).
 
 ## 34. Latch-up distance of a single 40 um finger
 
@@ -316,3 +317,13 @@ to 55.4 degrees at ss_hot, 20 mA against 60.7 before. The same extraction with i
 gave 69.0 degrees, so the loss was in the wiring and not in the model bins. Islands and groups are now aligned
 at the top, under their channel, and the contact columns are max(0.3, 0.8 - L) um wide, which gives 60.4
 degrees there.
+
+## 36. Replica pair in moderate inversion at 1.95 V
+
+With XA3 and XA4 at 4 um, the replica part of the floor assist ran in moderate inversion and still steered
+part of its tail at ss_cold, 1.95 V, 20 mA, where EA_OUT sits 0.2 V above FLOOR. Its gain raised the loop
+crossing from 0.63 MHz to 1.98 MHz and lowered the gate pole to 3.5 MHz, so the phase margin there was 28.4
+degrees (stability at the ss_cold_1v95 crossing, `make crossings`). At 16 um the margin was 58.2 degrees but
+the gate pole ratio at ss_cold, 5 mA fell to 5.01 with two fingers and 4.998 at 32 um. At 12 um in one finger
+the pair is near weak inversion and off there, the margin is 57.9 degrees on the schematic, and the lowest
+gate pole ratio is 5.34 (ss_cold, 5 mA).
