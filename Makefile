@@ -13,7 +13,7 @@ GDS      := build/core.gds
 FLOW_DIR := build/flow
 FLOW_GDS := $(FLOW_DIR)/results/sky130hd/ldo_ctrl/base/6_final.gds
 
-.PHONY: all sim test tools rtl layout picture flow controller-picture crossings crossing-runs plots datasheet-table model-sweep clean
+.PHONY: all sim test tools rtl layout picture flow controller-picture crossings crossing-runs buffer-table plots datasheet-table model-sweep clean
 
 all: rtl layout
 
@@ -122,6 +122,27 @@ build/crossings/%.log:
 	@echo "== $(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"
 	-@$(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 \
 	  --out build/crossings/$* > $@ 2>&1
+
+# ============================================================================
+# Buffer headroom table, outside CI
+# ============================================================================
+# buffer_table at 1.5 V and each sign-off corner, for the gate-side table
+# in the buffer's comments.
+
+BUFFER_TABLE_CORNERS := tt ss_cold ss_hot ff_hot
+BUFFER_TABLE_JOBS    ?= 2
+
+buffer-table: tools
+	rm -rf build/buffer_table
+	mkdir -p build/buffer_table
+	-git describe --always --dirty > build/buffer_table/commit
+	$(MAKE) --no-print-directory -j $(BUFFER_TABLE_JOBS) \
+	  $(foreach corner,$(BUFFER_TABLE_CORNERS),build/buffer_table/$(corner).log)
+
+build/buffer_table/%.log:
+	@mkdir -p $(@D)
+	$(SIGNOFF) sim crossings/crossings.toml buffer_table --corner $* --at vdd=1.5 -j 1 \
+	  --out build/buffer_table/$* > $@ 2>&1
 
 # ============================================================================
 # Datasheet curves and characteristics, outside CI

@@ -90,6 +90,9 @@ fi
 # below starts from this circuit and its balance at THRESHOLD.
 amp_deck() {
   header "$1"
+  if [ -n "${2:-}" ]; then
+    echo "$2"
+  fi
   cat <<'DECK'
 Vsupply    vin              0         {vin_fit}
 Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
@@ -151,12 +154,20 @@ DECK
 }
 
 # The residue over the range of EA_OUT, 0.2 V to @TOP@ in 25 mV steps, takes
-# most of the amplifier's time, so three decks share its points. Most points
-# fall back to a solution from scratch. Note that a finer sweep, which starts
-# each point from the last, can leave the latch's SR pair at its metastable
-# point and the feet of the switched Cz elsewhere, and move the residue by
-# up to 0.17 uV. The balance before the sweep is not read, but dropping it
-# moves the residue of some samples by as much, so it stays.
+# most of the amplifier's time, so three decks share its points.
+#
+# Most points of the DC decks fail to converge from the point before, even
+# with nodesets on the latch's SR pair and on the feet of the switched Cz,
+# and fall back to a solution from scratch. The feet, the plate hold
+# (zb_foot, cz_hold) and the buffer's CDRV carry only leakage, so their
+# levels are set by gmin and differ between gmin and source stepping, which
+# moves the residue by up to 0.2 uV. Gmin stepping is therefore skipped in
+# these decks, so every such point goes straight to source stepping, which
+# gives them one state and takes a sixth of the time. Points that converge
+# from the point before keep its state, so the balance before the sweep,
+# which is not read, still moves the first points of a deck by 0.1 uV and
+# stays.
+dc_options=".options gminsteps=0"
 levels=$(awk -v top="$(calc "$vin - 0.3")" 'BEGIN { print int((top - 0.2) / 0.025 + 0.5) + 1 }')
 residue_parts="residue_1 residue_2 residue_3"
 first=0
@@ -165,7 +176,7 @@ for name in $residue_parts; do
   part=$((part + 1))
   last=$((levels * part / 3 - 1))
   {
-    amp_deck "error amplifier, $name"
+    amp_deck "error amplifier, $name" "$dc_options"
     echo "dc Vea $(calc "0.2 + 0.025 * $first") $(calc "0.2 + 0.025 * $last") 0.025"
     echo "let residue = v(fb) - v(vref)"
     echo "wrdata $name.txt residue"
@@ -178,7 +189,7 @@ done
 
 # transfer and output range, decks of their own
 {
-  amp_deck "error amplifier, transfer"
+  amp_deck "error amplifier, transfer" "$dc_options"
   cat <<'DECK'
 
 * transconductance, servo off
@@ -194,7 +205,7 @@ DECK
 start amp_transfer
 
 {
-  amp_deck "error amplifier, output range"
+  amp_deck "error amplifier, output range" "$dc_options"
   cat <<'DECK'
 
 * output current limits with a large input either way, servo off
