@@ -102,7 +102,7 @@ test: rtl layout
 # crossings/crossings.toml, and doc/crossings.md is written from the runs.
 # Every run has one ngspice at a time, so CROSSING_JOBS caps the total.
 
-CROSSINGS        := $(shell sed -n 's/^name *= *"\(.*\)"/\1/p' crossings/crossings.toml)
+CROSSINGS        := $(shell awk -F '"' '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name/ { print $$2 }' crossings/crossings.toml)
 CROSSING_BENCHES := trim bias_startup buffer_loop stability dropout load_step psrr latch_residual startup regulation
 CROSSING_JOBS    ?= 2
 CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
