@@ -19,7 +19,7 @@ XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=2   
 * of its own floors: the amplifier's EA_OUT floor at 55 dB plus the
 * follower's VSG at its share (gate side), and the shunt diode plus the drop
 * of XSW plus the follower's saturation voltage (drain side). The figures
-* below are from buffer_table at 1.5 V and each corner, for the signed-off
+* below are from buffer_table at 1.5 V and each corner (make buffer-table), for the signed-off
 * buffer and for this one (low-threshold shunt mirror).
 *
 *   corner   buffer       GATE    EA floor  VSG     gate floor  drain floor
