@@ -38,9 +38,9 @@ MODEL_STEP_RELEASE_US = 100.0
 WRITE = ["set wr_singlescale", "set wr_vecnames"]
 
 # The regulation deck gets a 20 mA plateau of 50 us after its last one, as
-# long as those at 5 and 10 mA, where Cb is off. Its own five windows end
+# long as the one at 10 mA, where Cb is off. Its own five windows end
 # before it, so the bench's figures do not move.
-PLATEAUS = [("50u", 340), ("200u", 480), ("1m", 660), ("5m", 710), ("10m", 760), ("20m", 810)]
+PLATEAUS = [("50u", 340), ("200u", 480), ("1m", 660), ("5m", 840), ("10m", 890), ("20m", 940)]
 
 
 def plateau_lines():
@@ -63,8 +63,8 @@ EDITS = {
     "trim": {"add": ["wrdata curve.dat offset_mv"]},
     "dropout": {"replace": {"Iload vout  0     20m": ".param iload = 20m\nIload vout  0     {iload}",
                             "dc vsrc 1.95 1.2 -10m": "dc vsrc 1.95 1.1 -10m"}},
-    "regulation": {"replace": {"710.1u 9.95m)": "710.1u 9.95m 760u 9.95m 760.1u 19.95m)",
-                               "tran 10n 760u 0 50n": "tran 10n 810u 0 50n"},
+    "regulation": {"replace": {"840.1u 9.95m)": "840.1u 9.95m 890u 9.95m 890.1u 19.95m)",
+                               "tran 10n 890u 0 50n": "tran 10n 940u 0 50n"},
                    "add": plateau_lines()},
     "noise": {"add": ["setplot noise1", "wrdata curve.dat onoise_spectrum"]},
 }

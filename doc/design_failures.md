@@ -327,3 +327,32 @@ degrees (stability at the ss_cold_1v95 crossing, `make crossings`). At 16 um the
 the gate pole ratio at ss_cold, 5 mA fell to 5.01 with two fingers and 4.998 at 32 um. At 12 um in one finger
 the pair is near weak inversion and off there, the margin is 57.9 degrees on the schematic, and the lowest
 gate pole ratio is 5.34 (ss_cold, 5 mA).
+
+## 37. Residue decks that fell back at every point
+
+Every DC point of the amplifier's residue, transfer and range decks failed gmin stepping and was solved by
+source stepping, about 1 s a point. Nodesets on the latch's SR pair and on the feet of the switched Cz did not
+help (11 of 15 points still fell back, and the deck took 24.8 s against 15.3 s), because several nodes carry
+only leakage (zb_foot, cz_hold, zp_mid, cdrv, the latch tail and cb_foot while Cb is off) and gmin sets their
+level. Those decks now skip gmin stepping (`.options gminsteps=0`), so a failed point goes straight to source
+stepping: the five decks take 19.1 s against 55.5 s for one sample, and the residue moves by 0.1 to 0.2 uV.
+The trim code sweep keeps gmin stepping, because without it source stepping found wrong states (a span of
+8.74 mV against 34.18 mV).
+
+## 38. Phase margin below 45 degrees at the ss_cold crossing with low passives
+
+`make crossings` on 6d8fe9c gave 42.6 degrees on the extracted core at ss, 1.5 V, -20 C with low-corner
+passives and 5 mA, where the operating point lies inside the Cb switch's hysteresis with Cb on. The
+follower carries 0.02 of the diode current there, the floor assist carries the gate, and its gain lifts the
+crossing to 0.91 MHz against a gate pole of 3.0 MHz (gate pole ratio 3.36 in buffer_loop at that crossing).
+The signed-off regulator gave 55.2 degrees at the same crossing. A clamp XAC of 5 um or 12 um instead of 8 um
+left the ratio at 3.9 or 3.2 there. This is not fixed. The four sign-off corners hold 58.2 degrees or more on
+the extracted core.
+
+## 39. Regulation plateau at 5 mA shorter than the settling with Cb on
+
+The regulation deck was first cut to 50 us plateaus at 5 and 10 mA, on the assumption that Cb was off there.
+With the hysteresis of the Cb switch its off point moved to 4.0 to 7.2 mA, so at ff_hot (7.2 mA) the 5 mA
+plateau ran with Cb on and the slow light-load zero, and the sign-off run on 034ebca gave a drift of 0.492 mV
+per 10 us there against the 0.2 of regulation_drift. The 5 mA plateau now lasts 180 us, as the one at 1 mA,
+which gives 0.085 mV per 10 us at ff_hot and 0.103 at tt (regulation on the extracted core, 1.5 V).
