@@ -87,7 +87,7 @@ done
 # ============================================================================
 # The sample's own offset, code offsets and divider ratio replace those of
 # the parameter benches. A 5 ns step reads the same settled levels as 1 ns.
-# The model simulates about 1170 us calibrated and 1100 us untrimmed.
+# The model simulates about 1370 us calibrated and 1300 us untrimmed.
 awk -v ratio="$divider_ratio" -v offsets="$dir/code_offsets.txt" '
   BEGIN {
     while ((getline entry < offsets) > 0) {

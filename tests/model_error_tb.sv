@@ -23,9 +23,11 @@ module model_error_tb;
 
     real    loads [LEVELS] = '{50e-6, 200e-6, 1e-3, 5e-3, 10e-3, 20e-3};
 
-    // Time at each load in us. Cb is off from 5 mA up, and those levels read
-    // the same to the printed digit from 75 us on.
-    real    plateaus [LEVELS] = '{300.0, 300.0, 300.0, 100.0, 100.0, 100.0};
+    // Time at each load in us. Cb is still on at 5 mA below its off point
+    // (about 6 mA at tt), so that level waits as long as the light ones. At
+    // 10 and 20 mA Cb is off, and those levels read the same to the printed
+    // digit from 75 us on.
+    real    plateaus [LEVELS] = '{300.0, 300.0, 300.0, 300.0, 100.0, 100.0};
 
     real    offset, plateau, early, late, level, worst, drift;
     integer levels, first;

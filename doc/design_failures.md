@@ -356,3 +356,10 @@ With the hysteresis of the Cb switch its off point moved to 4.0 to 7.2 mA, so at
 plateau ran with Cb on and the slow light-load zero, and the sign-off run on 034ebca gave a drift of 0.492 mV
 per 10 us there against the 0.2 of regulation_drift. The 5 mA plateau now lasts 180 us, as the one at 1 mA,
 which gives 0.085 mV per 10 us at ff_hot and 0.103 at tt (regulation on the extracted core, 1.5 V).
+
+## 40. Model plateau at 5 mA shorter than the model's settling with Cb on
+
+The model's error bench had been cut to 100 us at 5, 10 and 20 mA while Cb switched off near 1.5 mA. With the
+hysteresis the model keeps Cb on at 5 mA (its off point is about 6 mA at tt), and the sign-off run on 84913b2
+read sample 13 at 5 mA while it still drifted 0.24 mV per 10 us, so the worst calibrated error of 20 samples
+was 3.15 mV against 1.48 mV before. The 5 mA plateau is back to 300 us.
