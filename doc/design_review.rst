@@ -116,9 +116,10 @@ The cases below were found by reading the plan. Each was checked with the shorte
        restart_code.
    * - 4
      - No configuration checks the drawn core, so phase margin passes on the schematic.
-     - Not built yet. The core's layout and a configuration of kind analog, with DRC, LVS and the
-       phase_margin row on the extracted core at every corner and load, come with the layout.
-     - Listed in signoff/pending as core_layout and core_analog_config.
+     - Fixed. The core is drawn (layout/core.py), and signoff/core.toml, of kind analog, runs DRC, LVS and
+       a capacitance extraction and holds the phase_margin row on the extracted core at every corner and
+       load. signoff/donbia.toml gives every bench that instantiates core the same extracted netlist.
+     - signoff run signoff/core.toml, row phase_margin at 45 degrees or more.
 
 3. Findings on the first circuit
 ================================
@@ -209,3 +210,129 @@ the extracted core wherever the deck instantiates ``core``.
      - None. The load-step bench records the release for the model.
      - load_step tt prints the output against its value before the step 10, 50 and 200 us after the
        release: +12.8, +11.5 and -1.1 mV, with a peak deviation of 22.2 mV.
+
+4. Findings on the signed-off regulator
+=======================================
+
+The regulator signed off at 77d1c62 was reviewed by reading its blocks and benches and by runs outside CI
+(Donbia design review, section 4). Each finding is listed below with its fix, or the work that will carry it,
+and the run or row that shows it now. Runs marked schematic use a copy of signoff/donbia.toml without the
+core's layout key; the others simulate the extracted core.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 32 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the work that will carry it
+     - Test or run
+   * - M1
+     - high
+     - 0.1 to 20 mA step: the output stayed outside 2 mV of its 20 mA level for 150.8 us at tt, 113.5 us at
+       ss_cold, 174.3 us at ss_hot and 110.5 us at ff_hot (load_step at 77d1c62 with a 390 us plateau,
+       schematic), because the tail decayed with the fixed Rz-Cz zero (2.5 kHz at tt, 2.0 to 3.1 kHz over
+       the corners).
+     - Cz is split into Cs (4 pF) and Cb (76 pF). A cascoded current comparator with hysteresis switches
+       Cb off once the replica share exceeds its sink, so the zero is 1.5 to 2.3 kHz at 50 uA and 28 to
+       45 kHz at 20 mA while gm1 Rz stays. Design failures 27 to 30.
+     - load_step on the extracted core in the sign-off run on 879c0f6: settle_2mv_us 13.37 us at tt, 9.78
+       us at ss_cold, 15.36 us at ss_hot and 9.66 us at ff_hot, peak 21.6, 9.5, 18.4 and 16.8 mV (rows
+       load_step_settle and load_step). stability, same run: zero 1396 to 2173 Hz at 50 uA and 24.2 to
+       36.7 kHz at 20 mA (rows zero_light and zero_heavy); cb_switch_edges 2 at every corner; phase
+       margin at least 58.2 deg at every corner and load.
+   * - M2
+     - high
+     - 1.5 V, 20 mA: follower share 0.085 at tt, 0.047 at ss_hot and 0.0005 at ss_cold; the gate pole fell
+       to 4.70 times the crossing at tt, 3.81 at ss_hot and 4.58 at ss_cold (10 mA).
+     - The gate-side table is written in the buffer's comments. The shunt mirror is low-threshold, and the
+       floor assist has a second tail mirrored from the replica with a clamp on GATE, so its current and
+       the gate pole follow the load. The share cannot be closed at tt, ss_hot and ss_cold (design failure
+       33) and stays pending there.
+     - buffer_loop at 1.5 V, 20 mA (schematic, 5832d4d): share 0.081 at tt, 0.036 at ss_hot, 0.0004 at
+       ss_cold and 0.632 at ff_hot; gate pole 4.94, 4.27, 7.21 and 9.06 MHz, 6.36, 5.95, 8.95 and 21.9
+       times the crossing. Rows gate_pole_ratio and gate_pole_ratio_1v5 (lowest 5.34, ss_cold, 5 mA),
+       follower_share at tt, 1.8 V (0.839 at 20 mA) and follower_share_1v5 (pending at tt, ss_hot and
+       ss_cold). At the ss_cold crossing with low passives the ratio is 3.36 and the phase margin 42.6
+       degrees (design failure 38).
+   * - M3
+     - medium
+     - A clean-clone .ci/run took 33.5 minutes, 1427 s of it in the spec phase.
+     - Every transient bench simulates what the new settling needs, written in its header, and the planted
+       faults are aimed at short benches.
+     - .ci/run on a clean clone of 879c0f6 with an empty HOME: 589 s on 8 cores (spec phase 515 s,
+       faults 53 s). Each bench's simulated time is in its header.
+   * - M4
+     - medium
+     - EN low leaves the bias, amplifier and buffer running (35.0 uA at tt, 125.9 uA at fs, 85 C, 1.95 V)
+       and VOUT undefined.
+     - Carried by the power-down mode (bias stopped, GATE at VIN, output discharged, code kept, wake-up
+       with a soft start and no search), which is not built yet.
+     - No row yet. The power-down and wake-up benches and their rows come with that mode.
+   * - M5
+     - low
+     - benches/model_params.sh writes eleven decks from heredocs.
+     - Not changed in this round. The switch points of Cb were added to the amplifier deck.
+     - model_step and model_mismatch at tt.
+   * - M6
+     - low
+     - Start-up inrush of 125.3 mA at tt, printed by nothing.
+     - Carried by the wake-up work, whose soft start and inrush row come with the power-down mode.
+     - No row yet. The start-up bench's inrush figure and the wake_inrush row come with that work.
+   * - M7
+     - low
+     - model_mismatch with 100 samples misses sample 57, whose latch offset lies outside the latch deck's
+       window.
+     - Not changed in this round. The sign-off runs 20 samples, and every one is measured.
+     - model_mismatch tt, 20 samples.
+
+5. Findings on the revised plan
+===============================
+
+The plan revised after section 4 was reviewed by reading (Donbia design review, section 5). N1 to N3 concern
+the power-down mode, which is not built yet, and N4 and N5 the work of section 4 above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 32 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the work that will carry it
+     - Test or run
+   * - N1
+     - high
+     - Stopping the bias in power-down drops BIAS_OK, which resets the controller and loses the code.
+     - Carried by the power-down mode: VIN_OK from its own detector as the only reset with EN, and
+       BIAS_RDY waited for, never a reset.
+     - Not built yet, no row yet.
+   * - N2
+     - high
+     - The detector's hysteresis string and comparator draw 2.0 uA against a 1 uA power-down budget.
+     - Carried by the power-down mode: a detector on a bias of tens of nanoamperes, with the budget written
+       per contributor.
+     - Not built yet, no row yet.
+   * - N3
+     - high
+     - A 30 us wake-up has no room for the bias, the synchroniser and the soft start at the slow corner.
+     - Carried by the power-down mode: a 45 us wake-up with a 60 mA inrush, written as a time line at the
+       slowest corner.
+     - Not built yet, no row yet.
+   * - N4
+     - high
+     - tt, 1.5 V, 20 mA: for GATE 0.60 V the follower would need EA_OUT at 0.07 V, below the amplifier's
+       floor, and at ss_cold below ground.
+     - The gate-side table (buffer_table at 1.5 V) is in the buffer's comments. Where it does not close,
+       the replica-tailed floor assist carries the gate with the gate pole following the load.
+     - buffer_table at 1.5 V (make buffer-table): gate floor 0.804 V against a needed GATE of 0.599 V at
+       tt, 0.840 against 0.560 V at ss_hot, 0.962 against 0.487 V at ss_cold, and 0.672 against 0.704 V at
+       ff_hot, where the table closes. Rows as for M2.
+   * - N5
+     - high
+     - A fixed zero low enough for the lightest load leaves a time constant of 65 us or more.
+     - The zero follows the load (M1), with gm1 Rz unchanged, so the crossing and the tail's amplitude stay
+       and only its time constant falls to Rz Cs (4.4 us).
+     - As M1: rows load_step_settle, zero_light and zero_heavy at every corner, and stability at every
+       load and corner (phase margin 58.2 deg or more on the extracted core).

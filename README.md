@@ -46,69 +46,90 @@ The blocks are listed below, one subcircuit a file.
 ## 2. Results
 
 The figures below were made by `signoff run signoff/donbia.toml` in `.ci/run` on a clean clone of main at
-35fb0a0, which ended in SIGNOFF PASS for both configurations. Benches that instantiate `core` (start-up, regulation, dropout, stability, load step, quiescent,
-supply rejection, restart, en_tied, droop, bias start-up) simulate the extracted core, with the bias, pass
-device, divider, latch and controller drivers from their schematics. The trim, buffer_loop, latch_residual
+879c0f6, with an empty HOME, in 10.1 minutes on 8 cores. signoff/core.toml ended in SIGNOFF PASS and
+signoff/donbia.toml in SIGNOFF OPEN, with one project row open in signoff/pending (follower_share_1v5, below).
+Benches that instantiate `core` (start-up, regulation, dropout, stability, load step, quiescent, supply
+rejection, restart, en_tied, droop, bias start-up) simulate the extracted core, with the bias, pass device,
+divider, latch and controller drivers from their schematics. The trim, buffer_loop, cb_switch, latch_residual
 and model_mismatch benches instantiate the blocks themselves and stay on the schematic. The worst column
 names the corner of the worst figure over tt, ss_cold, ss_hot and ff_hot.
 
 | Row               | Bench          | Figure at tt                     | Worst, corner                  | Limit           | Source      |
 |-------------------|----------------|----------------------------------|--------------------------------|-----------------|-------------|
-| function_tt       | startup        | 0.40 mV, code 31                 | 0.40 mV, tt                    | at most 15 mV   | extracted   |
-| function          | startup        | 0.40 mV                          | 0.43 mV, ff_hot                | at most 15 mV   | extracted   |
-| vout_calibrated   | regulation     | 0.61 mV, 1.5 V input             | 0.83 mV, ss_hot                | at most 15 mV   | extracted   |
-| dropout           | dropout        | 105 mV at 20 mA                  | 124 mV, ss_hot                 | at most 250 mV  | extracted   |
-| phase_margin      | stability      | 63.7 deg (50 uA) to 86.4 deg     | 58.0 deg, ss_cold, 20 mA       | at least 45 deg | extracted   |
-| load_step         | load_step      | 22.2 mV                          | 22.2 mV, tt                    | at most 60 mV   | extracted   |
-| startup           | startup        | 47.2 us at 1.5 V input           | 50.1 us, ss_cold               | at most 80 us   | extracted   |
-| quiescent_current | quiescent      | 35.7 uA, output capacitor metered | (tt only)                     | at most 60 uA   | extracted   |
-| psrr (stretch)    | psrr           | 53.1 dB at 100 kHz, 20 mA        | 32.4 dB, ss_cold               | at least 30 dB  | extracted   |
+| function_tt       | startup        | 1.08 mV, code 31                 | 1.08 mV, tt                    | at most 15 mV   | extracted   |
+| function          | startup        | 1.08 mV                          | 1.08 mV, tt                    | at most 15 mV   | extracted   |
+| vout_calibrated   | regulation     | 0.69 mV, 1.5 V input             | 1.04 mV, ss_hot                | at most 15 mV   | extracted   |
+| dropout           | dropout        | 106 mV at 20 mA                  | 127 mV, ss_cold                | at most 250 mV  | extracted   |
+| phase_margin      | stability      | 69.0 deg (20 mA) to 86.6 deg     | 58.2 deg, ss_cold, 5 mA        | at least 45 deg | extracted   |
+| load_step         | load_step      | 21.6 mV                          | 21.6 mV, tt                    | at most 60 mV   | extracted   |
+| startup           | startup        | 47.1 us at 1.5 V input           | 49.8 us, ss_cold               | at most 80 us   | extracted   |
+| quiescent_current | quiescent      | 35.3 uA, output capacitor metered | (tt only)                     | at most 60 uA   | extracted   |
+| psrr (stretch)    | psrr           | 47.6 dB at 100 kHz, 20 mA        | 39.3 dB, ss_cold               | at least 30 dB  | extracted   |
 | trim_step         | trim           | 0.518 mV                         | 0.597 mV, ff_hot               | at most 0.8 mV  | schematic   |
-| trim_span         | model_mismatch | 0.087 sigma, 20 samples          | (tt only)                      | at most 0.2     | schematic   |
-| offset_sigma (stretch) | model_mismatch | 1.37 mV sigma, 20 samples   | (tt only)                      | at most 3 mV    | schematic   |
-| buffer_stability  | buffer_loop    | 76.9 deg (50 uA), 86.8 deg (20 mA) | 76.9 deg, tt, 50 uA          | at least 45 deg | schematic   |
-| bias_startup      | bias_startup   | 7.2 us, into its consumers       | 8.0 us, ss_cold                | at most 20 us   | extracted   |
-| vout_calibrated_mismatch | model_mismatch | 20 of 20 within 15 mV, worst 1.48 mV | (tt only)          | at least 0.95   | model       |
-| error_before_trim (stretch) | model_mismatch | 8.14 mV, 3 sigma of 20 samples | (tt only)            | at most 15 mV   | model       |
-| model_agreement   | model_step     | 0.43 %, 22.06 mV against 22.16 mV | (tt only)                    | at most 15 %    | model       |
+| trim_span         | model_mismatch | 0.083 sigma, 20 samples          | (tt only)                      | at most 0.2     | schematic   |
+| offset_sigma (stretch) | model_mismatch | 1.35 mV sigma, 20 samples   | (tt only)                      | at most 3 mV    | schematic   |
+| buffer_stability  | buffer_loop    | 74.8 deg (50 uA), 91.4 deg (20 mA) | 74.8 deg, tt, 50 uA          | at least 45 deg | schematic   |
+| bias_startup      | bias_startup   | 7.3 us, into its consumers       | 8.0 us, ss_cold                | at most 20 us   | extracted   |
+| vout_calibrated_mismatch | model_mismatch | 20 of 20 within 15 mV, worst 1.30 mV | (tt only)          | at least 0.95   | model       |
+| error_before_trim (stretch) | model_mismatch | 8.10 mV, 3 sigma of 20 samples | (tt only)            | at most 15 mV   | model       |
+| model_agreement   | model_step     | 11.0 %, 19.18 mV against 21.55 mV | (tt only)                    | at most 15 %    | model       |
 | logic_bench       | logic          | 0 of 34 cases failed             | (no corner)                    | at most 0       | logic       |
 | logic_reset       | logic_reset    | 0 unknown output bits of 22      | (no corner)                    | at most 0       | logic       |
 | flow_route        | flow           | 0 violations                     | (no corner)                    | at most 0       | flow        |
 | flow_setup        | flow           | 396.5 ns, slow corner            | (no corner)                    | at least 0 ns   | flow        |
 | flow_hold         | flow           | 0.18 ns, fast corner             | (no corner)                    | at least 0 ns   | flow        |
 
-The project's own rows, from the second review of the plan and the review of the first circuit (Donbia
-design review, section 3), are listed below with the same run.
+The project's own rows, from the reviews of the plan, of the first circuit and of the signed-off regulator
+(Donbia design review, sections 3 and 4), are listed below with the same run.
 
-| Row               | Bench          | Figure at tt                     | Worst, corner                  | Limit             | Source    |
-|-------------------|----------------|----------------------------------|--------------------------------|-------------------|-----------|
-| por_en_tied       | en_tied        | 0.33 mV, EN tied to VIN          | 0.40 mV, ff_hot                | at most 15 mV     | extracted |
-| restart_error     | restart        | 1.04 mV at 20 mA                 | 1.33 mV, ss_hot                | at most 15 mV     | extracted |
-| restart_code      | restart        | 0 codes                          | 0 codes                        | at most 1 code    | extracted |
-| function_mismatch | startup        | 0.14 to 0.99 mV, 8 samples       | (tt only)                      | at most 15 mV     | extracted |
-| startup_drift     | startup        | 0.028 mV per 10 us               | 0.028, tt                      | at most 0.2       | extracted |
-| regulation_drift  | regulation     | 0.061 mV per 10 us               | 0.092, ss_hot                  | at most 0.2       | extracted |
-| restart_drift     | restart        | 0.080 mV per 10 us               | 0.106, ss_hot                  | at most 0.2       | extracted |
-| en_tied_drift     | en_tied        | 0.017 mV per 10 us               | 0.017, tt                      | at most 0.2       | extracted |
-| droop_reset       | droop          | 0 resets, input 1.5 V to 1.25 V  | 0                              | at most 0         | extracted |
-| droop_code        | droop          | 0 codes                          | 0                              | at most 0         | extracted |
-| follower_share    | buffer_loop    | 1.000 (50 uA), 1.000 (1 mA), 0.925 (20 mA) | (tt only)            | at least 0.5      | schematic |
-| latch_residual    | latch_residual | 0 wrong decisions                | 0                              | at most 0         | schematic |
+| Row                 | Bench          | Figure at tt                     | Worst, corner                  | Limit             | Source    |
+|---------------------|----------------|----------------------------------|--------------------------------|-------------------|-----------|
+| load_step_settle    | load_step      | 13.4 us to 2 mV                  | 15.4 us, ss_hot                | at most 20 us     | extracted |
+| zero_light          | stability      | 1766 Hz at 50 uA                 | 2173 Hz, ff_hot                | at most 2400 Hz   | extracted |
+| zero_heavy          | stability      | 30.3 kHz at 20 mA                | 24.2 kHz, ss_hot               | at least 20 kHz   | extracted |
+| cb_switch_edges     | cb_switch      | 2 edges                          | 2, every corner                | exactly 2         | schematic |
+| por_en_tied         | en_tied        | 0.97 mV, EN tied to VIN          | 0.97 mV, tt                    | at most 15 mV     | extracted |
+| restart_error       | restart        | 0.45 mV at 20 mA                 | 0.77 mV, ss_cold               | at most 15 mV     | extracted |
+| restart_code        | restart        | 0 codes                          | 0 codes                        | at most 1 code    | extracted |
+| function_mismatch   | startup        | 0.23 to 1.34 mV, 8 samples       | (tt only)                      | at most 15 mV     | extracted |
+| startup_drift       | startup        | 0.092 mV per 10 us               | 0.092, tt                      | at most 0.2       | extracted |
+| regulation_drift    | regulation     | 0.103 mV per 10 us               | 0.116, ss_hot                  | at most 0.2       | extracted |
+| restart_drift       | restart        | 0.001 mV per 10 us               | 0.003, ss_hot                  | at most 0.2       | extracted |
+| en_tied_drift       | en_tied        | 0.081 mV per 10 us               | 0.081, tt                      | at most 0.2       | extracted |
+| droop_reset         | droop          | 0 resets, input 1.5 V to 1.25 V  | 0                              | at most 0         | extracted |
+| droop_code          | droop          | 0 codes                          | 0                              | at most 0         | extracted |
+| follower_share      | buffer_loop    | 1.000 (50 uA), 1.000 (1 mA), 0.859 (20 mA) | (tt only)            | at least 0.5      | schematic |
+| follower_share_1v5  | buffer_loop    | 0.081 at 20 mA, 1.5 V input      | 0.0004, ss_cold (open)         | at least 0.5      | schematic |
+| gate_pole_ratio     | buffer_loop    | 28.8 at 20 mA                    | 5.34, ss_cold, 5 mA            | at least 5        | schematic |
+| gate_pole_ratio_1v5 | buffer_loop    | 6.36 at 20 mA, 1.5 V input       | 5.34, ss_cold, 5 mA            | at least 5        | schematic |
+| latch_residual      | latch_residual | 0 wrong decisions                | 0                              | at most 0         | schematic |
+
+follower_share_1v5 is met at ff_hot (0.632) and open at tt, ss_hot (0.036) and ss_cold, where the GATE that
+the pass device needs lies below the EA_OUT floor plus the follower's VSG (gate-side table in
+blocks/bia_buffer.sp, three attempts in doc/design_failures.md, item 33). The replica-tailed floor assist
+carries the gate there, with the gate pole at 5.34 times the loop crossing or more.
 
 The run labels every figure of this configuration as schematic, because blocks other than the core stay
 schematic; the core in those runs is Magic's extraction, and the tt phase margin at 50 uA equals the one of
-signoff/core.toml (63.684 deg), where the label is layout. The share of the follower is low where it has no
-headroom (at 20 mA: 0.0005 at ss_cold, 0.047 at ss_hot, 0.085 at tt with 1.5 V input), and there the floor
-assist carries the gate, as designed. With no load at ff_hot the input current is 61 uA, because the
-ceiling pull-up holds the gate against the follower, and the output still rises (1.2077 V, 9.6 uA into the
-output capacitor), because the pass device leaks more than the divider draws (`signoff sim
-signoff/donbia.toml quiescent --corner ff_hot`). The specification's lightest load is 50 uA, and it sets the
-quiescent current at typical only.
+signoff/core.toml (69.932 deg), where the label is layout. With no load at ff_hot the input current was 61 uA
+on b9a4386, because the ceiling pull-up holds the gate against the follower, and the output still rises
+(1.2077 V, 9.6 uA into the output capacitor), because the pass device leaks more than the divider draws
+(`signoff sim signoff/donbia.toml quiescent --corner ff_hot`). The specification's lightest load is 50 uA,
+and it sets the quiescent current at typical only.
 
-Each block's shortest bench was run once at the crossings of the specified ranges by `make crossings`
-(doc/crossings.md). Every row was met there except follower_share at 20 mA at the three 1.5 V cold
-crossings, where the follower has no headroom and the assist carries the gate. The worst phase margin on
-the extracted core at the crossings is in the same record.
+Each block's shortest bench was run once at the crossings of the specified ranges by `make crossings` on
+6d8fe9c (doc/crossings.md). The misses there are listed below. The phase margin on the extracted core is at
+least 49.99 deg at every other crossing and load (ss_cold_1v95, 20 mA).
+
+| Crossing              | Row                         | Figure                          | Cause                                             |
+|-----------------------|-----------------------------|---------------------------------|---------------------------------------------------|
+| ss_cold_low_passives  | phase_margin                | 42.6 deg at 5 mA                | floor assist's gain against the gate pole, Cb on inside the switch's hysteresis (design failure 38) |
+| ss_cold_low_passives  | gate_pole_ratio             | 3.36 at 5 mA                    | as above                                          |
+| ss_cold_low_passives  | zero_light                  | 2453 Hz at 50 uA                | Rz and Cz both at their low corner                |
+| sf_cold_1v5           | gate_pole_ratio             | 4.68 at 2 mA                    | floor assist carries the gate                     |
+| ff_cold_1v5, sf_cold_1v5, ss_cold_low_passives | follower_share | 0.28, 0.00002 and 0.0001 at 20 mA, 1.5 V | no headroom for the follower, as at the ss corners |
+| sf_cold_1v5           | startup_drift               | 0.297 mV per 10 us              | the 130 us start-up deck ends before the output has settled there |
+| fs_hot_1v95           | regulation_drift            | 0.372 mV per 10 us at 1.5 V     | the 760 us regulation deck's plateau ends before the output has settled there |
 
 ## 3. Use
 
@@ -245,8 +266,9 @@ Under heavy load the wiring from cb_foot to VSS, in series with Cb, adds to Cs, 
 and 20 mA the schematic gave 73.3 deg against 65.6 deg extracted (stability bench on 5953556). The wiring behind that
 difference is spread over EA_OUT, rz_top, the folding nodes and the rails, with no single net dominating.
 
-At the crossings (doc/crossings.md, eight loads) the extracted core of an earlier layout gave at least
-55.2 deg, at ss_cold_low_passives and 20 mA. The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
+At the crossings (doc/crossings.md, eight loads, `make crossings` on 6d8fe9c) the extracted core gave at
+least 49.99 deg except at ss_cold_low_passives and 5 mA, where it gave 42.6 deg (section 2, design failure
+38). The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
 out one via of a trim switch, which LVS must find.
 
 ## 5. Controller
@@ -373,30 +395,32 @@ deck waits, for THRESHOLD.
 
 The output capacitor and its ESR are taken from benches/released.inc, as the regulator benches load it.
 
-Three benches use the model. model_step runs the 0.1 to 20 mA load step of benches/load_step.sp on the
-transistors (extracted core) and on the model, both released at code 100000 from their DC point, and
+Three benches use the model. model_step runs a 0.1 to 20 mA load step with 100 ns edges, released after
+90 us, on the transistors (extracted core) and on the model, both released at code 100000 from their DC point, and
 prints both peaks, their settling times and the slow release. model_mismatch feeds each sample's offset,
 code offsets and divider ratio to the model, lets the controller calibrate it at 1.5 V input, and reads the
 worst error from 50 uA to 10 mA, and again at code 100000 with no calibration. `make model-sweep`, outside
 CI, writes doc/model_records.md with the error over input and load and the calibration over injected
 offsets.
 
-The figures of these benches at tt, from the sign-off run of section 2 (35fb0a0), are listed below.
+The figures of these benches at tt, from the sign-off run of section 2 (879c0f6), are listed below.
 
 | Figure                                     | Transistors | Model     | Limit                      |
 |--------------------------------------------|-------------|-----------|----------------------------|
-| load step peak deviation                   | 22.16 mV    | 22.06 mV  | model within 15 % (0.43 %) |
-| settling to 1 % of the deviation           | 96.1 us     | 96.0 us   |                            |
-| output 10 us after the release             | +12.83 mV   | +13.03 mV |                            |
-| output 50 us after the release             | +11.46 mV   | +11.42 mV |                            |
-| output 200 us after the release            | -1.12 mV    | -1.46 mV  |                            |
+| load step peak deviation                   | 21.55 mV    | 19.18 mV  | model within 15 % (11.0 %) |
+| settling to 2 mV of the 20 mA level        | 13.39 us    | 11.16 us  |                            |
+| output 10 us after the release             | +10.83 mV   | +8.30 mV  |                            |
+| output 50 us after the release             | +6.63 mV    | +4.10 mV  |                            |
+| output 200 us after the release            | -3.10 mV    | -1.36 mV  |                            |
 | within 15 mV after calibration, 20 samples |             | 20 of 20  | mean at least 0.95         |
-| worst calibrated error, 20 samples         |             | 1.48 mV   | 15 mV                      |
-| codes found, 20 samples                    |             | 26 to 37  |                            |
-| untrimmed error at code 100000, 3 sigma    |             | 8.14 mV   | 15 mV (stretch)            |
+| worst calibrated error, 20 samples         |             | 1.30 mV   | 15 mV                      |
+| codes found, 20 samples                    |             | 27 to 37  |                            |
+| untrimmed error at code 100000, 3 sigma    |             | 8.10 mV   | 15 mV (stretch)            |
 
-The settling time is set by the Rz-Cz tail, which has not died out before the 20 mA plateau ends in either
-view.
+The model switches Cb at once when its pass current crosses a switch point, while the comparator takes
+about a microsecond to cross, and the model's parameters come from the schematic blocks while model_step's
+transistors use the extracted core, whose Cb foot adds to Cs. Both make the model's dip smaller than the
+transistors'.
 
 ## 7. Planted faults
 
@@ -406,8 +430,8 @@ deliberate test bug. The three faults and the rows that catch them in the run of
 | Patch                                          | Bug                                                        | Caught by                |
 |------------------------------------------------|------------------------------------------------------------|--------------------------|
 | tests/faults/trim_cell4_extra_unit.patch       | cell 4 of the trim DAC has a seventeenth unit              | trim_step                |
-| tests/faults/divider_lower_unit_missing.patch  | the lower leg of the divider is one unit short             | vout_calibrated_mismatch |
+| tests/faults/divider_lower_unit_missing.patch  | the lower leg of the divider is one unit short             | function_tt              |
 | tests/faults/ctrl_index_stepped_early.patch    | the search stores each decision at the next lower bit      | logic_bench              |
 | tests/faults/trim_switch_open_via.patch        | one via of a trim switch is left out of the core's layout  | core LVS                 |
 
-signoff/pending holds no item after that run.
+signoff/pending holds one item after that run, the project row follower_share_1v5 (section 2).
