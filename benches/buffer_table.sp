@@ -15,25 +15,7 @@
 
 .param iload = 20m
 
-* supply and reference through their source impedances
-Vsrc  src   0     {vdd}
-Rsrc  src   vin   0.1
-Vref0 ref0  0     0.6
-Rref  ref0  vref  1k
-Cref  vref  0     1p
-
-* controls released, code 100000
-Vlow  low   0     0
-Rcal  low   cal   1k
-Req   low   eq    1k
-Rhold low   hold  1k
-Rt0   low   t0    1k
-Rt1   low   t1    1k
-Rt2   low   t2    1k
-Rt3   low   t3    1k
-Rt4   low   t4    1k
-Rt5   vin   t5    1k
-Rrdy  vin   ready 1k
+.include benches/block_sources.inc
 
 * regulator
 Xbias  vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
