@@ -12,9 +12,9 @@
 * The core's blocks are instantiated one by one, so the comparator's nodes
 * can be read by name.
 Xbias  vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
-Xamp   vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready heavy error_amp
+Xamp   vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready repp error_amp
 Xtrim  vin 0 ib_trim t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
-Xbuf   vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf   vin 0 ea_out gate hold ib_buf repp bia_buffer
 Xpass  vin gate vout pass
 Xdiv   vout fb 0 divider
 Cw_gate gate   0 100f

@@ -55,9 +55,9 @@ Xgate    clk strobe_en 0 0 vin vin strobe sky130_fd_sc_hd__and2_1
 * ============================================================================
 * Amplifier, trim DAC, buffer and latch
 * ============================================================================
-Xamp     vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready heavy error_amp
+Xamp     vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready repp error_amp
 Xtrim    vin 0 trim_ib t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
-Xbuf     vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf     vin 0 ea_out gate hold ib_buf repp bia_buffer
 Xlatch   vin 0 ea_out threshold strobe decision latch
 Cdec     decision     0          5f
 

@@ -30,7 +30,7 @@ fail() {
   cat <<'DECK'
 
 Rhold      vin              hold      1k
-Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 
 * divider at its regulated output
 Vdivider   divider_out      0         1.2

@@ -69,7 +69,7 @@ else
     echo ".include \"$root/benches/trim_servo.inc\""
     cat <<'DECK'
 Rhold      vin              hold      1k
-Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 
 .control
 dc Vcode 0 63 1
@@ -124,10 +124,10 @@ Cw_fb      fb               0         20f
 Vea        ea_out           0         DC 0.6 AC 1 PWL(0 0.6)
 
 * amplifier with its loads: trim DAC, buffer, pass gate and latch
-Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready heavy error_amp
+Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready repp error_amp
 Xtrim      vin 0 ib_trim t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
 Vhold      hold             0         0
-Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 Xpass      vin gate vout pass
 Vout       vout             0         1.2
 Xlatch     vin 0 ea_out threshold strobe decision latch
@@ -360,7 +360,7 @@ Vreference vref             0         0.6
 Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
 Vhold      hold             0         0
 Vea        ea_out           0         0.6
-Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 Xpass      vin gate vout pass
 Cw_gate    gate             0         100f
 Vout       vout             0         1.2
@@ -411,7 +411,7 @@ Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
 Vhold      hold             0         0
 Vselect    select           0         1
 Bea        ea_out           0         V = v(select)*(v(gate) - 0.2)
-Xbuf       vin 0 ea_out gate hold ib_buf heavy bia_buffer
+Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 Xpass      vin gate vout pass
 Vout       vout             0         1.2
 Vgate      gate             0         0.8

@@ -21,12 +21,12 @@ let v_out = v(vout)
 let v_gate = v(gate)
 let v_ea = v(ea_out)
 let v_th = v(threshold)
-let v_cb_off = v(xcore.xamp.cb_off)
+let segments_open = (v(xcore.xamp.off1) gt v(vin)/2) + (v(xcore.xamp.off2) gt v(vin)/2) + (v(xcore.xamp.off3) gt v(vin)/2)
 echo "vout_v = $&v_out"
 echo "gate_v = $&v_gate"
 echo "ea_out_v = $&v_ea"
 echo "threshold_v = $&v_th"
-echo "cb_off_v = $&v_cb_off"
+echo "segments_open = $&segments_open"
 
 ac dec 20 10 100meg
 let tv = -v(ea_out)/v(ea_in)

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * bia_buffer.sp  pass-gate buffer with dynamically biased shunt feedback
 * ----------------------------------------------------------------------------
-.subckt bia_buffer VIN VSS EA_OUT GATE HOLD IB HEAVY
+.subckt bia_buffer VIN VSS EA_OUT GATE HOLD IB REPP
 
 * ============================================================================
 * Bias and fixed pull-up
@@ -150,7 +150,6 @@ XRN1   REPN    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5 
 XRN2   REPP    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
 XRP1   REPP    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ lvt for headroom at GATE 0.35 V
 XRP2   GATE    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5   ad=0.73  as=0.73  pd=5.58   ps=5.58    $ half, pull-up Iload/500, gate pole 16 MHz at 20 mA
-XRP3   HEAVY   REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ a tenth of XRP1 at L 2 um for matching, against the HEAVY sink
 
 * hold
 XIP    HOLD_N  HOLD    VIN     VIN   sky130_fd_pr__pfet_01v8      w=1     l=0.15  ad=0.29  as=0.29  pd=2.58   ps=2.58    $ local inverter

@@ -6,8 +6,8 @@
 .subckt core VIN VSS VREF FB EA_OUT EA_IN GATE THRESHOLD
 + IB_AMP IB_TRIM IB_BUF CAL EQ HOLD READY T0 T1 T2 T3 T4 T5
 
-Xamp   VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB_AMP CAL EQ READY HEAVY error_amp
+Xamp   VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB_AMP CAL EQ READY REPP error_amp
 Xtrim  VIN VSS IB_TRIM T0 T1 T2 T3 T4 T5 FOLD_OUT FOLD_REF trim_dac
-Xbuf   VIN VSS EA_IN GATE HOLD IB_BUF HEAVY bia_buffer
+Xbuf   VIN VSS EA_IN GATE HOLD IB_BUF REPP bia_buffer
 
 .ends core

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * error_amp.sp  folded-cascode error amplifier
 * ----------------------------------------------------------------------------
-.subckt error_amp VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB CAL EQ READY HEAVY
+.subckt error_amp VIN VSS VREF FB EA_OUT THRESHOLD FOLD_OUT FOLD_REF IB CAL EQ READY REPP
 
 * ============================================================================
 * Control inverters
@@ -80,34 +80,30 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * A series Rz-Cz from EA_OUT to VIN turns the amplifier output resistive
 * (Rz) above its zero, so the loop cut at EA_OUT falls at 20 dB a decade
 * through its crossing f_u = beta gm1 Rz A_buf gm_p / (2 pi C_out), from about
-* 5 kHz at 50 uA to 0.3 to 0.8 MHz at 20 mA, below the gate pole. The plate
+* 5 kHz at 50 uA to 0.3 to 1 MHz at 20 mA, below the gate pole. The plate
 * goes to VIN, so EA_OUT and the pass gate follow a ripple on VIN.
 *
-* After a load step EA_OUT must move by dV_EA (about 0.5 V from 0.1 to 20 mA)
-* while Cz follows only through Rz, so the output keeps an error of
-* dV_EA / (beta gm1 Rz) = dV_GATE gm_p / (2 pi C_out f_u), about 20 mV at tt,
-* which decays with Rz Cz. A zero low enough for the 50 uA crossing (2.4 kHz,
-* 66 us) leaves that error for over 100 us. Cz is therefore split. Cs stays
-* on the plate, and Cb is switched off once the replica share in HEAVY
-* (Iload/2500 from the buffer) exceeds the sink on HEAVY.
+* After a load step EA_OUT must move by dV_EA while Cz follows only through
+* Rz, so the output keeps an error of dV_EA / (beta gm1 Rz), 5 to 20 mV,
+* which decays with Rz Cz. The zero must stay below the lightest load's
+* crossing (2.4 kHz at 50 uA), and a 2 mV tail within 20 us needs Rz Cz of
+* about 5 us. Cz is therefore split into Cs and three segments, each opened
+* once the replica current passes its own threshold, so the zero follows
+* the load in four steps while Rz, and with it gm1 Rz, stays fixed.
 *
-*   light load  Rz (Cs + Cb) = 80 us    zero 1.5 to 2.3 kHz over the corners
-*   heavy load  Rz Cs        = 4.4 us   zero 28 to 45 kHz
+*   load (tt)        Cz      zero        Rz Cz
+*   below 0.2 mA     88 pF   1.5 to 2.3 kHz   95 us
+*   0.2 to 0.45 mA   40 pF   3.3 to 5.1 kHz   43 us
+*   0.45 to 1.2 mA   16 pF   8 to 13 kHz      17 us
+*   above 1.2 mA     4 pF    30 to 50 kHz     4.4 us
 *
-* gm1 Rz is the same in both states, so the crossing and the tail's amplitude
-* do not change and only its time constant does: 20 mV falls under 2 mV in
-* about 10 us. At the switch point the 1 mA crossing (43 to 125 kHz) already
-* lies above the heavy zero, so the margin stays above 65 deg at every load.
-* Cb keeps its charge while it is off. When the load falls again it closes
-* onto the plate with the light-load level it held, which shortens the
-* release.
+* Each threshold lies where the crossing is at least twice the next zero,
+* so the margin stays above 55 deg at every load.
 *
-* HEAVY compares the replica share with 1 uA, plus 0.5 uA while Cb is on, so
-* Cb goes off near 5.4 mA and back on near 3.3 mA at tt. A comparator without
-* that hysteresis hovered or toggled under mismatch when its point fell near
-* the 1 mA of start-up, and a half-on switch left Cb behind a large
-* resistance that settled over hundreds of microseconds. The MIM on heavy_cmp
-* keeps a short kick at the switching from flipping it back.
+* An open segment is driven by a unity follower of EA_OUT, so it closes onto
+* the level that the plate is heading for, whatever the time it was open. A
+* floating segment kept the level of its opening and drifted with the
+* switch's leakage, and closed with a kick.
 *
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
 * plate is held near the level of EA_OUT at about 1 mA until READY, because the
@@ -121,43 +117,120 @@ XRZ5  rz_4       rz_5      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ6  rz_5       rz_6      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ7  rz_6       rz_7      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ8  rz_7       cz_plate  VSS  sky130_fd_pr__res_high_po w=0.35 l=134
-XCS   cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=45  l=45  $ Cs = 4 pF
-XCB1  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138 $ two 38 pF plates, Cb = 76 pF
-XCB2  cz_plate   cb_foot   sky130_fd_pr__cap_mim_m3_1 w=138 l=138
-XCBS  cb_foot    cb_off    VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ 2 kOhm on, standard Vt for little leakage off
+XCS   cz_plate   VIN       sky130_fd_pr__cap_mim_m3_1 w=45  l=45  $ Cs = 4 pF, zero above 30 kHz at full load
 
-* Cb switch control
-* HEAVY is held near VIN - 0.25 V by XHPC and the sinks sit near 0.13 V under
-* XHSC, so the comparator swings only heavy_cmp. Without the cascodes its
-* swing coupled through XHS into bias_n and through XRP3 into REPP, and the
-* kick to EA_OUT and GATE flipped the comparator back within a microsecond.
-XHPC  heavy_cmp  cascode_p HEAVY      VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ keeps XRP3 in saturation
-XHSC  heavy_cmp  cascode_n heavy_sink VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ density of XNC1
-XHS   heavy_sink bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 2x XNS, 1 uA against the replica share
-XHX   hys_foot   bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one XNS, 0.5 uA of hysteresis
-XHE   heavy_sink heavy_n   hys_foot   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on while Cb is on
-XHC   heavy_cmp  VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 1 us to cross with 0.5 uA
-XHIP  heavy_n    heavy_cmp VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while heavy_cmp crosses
-XHIN  heavy_n    heavy_cmp VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
-XHOP  cb_off     heavy_n   VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
-XHON  cb_off     heavy_n   VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
+* segments, 12 pF units
+XC1A  seg1       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ four units, 48 pF
+XC1B  seg1       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+XC1C  seg1       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+XC1D  seg1       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+XC2A  seg2       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ two units, 24 pF
+XC2B  seg2       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
+XC3A  seg3       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ one unit, 12 pF
+
+* segment switches, closed while the segment is on
+XS1N  cz_plate   on1       seg1       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ a few kOhm, small against Rz
+XS1P  cz_plate   off1      seg1       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS2N  cz_plate   on2       seg2       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS2P  cz_plate   off2      seg2       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS3N  cz_plate   on3       seg3       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS3P  cz_plate   off3      seg3       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* drive switches, closed while the segment is open
+XD1N  drive      off1      seg1       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD1P  drive      on1       seg1       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD2N  drive      off2      seg2       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD2P  drive      on2       seg2       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD3N  drive      off3      seg3       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD3P  drive      on3       seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+
+* follower of EA_OUT
+* A five-transistor follower copies EA_OUT onto drive, which holds every open
+* segment and, between CAL and READY, the plate. Its pfet pair works from
+* ground up to VIN - 0.8 V, above the plate at every load where a segment is
+* open. Its gm1 Rz of about 15 sets the plate's time constant while it
+* drives the plate (Rz Cz / 15, 6 us), and a stronger follower would leave the
+* loop without its zero there.
+XFT   ftail      IB        VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA, as XPB
+XF1   fdiode     EA_OUT    ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small gate on EA_OUT
+XF2   drive      drive     ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XFM1  fdiode     fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58
+XFM2  drive      fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58
+
+* segment thresholds
+* Each comparator node takes a mirror of the replica current from REPP
+* against a sink of 0.5 uA, plus 0.125 uA while its segment is on, so each
+* segment opens at its threshold and closes 20 % below it. The sinks have a
+* bias leg of their own. On bias_n, the folding sinks' line, a comparator
+* near its trip point coupled the replica current into the amplifier and
+* raised the crossing by half (42.6 deg at ss, 1.5 V, -20 C, 5 mA). The
+* cascodes keep REPP and the sinks still while a node swings rail to rail,
+* and the MIM on each node keeps a kick at the switching from flipping it
+* back.
+XPH   bias_h     IB        VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=4          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ half of IB
+XNH   bias_h     bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one sink
+
+XR1   share1     REPP      VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58  $ replica current, threshold 0.2 mA
+XRC1  cmp1       cascode_p share1     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSC1  cmp1       cascode_n sink1      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSK1  sink1      bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
+XHX1  hys1       bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
+XHE1  sink1      on1     hys1       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XHC1  cmp1       VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+XIP1  on1        cmp1    VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
+XIN1  on1        cmp1    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOP1  off1       on1     VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XON1  off1       on1     VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+XR2   share2     REPP      VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=4.5  l=1          ad=1.305 as=1.305 pd=9.58  ps=9.58   $ 0.45 of it, threshold 0.45 mA
+XRC2  cmp2       cascode_p share2     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSC2  cmp2       cascode_n sink2      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSK2  sink2      bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
+XHX2  hys2       bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
+XHE2  sink2      on2     hys2       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XHC2  cmp2       VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+XIP2  on2        cmp2    VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
+XIN2  on2        cmp2    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOP2  off2       on2     VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XON2  off2       on2     VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
+
+XR3   share3     REPP      VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=1.7  l=1          ad=0.493 as=0.493 pd=3.98  ps=3.98   $ 0.17 of it, threshold 1.2 mA
+XRC3  cmp3       cascode_p share3     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSC3  cmp3       cascode_n sink3      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSK3  sink3      bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
+XHX3  hys3       bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
+XHE3  sink3      on3     hys3       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XHC3  cmp3       VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
+XIP3  on3        cmp3    VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
+XIN3  on3        cmp3    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOP3  off3       on3     VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XON3  off3       on3     VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * network switch, closed out of CAL
 XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz
 XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
 
 * plate hold until READY
-* Two diodes copy the pass device near 1 mA and the buffer's follower at the
-* same current density, so the plate waits at the EA_OUT that the loop needs
-* at 1 mA. The sink is eight fingers, because the plate starts near VIN,
-* where Cz couples it during the input ramp, and must reach its level before
-* the search ends. Loading THRESHOLD with Cz instead slowed the mirror and
-* spoiled the search.
+* During CAL two diodes copy the pass device near 1 mA and the buffer's
+* follower at the same current density, so the plate waits near the EA_OUT
+* that the loop needs at 1 mA. The sink is eight fingers, because the plate
+* starts near VIN, where Cz couples it during the input ramp, and must reach
+* its level before the search ends. Loading THRESHOLD with Cz instead slowed
+* the mirror and spoiled the search. From the end of CAL to READY the
+* follower drives the plate, so the plate meets the EA_OUT that the loop
+* needs wherever the copy misses it (50 mV at sf, 1.5 V, -20 C, where the
+* floor assist carries the gate).
 XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32  as=2.32  pd=16.58 ps=16.58 $ pass current density near 1 mA
 XZF   cz_hold    cz_hold   zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5  nf=4  ad=9.28  as=9.28  pd=66.32 ps=66.32 $ eight followers, well on its source
 XZB   cz_hold    bias_n    zb_foot    VSS    sky130_fd_pr__nfet_01v8     w=64   l=3    nf=8  ad=18.56 as=18.56 pd=132.6 ps=132.6 $ eight sink fingers, 4 uA
-XZE   zb_foot    ready_n   VSS        VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off once READY
-XZHN  cz_hold    ready_n   cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XZHP  cz_hold    READY     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XZE   zb_foot    CAL       VSS        VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on during CAL
+XZHN  cz_hold    CAL       cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XZHP  cz_hold    cal_n     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+
+* follower onto the plate between CAL and READY
+XTN1  drive      cal_n     settle_n   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTN2  settle_n   ready_n   cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTP1  drive      CAL       settle_p   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XTP2  settle_p   READY     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends error_amp
