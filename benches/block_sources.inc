@@ -23,3 +23,12 @@ Rt3   low   t3    1k
 Rt4   low   t4    1k
 Rt5   vin   t5    1k
 Rrdy  vin   ready 1k
+
+* operating point
+* The bias and its detector are bistable, so the search starts from the
+* running bias. In the kit's compatibility mode the direct search needs more
+* than its default iterations to use the nodesets, and gmin stepping, which
+* takes over when they run out, loses them: at ss, 1.95 V, -20 C it ended
+* on a false point with VOUT far below ground.
+.options itl1=1000
+.nodeset v(xbias.ng)=0.7 v(xbias.pg)={vdd - 0.8} v(bias_ok)={vdd}

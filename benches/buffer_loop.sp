@@ -62,6 +62,9 @@ let follower_share = follower_ua/diode_ua
 echo "gate_v = $&gate_v"
 echo "ea_out_v = $&ea_out_v"
 echo "vout_v = $&vout_v"
+if abs(vout_v - 1.2) > 0.05
+  echo "Error: the operating point is off regulation, VOUT = $&vout_v"
+end
 echo "follower_ua = $&follower_ua"
 echo "assist_ua = $&assist_ua"
 echo "diode_ua = $&diode_ua"

@@ -50,3 +50,12 @@ Resr  esr   0     20m
 * A cold search at ss under load has failed to converge and left a false
 * point with VOUT far below ground.
 .nodeset v(vout)=1.2 v(fb)=0.6 v(gate)=0.8 v(ea_out)=0.5
+
+* operating point
+* The bias and its detector are bistable, so the search starts from the
+* running bias. In the kit's compatibility mode the direct search needs more
+* than its default iterations to use the nodesets, and gmin stepping, which
+* takes over when they run out, loses them: at ss, 1.95 V, -20 C it ended
+* on a false point with VOUT far below ground.
+.options itl1=1000
+.nodeset v(xbias.ng)=0.7 v(xbias.pg)={vdd - 0.8} v(bias_ok)={vdd}

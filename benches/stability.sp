@@ -4,7 +4,7 @@
 * Middlebrook's double injection at EA_OUT breaks the divider path and the Rz-Cz
 * network together while the loop stays closed at DC. T = (Tv Ti - 1)/(Tv + Ti + 2).
 
-.param iload = 1m
+.param iload = 1m state = 0
 .param vac = 1 iac = 0 vin_ac = 0
 .include benches/released.inc
 
@@ -15,6 +15,15 @@ Iinj  0     ea_out DC 0 AC {iac}
 * load
 Iload vout  0     {iload}
 
+* segment state
+* Where the load lies inside a threshold's hysteresis both states of that
+* segment are stable. state = 0 starts the operating point search with every
+* segment closed and state = 1 with every segment open, so the search settles
+* in the closed or the open state wherever both exist.
+.nodeset v(xcore.xamp.cmp1)={state*vdd} v(xcore.xamp.on1)={(1-state)*vdd} v(xcore.xamp.off1)={state*vdd}
+.nodeset v(xcore.xamp.cmp2)={state*vdd} v(xcore.xamp.on2)={(1-state)*vdd} v(xcore.xamp.off2)={state*vdd}
+.nodeset v(xcore.xamp.cmp3)={state*vdd} v(xcore.xamp.on3)={(1-state)*vdd} v(xcore.xamp.off3)={state*vdd}
+
 .control
 op
 let v_out = v(vout)
@@ -23,10 +32,17 @@ let v_ea = v(ea_out)
 let v_th = v(threshold)
 let segments_open = (v(xcore.xamp.off1) gt v(vin)/2) + (v(xcore.xamp.off2) gt v(vin)/2) + (v(xcore.xamp.off3) gt v(vin)/2)
 echo "vout_v = $&v_out"
+if abs(v_out - 1.2) > 0.05
+  echo "Error: the operating point is off regulation, VOUT = $&v_out"
+end
 echo "gate_v = $&v_gate"
 echo "ea_out_v = $&v_ea"
 echo "threshold_v = $&v_th"
 echo "segments_open = $&segments_open"
+let drive_mv = 1000*(v(xcore.xamp.drive) - v(xcore.xamp.cz_plate))
+let plate_v = v(xcore.xamp.cz_plate)
+echo "drive_offset_mv = $&drive_mv"
+echo "plate_v = $&plate_v"
 
 ac dec 20 10 100meg
 let tv = -v(ea_out)/v(ea_in)

@@ -100,10 +100,10 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * Each threshold lies where the crossing is at least twice the next zero,
 * so the margin stays above 55 deg at every load.
 *
-* An open segment is driven by a unity follower of EA_OUT, so it closes onto
-* the level that the plate is heading for, whatever the time it was open. A
-* floating segment kept the level of its opening and drifted with the
-* switch's leakage, and closed with a kick.
+* An open segment is driven by a unity follower of the plate, so it closes
+* onto the plate's level whatever the time it was open. A floating segment
+* kept the level of its opening, drifted with the switch's leakage, and
+* closed with a kick.
 *
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
 * plate is held near the level of EA_OUT at about 1 mA until READY, because the
@@ -144,18 +144,22 @@ XD2P  drive      on2       seg2       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=
 XD3N  drive      off3      seg3       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
 XD3P  drive      on3       seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
 
-* follower of EA_OUT
-* A five-transistor follower copies EA_OUT onto drive, which holds every open
-* segment and, between CAL and READY, the plate. Its pfet pair works from
-* ground up to VIN - 0.8 V, above the plate at every load where a segment is
-* open. Its gm1 Rz of about 15 sets the plate's time constant while it
-* drives the plate (Rz Cz / 15, 6 us), and a stronger follower would leave the
-* loop without its zero there.
+* segment follower
+* A five-transistor follower copies cz_plate onto drive, which holds every
+* open segment, so a segment closes onto the level of the plate. Its long
+* devices give it about 55 dB of gain, because a segment that closes a few
+* tens of millivolts off the plate moves EA_OUT and GATE with it, and at a
+* light-load threshold the pass device runs in weak inversion, where 10 mV
+* of GATE changes the replica current by a quarter and flips the comparator
+* back. After READY an eighth of the replica current joins its tail, so
+* drive keeps up with the plate after a load release.
 XFT   ftail      IB        VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA, as XPB
-XF1   fdiode     EA_OUT    ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small gate on EA_OUT
-XF2   drive      drive     ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
-XFM1  fdiode     fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58
-XFM2  drive      fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=2          ad=0.58  as=0.58  pd=4.58  ps=4.58
+XFR   fr_top     REPP      VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=0.62 l=0.5        ad=0.18  as=0.18  pd=1.82  ps=1.82  $ an eighth of XRP1
+XFE   ftail      ready_n   fr_top     VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XF1   fdiode     cz_plate  ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for gain and matching
+XF2   drive      drive     ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58
+XFM1  fdiode     fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58
+XFM2  drive      fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * segment thresholds
 * Each comparator node takes a mirror of the replica current from REPP
@@ -216,10 +220,10 @@ XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=
 * that the loop needs at 1 mA. The sink is eight fingers, because the plate
 * starts near VIN, where Cz couples it during the input ramp, and must reach
 * its level before the search ends. Loading THRESHOLD with Cz instead slowed
-* the mirror and spoiled the search. From the end of CAL to READY the
-* follower drives the plate, so the plate meets the EA_OUT that the loop
-* needs wherever the copy misses it (50 mV at sf, 1.5 V, -20 C, where the
-* floor assist carries the gate).
+* the mirror and spoiled the search. From the end of CAL to READY the plate
+* follower takes over, so the plate meets the EA_OUT that the loop needs
+* wherever the copy misses it (50 mV at sf, 1.5 V, -20 C, where the floor
+* assist carries the gate).
 XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32  as=2.32  pd=16.58 ps=16.58 $ pass current density near 1 mA
 XZF   cz_hold    cz_hold   zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5  nf=4  ad=9.28  as=9.28  pd=66.32 ps=66.32 $ eight followers, well on its source
 XZB   cz_hold    bias_n    zb_foot    VSS    sky130_fd_pr__nfet_01v8     w=64   l=3    nf=8  ad=18.56 as=18.56 pd=132.6 ps=132.6 $ eight sink fingers, 4 uA
@@ -227,10 +231,19 @@ XZE   zb_foot    CAL       VSS        VSS    sky130_fd_pr__nfet_01v8     w=1    
 XZHN  cz_hold    CAL       cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 XZHP  cz_hold    cal_n     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
-* follower onto the plate between CAL and READY
-XTN1  drive      cal_n     settle_n   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTN2  settle_n   ready_n   cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTP1  drive      CAL       settle_p   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XTP2  settle_p   READY     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+* plate follower between CAL and READY
+* A second follower, on only between CAL and READY, takes EA_OUT to the plate
+* itself. Its gm Rz of about 15 leaves the loop a zero near that of Cz / 15,
+* 4.4 us at 1 mA, and brings the plate to EA_OUT within the 32 us before
+* READY. A stronger follower would leave the loop without its zero there.
+XGS1  g_mid      CAL       VIN        VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off during CAL
+XGS2  g_top      READY     g_mid      VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off after READY
+XGT   gtail      IB        g_top      VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA
+XG1   gdiode     EA_OUT    gtail      gtail  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58  $ 1 um2, little load on EA_OUT
+XG2   cz_plate   cz_plate  gtail      gtail  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58
+XGM1  gdiode     gdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
+XGM2  cz_plate   gdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
+XGC1  gdiode     CAL       VSS        VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds XGM2 off
+XGC2  gdiode     READY     VSS        VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends error_amp
