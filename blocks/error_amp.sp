@@ -86,29 +86,31 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * After a load step EA_OUT must move by dV_EA while Cz follows only through
 * Rz, so the output keeps an error of dV_EA / (beta gm1 Rz), 5 to 20 mV,
 * which decays with Rz Cz. The zero must stay below the lightest load's
-* crossing (2.4 kHz at 50 uA), and a 2 mV tail within 20 us needs Rz Cz of
-* about 5 us. Cz is therefore split into Cs and three segments, each opened
-* once the replica current passes its own threshold, so the zero follows
-* the load in four steps while Rz, and with it gm1 Rz, stays fixed.
+* crossing (2.4 kHz at 50 uA), while a tail under 2 mV 20 us after a step
+* to 2 mA needs Rz Cz near 5 us (a fixed 8 pF left 15 to 20 us). Cz is
+* therefore Cs and three segments, each opened once the replica current
+* passes its own threshold, so the zero follows the load in four steps while
+* Rz, and with it gm1 Rz, stays fixed.
 *
-*   load (tt)        Cz      zero        Rz Cz
-*   below 0.2 mA     88 pF   1.5 to 2.3 kHz   95 us
-*   0.2 to 0.45 mA   40 pF   3.3 to 5.1 kHz   43 us
-*   0.45 to 1.2 mA   16 pF   8 to 13 kHz      17 us
-*   above 1.2 mA     4 pF    30 to 50 kHz     4.4 us
+*   segments open   Cz      zero over the corners   opens near (tt)
+*   none            88 pF   1.3 to 2.3 kHz
+*   1               40 pF   2.9 to 5.1 kHz          0.3 mA
+*   1, 2            16 pF   7.2 to 12.8 kHz         0.5 mA
+*   1, 2, 3         4 pF    28 to 51 kHz            1.1 mA
 *
-* Each threshold lies where the crossing is at least twice the next zero,
-* so the margin stays above 55 deg at every load.
+* Each segment opens where the crossing lies at least twice above the next
+* zero, and every segment is open from 1.3 mA at every corner, so the steps
+* to 2, 5 and 20 mA all settle with Cs alone.
 *
-* An open segment is driven by a unity follower of the plate, so it closes
-* onto the plate's level whatever the time it was open. A floating segment
-* kept the level of its opening, drifted with the switch's leakage, and
-* closed with a kick.
+* An open segment is held by a follower of the plate, so it closes onto the
+* plate's level whatever the time it was open. A floating foot kept the
+* level of the opening, drifted with the switch's leakage, and closed with
+* a kick.
 *
 * The network is opened during CAL, so the search sees EA_OUT alone. Its
-* plate is held near the level of EA_OUT at about 1 mA until READY, because the
-* output's rise would otherwise drag it far away and leave a tail of a few
-* millivolts that decays with Rz Cz.
+* plate is held near the level of EA_OUT at about 1 mA until READY, because
+* the output's rise would otherwise drag it far away and leave a tail of a
+* few millivolts that decays with Rz Cz.
 XRZ1  rz_top     rz_1      VSS  sky130_fd_pr__res_high_po w=0.35 l=134 $ eight 125 kOhm segments, Rz = 1 MOhm
 XRZ2  rz_1       rz_2      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
 XRZ3  rz_2       rz_3      VSS  sky130_fd_pr__res_high_po w=0.35 l=134
@@ -129,20 +131,20 @@ XC2B  seg2       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5
 XC3A  seg3       VIN       sky130_fd_pr__cap_mim_m3_1 w=77.5 l=77.5 $ one unit, 12 pF
 
 * segment switches, closed while the segment is on
-XS1N  cz_plate   on1       seg1       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ a few kOhm, small against Rz
-XS1P  cz_plate   off1      seg1       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS2N  cz_plate   on2       seg2       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS2P  cz_plate   off2      seg2       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS3N  cz_plate   on3       seg3       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XS3P  cz_plate   off3      seg3       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS1N  cz_plate   on1        seg1       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ a few kOhm, small against Rz
+XS1P  cz_plate   off1       seg1       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS2N  cz_plate   on2        seg2       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS2P  cz_plate   off2       seg2       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS3N  cz_plate   on3        seg3       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XS3P  cz_plate   off3       seg3       VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * drive switches, closed while the segment is open
-XD1N  drive      off1      seg1       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
-XD1P  drive      on1       seg1       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
-XD2N  drive      off2      seg2       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
-XD2P  drive      on2       seg2       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
-XD3N  drive      off3      seg3       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
-XD3P  drive      on3       seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD1N  drive      off1       seg1       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD1P  drive      on1        seg1       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD2N  drive      off2       seg2       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD2P  drive      on2        seg2       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD3N  drive      off3       seg3       VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XD3P  drive      on3        seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * segment follower
 * A five-transistor follower copies cz_plate onto drive, which holds every
@@ -153,13 +155,13 @@ XD3P  drive      on3       seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=
 * of GATE changes the replica current by a quarter and flips the comparator
 * back. After READY an eighth of the replica current joins its tail, so
 * drive keeps up with the plate after a load release.
-XFT   ftail      IB        VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA, as XPB
-XFR   fr_top     REPP      VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=0.62 l=0.5        ad=0.18  as=0.18  pd=1.82  ps=1.82  $ an eighth of XRP1
-XFE   ftail      ready_n   fr_top     VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XF1   fdiode     cz_plate  ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for gain and matching
-XF2   drive      drive     ftail      ftail  sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58
-XFM1  fdiode     fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58
-XFM2  drive      fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58
+XFT   ftail      IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA, as XPB
+XFR   fr_top     REPP       VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=0.62 l=0.5        ad=0.18  as=0.18  pd=1.82  ps=1.82  $ an eighth of XRP1
+XFE   ftail      ready_n    fr_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XF1   fdiode     cz_plate   ftail      ftail sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for gain and matching
+XF2   drive      drive      ftail      ftail sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58
+XFM1  fdiode     fdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58
+XFM2  drive      fdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58
 
 * segment thresholds
 * Each comparator node takes a mirror of the replica current from REPP
@@ -171,48 +173,48 @@ XFM2  drive      fdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=4    
 * cascodes keep REPP and the sinks still while a node swings rail to rail,
 * and the MIM on each node keeps a kick at the switching from flipping it
 * back.
-XPH   bias_h     IB        VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=4          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ half of IB
-XNH   bias_h     bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one sink
+XPH   bias_h     IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=4          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ half of IB
+XNH   bias_h     bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one sink
 
-XR1   share1     REPP      VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58  $ replica current, threshold 0.2 mA
-XRC1  cmp1       cascode_p share1     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSC1  cmp1       cascode_n sink1      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSK1  sink1      bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
-XHX1  hys1       bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
-XHE1  sink1      on1     hys1       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR1   share1     REPP       VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=10   l=1          ad=2.9   as=2.9   pd=20.58 ps=20.58 $ replica current, threshold 0.2 mA
+XRC1  cmp1       cascode_p  share1     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSC1  cmp1       cascode_n  sink1      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSK1  sink1      bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
+XHX1  hys1       bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
+XHE1  sink1      on1        hys1       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 XHC1  cmp1       VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-XIP1  on1        cmp1    VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
-XIN1  on1        cmp1    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
-XOP1  off1       on1     VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
-XON1  off1       on1     VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIP1  on1        cmp1       VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
+XIN1  on1        cmp1       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOP1  off1       on1        VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XON1  off1       on1        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-XR2   share2     REPP      VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=4.5  l=1          ad=1.305 as=1.305 pd=9.58  ps=9.58   $ 0.45 of it, threshold 0.45 mA
-XRC2  cmp2       cascode_p share2     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSC2  cmp2       cascode_n sink2      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSK2  sink2      bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
-XHX2  hys2       bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
-XHE2  sink2      on2     hys2       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR2   share2     REPP       VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=4.5  l=1          ad=1.305 as=1.305 pd=9.58  ps=9.58  $ 0.45 of it, threshold 0.45 mA
+XRC2  cmp2       cascode_p  share2     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSC2  cmp2       cascode_n  sink2      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSK2  sink2      bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
+XHX2  hys2       bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
+XHE2  sink2      on2        hys2       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 XHC2  cmp2       VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-XIP2  on2        cmp2    VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
-XIN2  on2        cmp2    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
-XOP2  off2       on2     VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
-XON2  off2       on2     VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIP2  on2        cmp2       VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
+XIN2  on2        cmp2       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOP2  off2       on2        VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XON2  off2       on2        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 
-XR3   share3     REPP      VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=1.7  l=1          ad=0.493 as=0.493 pd=3.98  ps=3.98   $ 0.17 of it, threshold 1.2 mA
-XRC3  cmp3       cascode_p share3     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSC3  cmp3       cascode_n sink3      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
-XSK3  sink3      bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
-XHX3  hys3       bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
-XHE3  sink3      on3     hys3       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XR3   share3     REPP       VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=1.7  l=1          ad=0.493 as=0.493 pd=3.98  ps=3.98  $ 0.17 of it, threshold 1.2 mA
+XRC3  cmp3       cascode_p  share3     VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSC3  cmp3       cascode_n  sink3      VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58
+XSK3  sink3      bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 0.5 uA
+XHX3  hys3       bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=3          ad=0.58  as=0.58  pd=4.58  ps=4.58  $ 0.125 uA of hysteresis
+XHE3  sink3      on3        hys3       VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 XHC3  cmp3       VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF
-XIP3  on3        cmp3    VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
-XIN3  on3        cmp3    VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
-XOP3  off3       on3     VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
-XON3  off3       on3     VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
+XIP3  on3        cmp3       VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while cmp crosses
+XIN3  on3        cmp3       VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42
+XOP3  off3       on3        VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15       ad=0.24  as=0.24  pd=2.26  ps=2.26
+XON3  off3       on3        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.12  as=0.12  pd=1.42  ps=1.42
 
 * network switch, closed out of CAL
-XZSN  EA_OUT     cal_n     rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz
-XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
+XZSN  EA_OUT     cal_n      rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ small against Rz
+XZSP  EA_OUT     CAL        rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
 
 * plate hold until READY
 * During CAL two diodes copy the pass device near 1 mA and the buffer's
@@ -224,26 +226,26 @@ XZSP  EA_OUT     CAL       rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=
 * follower takes over, so the plate meets the EA_OUT that the loop needs
 * wherever the copy misses it (50 mV at sf, 1.5 V, -20 C, where the floor
 * assist carries the gate).
-XZP   zp_mid     zp_mid    VIN        VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32  as=2.32  pd=16.58 ps=16.58 $ pass current density near 1 mA
-XZF   cz_hold    cz_hold   zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5  nf=4  ad=9.28  as=9.28  pd=66.32 ps=66.32 $ eight followers, well on its source
-XZB   cz_hold    bias_n    zb_foot    VSS    sky130_fd_pr__nfet_01v8     w=64   l=3    nf=8  ad=18.56 as=18.56 pd=132.6 ps=132.6 $ eight sink fingers, 4 uA
-XZE   zb_foot    CAL       VSS        VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on during CAL
-XZHN  cz_hold    CAL       cz_plate   VSS    sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XZHP  cz_hold    cal_n     cz_plate   VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XZP   zp_mid     zp_mid     VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32  as=2.32  pd=16.58 ps=16.58 $ pass current density near 1 mA
+XZF   cz_hold    cz_hold    zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5  nf=4  ad=9.28  as=9.28  pd=66.32 ps=66.32 $ eight followers, well on its source
+XZB   cz_hold    bias_n     zb_foot    VSS  sky130_fd_pr__nfet_01v8     w=64   l=3    nf=8  ad=18.56 as=18.56 pd=132.6 ps=132.6 $ eight sink fingers, 4 uA
+XZE   zb_foot    CAL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on during CAL
+XZHN  cz_hold    CAL        cz_plate   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XZHP  cz_hold    cal_n      cz_plate   VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 * plate follower between CAL and READY
 * A second follower, on only between CAL and READY, takes EA_OUT to the plate
 * itself. Its gm Rz of about 15 leaves the loop a zero near that of Cz / 15,
 * 4.4 us at 1 mA, and brings the plate to EA_OUT within the 32 us before
 * READY. A stronger follower would leave the loop without its zero there.
-XGS1  g_mid      CAL       VIN        VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off during CAL
-XGS2  g_top      READY     g_mid      VIN    sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off after READY
-XGT   gtail      IB        g_top      VIN    sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA
-XG1   gdiode     EA_OUT    gtail      gtail  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58  $ 1 um2, little load on EA_OUT
-XG2   cz_plate   cz_plate  gtail      gtail  sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58
-XGM1  gdiode     gdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
-XGM2  cz_plate   gdiode    VSS        VSS    sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
-XGC1  gdiode     CAL       VSS        VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds XGM2 off
-XGC2  gdiode     READY     VSS        VSS    sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGS1  g_mid      CAL        VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off during CAL
+XGS2  g_top      READY      g_mid      VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off after READY
+XGT   gtail      IB         g_top      VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA
+XG1   gdiode     EA_OUT     gtail      gtail sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58  $ 1 um2, little load on EA_OUT
+XG2   cz_plate   cz_plate   gtail      gtail sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58
+XGM1  gdiode     gdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
+XGM2  cz_plate   gdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
+XGC1  gdiode     CAL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds XGM2 off
+XGC2  gdiode     READY      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 .ends error_amp
