@@ -79,7 +79,7 @@ NMOS = ("nfet", "nlvt")
 
 AMP_PORTS = {"VIN": "VIN", "VSS": "VSS", "VREF": "VREF", "FB": "FB", "EA_OUT": "EA_OUT",
              "THRESHOLD": "THRESHOLD", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
-             "IB": "IB_AMP", "CAL": "CAL", "EQ": "EQ", "READY": "READY", "HEAVY": "HEAVY"}
+             "IB": "IB_AMP", "CAL": "CAL", "EQ": "EQ", "READY": "READY", "REPP": "REPP"}
 AMP = {
     # control inverters
     "XICP": ("pfet", "cal_n",      "CAL",       "VIN",        "VIN",    0.84, 0.15),
@@ -118,33 +118,66 @@ AMP = {
     # equalizer
     "XEQN": ("nfet", "EA_OUT",     "EQ",        "THRESHOLD",  "VSS",    0.42, 0.15),
     "XEQP": ("pfet", "EA_OUT",     "eq_n",      "THRESHOLD",  "VIN",    0.42, 0.15),
-    # compensation switch and plate hold
+    # network switch
     "XZSN": ("nfet", "EA_OUT",     "cal_n",     "rz_top",     "VSS",    1,    0.15),
     "XZSP": ("pfet", "EA_OUT",     "CAL",       "rz_top",     "VIN",    1,    0.15),
+    # plate hold until READY
     "XZP":  ("plvt", "zp_mid",     "zp_mid",    "VIN",        "VIN",    8,    0.5),
     "XZF":  ("plvt", "cz_hold",    "cz_hold",   "zp_mid",     "zp_mid", 32,   0.5),
     "XZB":  ("nfet", "cz_hold",    "bias_n",    "zb_foot",    "VSS",    64,   3),
-    "XZE":  ("nfet", "zb_foot",    "ready_n",   "VSS",        "VSS",    1,    0.15),
-    "XZHN": ("nfet", "cz_hold",    "ready_n",   "cz_plate",   "VSS",    1,    0.15),
-    "XZHP": ("pfet", "cz_hold",    "READY",     "cz_plate",   "VIN",    1,    0.15),
-    # Cb switch
-    "XCBS": ("pfet", "cb_foot",    "cb_off",    "VIN",        "VIN",    1,    0.15),
-    # Cb switch control
-    "XHPC": ("plvt", "heavy_cmp",  "cascode_p", "HEAVY",      "VIN",    1,    0.5),
-    "XHSC": ("nfet", "heavy_cmp",  "cascode_n", "heavy_sink", "VSS",    1,    1),
-    "XHS":  ("nfet", "heavy_sink", "bias_n",    "VSS",        "VSS",    16,   3),
-    "XHX":  ("nfet", "hys_foot",   "bias_n",    "VSS",        "VSS",    8,    3),
-    "XHE":  ("nfet", "heavy_sink", "heavy_n",   "hys_foot",   "VSS",    1,    0.15),
-    "XHIP": ("pfet", "heavy_n",    "heavy_cmp", "VIN",        "VIN",    0.42, 1),
-    "XHIN": ("nfet", "heavy_n",    "heavy_cmp", "VSS",        "VSS",    0.42, 1),
-    "XHOP": ("pfet", "cb_off",     "heavy_n",   "VIN",        "VIN",    0.84, 0.15),
-    "XHON": ("nfet", "cb_off",     "heavy_n",   "VSS",        "VSS",    0.42, 0.15),
+    "XZE":  ("nfet", "zb_foot",    "CAL",       "VSS",        "VSS",    1,    0.15),
+    "XZHN": ("nfet", "cz_hold",    "CAL",       "cz_plate",   "VSS",    1,    0.15),
+    "XZHP": ("pfet", "cz_hold",    "cal_n",     "cz_plate",   "VIN",    1,    0.15),
+    # plate follower between CAL and READY
+    "XGS1": ("pfet", "g_mid",      "CAL",       "VIN",        "VIN",    1,    0.15),
+    "XGS2": ("pfet", "g_top",      "READY",     "g_mid",      "VIN",    1,    0.15),
+    "XGT":  ("plvt", "gtail",      "IB",        "g_top",      "VIN",    8,    2),
+    "XG1":  ("plvt", "gdiode",     "EA_OUT",    "gtail",      "gtail",  0.5,  2),
+    "XG2":  ("plvt", "cz_plate",   "cz_plate",  "gtail",      "gtail",  0.5,  2),
+    "XGM1": ("nfet", "gdiode",     "gdiode",    "VSS",        "VSS",    2,    4),
+    "XGM2": ("nfet", "cz_plate",   "gdiode",    "VSS",        "VSS",    2,    4),
+    "XGC1": ("nfet", "gdiode",     "CAL",       "VSS",        "VSS",    0.42, 0.15),
+    "XGC2": ("nfet", "gdiode",     "READY",     "VSS",        "VSS",    0.42, 0.15),
+    # segment follower
+    "XFT":  ("plvt", "ftail",      "IB",        "VIN",        "VIN",    8,    2),
+    "XFR":  ("plvt", "fr_top",     "REPP",      "VIN",        "VIN",    0.62, 0.5),
+    "XFE":  ("pfet", "ftail",      "ready_n",   "fr_top",     "VIN",    1,    0.15),
+    "XF1":  ("plvt", "fdiode",     "cz_plate",  "ftail",      "ftail",  4,    4),
+    "XF2":  ("plvt", "drive",      "drive",     "ftail",      "ftail",  4,    4),
+    "XFM1": ("nfet", "fdiode",     "fdiode",    "VSS",        "VSS",    4,    8),
+    "XFM2": ("nfet", "drive",      "fdiode",    "VSS",        "VSS",    4,    8),
+    # threshold sink bias
+    "XPH":  ("plvt", "bias_h",     "IB",        "VIN",        "VIN",    8,    4),
+    "XNH":  ("nfet", "bias_h",     "bias_h",    "VSS",        "VSS",    8,    3),
 }
-# Rz segments (w, l) from rz_top to cz_plate, and the plates (w, l) of Cs
-# (cz_plate to VIN), Cb (cz_plate to cb_foot) and XHC (heavy_cmp to VSS)
+# segment k: switches, drive switches and comparator, with the width of its
+# replica share XRk
+AMP_SHARE = {1: 10, 2: 4.5, 3: 1.7}
+SEGMENTS = tuple(AMP_SHARE)
+for k, share in AMP_SHARE.items():
+    AMP.update({
+        f"XS{k}N": ("nfet", "cz_plate",  f"on{k}",     f"seg{k}",   "VSS",  1,     0.15),
+        f"XS{k}P": ("pfet", "cz_plate",  f"off{k}",    f"seg{k}",   "VIN",  1,     0.15),
+        f"XD{k}N": ("nfet", "drive",     f"off{k}",    f"seg{k}",   "VSS",  0.42,  0.15),
+        f"XD{k}P": ("pfet", "drive",     f"on{k}",     f"seg{k}",   "VIN",  0.42,  0.15),
+        f"XR{k}":  ("plvt", f"share{k}", "REPP",       "VIN",       "VIN",  share, 1),
+        f"XRC{k}": ("plvt", f"cmp{k}",   "cascode_p",  f"share{k}", "VIN",  1,     0.5),
+        f"XSC{k}": ("nfet", f"cmp{k}",   "cascode_n",  f"sink{k}",  "VSS",  1,     1),
+        f"XSK{k}": ("nfet", f"sink{k}",  "bias_h",     "VSS",       "VSS",  8,     3),
+        f"XHX{k}": ("nfet", f"hys{k}",   "bias_h",     "VSS",       "VSS",  2,     3),
+        f"XHE{k}": ("nfet", f"sink{k}",  f"on{k}",     f"hys{k}",   "VSS",  1,     0.15),
+        f"XIP{k}": ("pfet", f"on{k}",    f"cmp{k}",    "VIN",       "VIN",  0.42,  1),
+        f"XIN{k}": ("nfet", f"on{k}",    f"cmp{k}",    "VSS",       "VSS",  0.42,  1),
+        f"XOP{k}": ("pfet", f"off{k}",   f"on{k}",     "VIN",       "VIN",  0.84,  0.15),
+        f"XON{k}": ("nfet", f"off{k}",   f"on{k}",     "VSS",       "VSS",  0.42,  0.15),
+    })
+# Rz segments (w, l) from rz_top to cz_plate, and the MIM plates (w, l): Cs
+# (cz_plate to VIN), the 12 pF units of each segment (segK to VIN) and the
+# comparator filters XHCk (cmpK to VSS)
 AMP_RZ = [(0.35, 134)] * 8
 AMP_CS = (45, 45)
-AMP_CB = [(138, 138)] * 2
+AMP_UNIT = (77.5, 77.5)
+AMP_UNITS = {"seg1": 4, "seg2": 2, "seg3": 1}
 AMP_HC = (16, 16)
 
 TRIM_PORTS = {"VIN": "VIN", "VSS": "VSS", "IB": "IB_TRIM", "FOLD_OUT": "FOLD_OUT", "FOLD_REF": "FOLD_REF",
@@ -161,7 +194,7 @@ TRIM_CELLS = {f"cell{bit}": 2 ** bit for bit in range(6)}
 TRIM_REFERENCE = 60
 
 BUF_PORTS = {"VIN": "VIN", "VSS": "VSS", "EA_OUT": "EA_IN", "GATE": "GATE", "HOLD": "HOLD", "IB": "IB_BUF",
-             "HEAVY": "HEAVY"}
+             "REPP": "REPP"}
 BUF = {
     # fixed pull-up
     "XPB":  ("plvt", "IB",     "IB",     "VIN",    "VIN",    1,    2),
@@ -198,7 +231,6 @@ BUF = {
     "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",    5,    0.5),
     "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",    5,    0.5),
     "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",    2.5,  0.5),
-    "XRP3": ("plvt", "HEAVY",  "REPP",   "VIN",    "VIN",    2,    2),
     # hold
     "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",    1,    0.15),
     "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",    0.5,  0.15),
@@ -656,7 +688,7 @@ def place_rows(canvas, rows, forced_right, quiet, loud):
     spined = [net for net, ys in rows_of.items() if len(ys) > 1 or net in forced_right]
     spined.sort(key=lambda net: (net not in forced_right, net not in quiet, net))
     # Other spines keep three pitches from a quiet one, whose capacitance
-    # sets the output pole.
+    # sets a pole of the loop.
     taken = []
 
     def taken_by(net):
@@ -719,11 +751,18 @@ def label_ports(canvas, routing, ports):
 # ============================================================================
 # Compensation plates
 # ============================================================================
-# The Cb plates are stacked right of the spines and Cs stands above the rows,
-# left of them. Every met4 top plate is cz_plate and takes a met4 bar from its
-# spine. Each met3 bottom plate takes a met3 bar to its own spine, VIN for Cs
-# on the left and cb_foot for Cb on the right. The spines therefore run VIN,
-# cz_plate and cb_foot from left to right, and no met3 bar crosses a spine.
+# Cs and the seven segment units stand in a grid of two columns right of the
+# spines, bottom row first. Every met3 bottom plate is VIN and takes a met3
+# bar from the VIN spine, the rightmost one, or from its neighbour in the
+# first column, so no met3 bar crosses a spine. Every met4 top plate takes a
+# met4 bar from its own spine over the others. A second-column unit on the
+# net of its neighbour is joined to it in met4 instead, and the seg3 unit
+# takes its bar over the free space above the shorter Cs.
+
+PLATE_GRID = [("amp_seg1", "amp_seg1"), ("amp_seg1", "amp_seg1"), ("amp_seg2", "amp_seg2"),
+              ("amp_cz_plate", "amp_seg3")]
+PLATE_GAP = 3.0
+
 
 def draw_plate(canvas, x0, y0, width, length):
     """MIM plate with its met3 corner at (x0, y0), giving back its middle height."""
@@ -737,77 +776,84 @@ def draw_plate(canvas, x0, y0, width, length):
     return y0 + length / 2
 
 
-def draw_plates(canvas, spine_x, rows_top):
-    """Cs and Cb with their bars. The return value is the reach of each spine."""
-    plate_x = spine_x["amp_cz_plate"]
-    joints, feet = [], []
+def plate_size(net):
+    return AMP_CS if net == "amp_cz_plate" else AMP_UNIT
 
-    # Cb, right of the spines
-    foot_x = spine_x["amp_cb_foot"]
-    x0, y = foot_x + 3.0, 0.0
-    for width, length in AMP_CB:
-        middle = draw_plate(canvas, x0, y, width, length)
-        canvas.box("met4", plate_x - 0.3, middle - 2.0, x0 + 1.0, middle + 2.0)
-        canvas.box("met3", foot_x - SPINE_WIDTH / 2, y + 1.0, x0 + 0.2, y + 5.0)
-        joints.append(middle)
-        feet.append(y + 5.0)
-        y += length + 0.4 + 3.0
 
-    # Cs, above the rows
-    width, length = AMP_CS
+def draw_plates(canvas, spine_x):
+    """Cs and the segment units with their bars. The return value is the reach of each spine."""
+    drawn = [net for nets in PLATE_GRID for net in nets]
+    assert all(drawn.count(f"amp_{net}") == count for net, count in AMP_UNITS.items()) and "amp_cz_plate" in drawn
     vin_x = spine_x["VIN"]
-    x0, y = vin_x - 3.0 - width - 0.4, rows_top + 3.0
-    middle = draw_plate(canvas, x0, y, width, length)
-    canvas.box("met4", x0 + width - 1.0, middle - 2.0, plate_x + 0.3, middle + 2.0)
-    canvas.box("met3", x0 + width + 0.2, y + 1.0, vin_x + SPINE_WIDTH / 2, y + 5.0)
-    joints.append(middle)
+    column_pitch = AMP_UNIT[0] + 0.4 + PLATE_GAP
+    row_pitch = AMP_UNIT[1] + 0.4 + PLATE_GAP
+    joints = {}
+    for row, nets in enumerate(PLATE_GRID):
+        y = row * row_pitch
+        right = vin_x - SPINE_WIDTH / 2 + 0.2
+        for column, net in enumerate(nets):
+            x0 = vin_x + PLATE_GAP + column * column_pitch
+            width, length = plate_size(net)
+            middle = draw_plate(canvas, x0, y, width, length)
+            canvas.box("met3", right - 0.2, y + 1.0, x0 + 0.2, y + 5.0)
+            if column and net == nets[column - 1]:
+                canvas.box("met4", right - 1.0, middle - 2.0, x0 + 1.0, middle + 2.0)
+            else:
+                if column:
+                    middle = y + (plate_size(nets[column - 1])[1] + length) / 2 + 0.4
+                canvas.box("met4", spine_x[net] - 0.3, middle - 2.0, x0 + 1.0, middle + 2.0)
+                canvas.square("via3", spine_x[net], middle, VIA3)
+                joints.setdefault(net, []).append(middle)
+            right = x0 + width + 0.4
+    reach = {net: (min(ys), max(ys)) for net, ys in joints.items()}
+    reach["VIN"] = (1.0, (len(PLATE_GRID) - 1) * row_pitch + 5.0)
+    return reach
 
-    canvas.box("met4", plate_x - 0.3, min(joints) - 2.0, plate_x + 0.3, max(joints) + 2.0)
-    for middle in joints:
-        canvas.square("via3", plate_x, middle, VIA3)
-    return {"VIN": (y + 1.0, y + 5.0), "amp_cb_foot": (1.0, max(feet)),
-            "amp_cz_plate": (min(joints), max(joints))}
 
-
-def draw_comparator_cap(canvas, routing, rows_top):
-    """XHC over the Cb switch row. A met3 riser from the heavy_cmp track takes
-    a via3 and a met4 bar into the top plate, and the VSS spine rises into the
-    bottom plate or reaches it with a met3 bar. The return value is its reach."""
-    net = "amp_heavy_cmp"
-    _, pins, tracks = next(one for one in routing.rows if net in one[2])
-    xs = [x for x, _, one in pins if one == net]
-    track_y = tracks[net]
+def draw_comparator_caps(canvas, routing, rows_top):
+    """XHC1 to XHC3, each over its own comparator. A met3 riser from each cmp
+    track takes a via3 and a met4 bar into the top plate. One met3 bar joins
+    the bottom plates to the VSS spine. The return value is its reach."""
     vss_x = routing.spine_x["VSS"]
-
-    # The riser keeps clear of every spine that ends in this channel.
-    near = [x for one, x in routing.spine_x.items() if one == "VSS" or routing.spans[one][1] > track_y - 3.0]
-    want = (min(xs) + max(xs)) / 2
-    for step in range(200):
-        riser_x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
-        if all(abs(riser_x - x) > SPINE_PITCH + 0.1 for x in near):
-            break
-    else:
-        raise SystemExit("no room for the heavy_cmp riser")
     width, length = AMP_HC
-    x0, y0 = max(0.0, riser_x - width / 2), rows_top + 3.0
-    assert x0 + 1.0 < riser_x < x0 + width - 0.5
-
-    # heavy_cmp riser and bar
+    y0 = rows_top + 3.0
     joint_y = y0 - 1.5
-    canvas.square("via2", riser_x, track_y, VIA2)
-    canvas.box("met2", min(riser_x - 0.3, min(xs)), track_y - TRACK_WIDTH / 2, max(riser_x + 0.3, max(xs)),
-               track_y + TRACK_WIDTH / 2)
-    canvas.box("met3", riser_x - SPINE_WIDTH / 2, track_y - 0.2, riser_x + SPINE_WIDTH / 2, joint_y + 0.2)
-    canvas.square("via3", riser_x, joint_y, VIA3)
-    canvas.box("met4", riser_x - 0.5, joint_y - 0.3, riser_x + 0.5, y0 + 3.0)
-    draw_plate(canvas, x0, y0, width, length)
+    lefts = []
+    for k in SEGMENTS:
+        net = f"amp_cmp{k}"
+        _, pins, tracks = next(one for one in routing.rows if net in one[2])
+        xs = [x for x, _, one in pins if one == net]
+        track_y = tracks[net]
 
-    # VSS into the bottom plate
-    right = x0 + width + 0.4
-    if x0 + 0.3 < vss_x < right - 0.3:
-        return {"VSS": (track_y, y0 + 1.0)}
-    canvas.box("met3", min(vss_x - SPINE_WIDTH / 2, x0 + 1.0), y0 + 1.0, max(vss_x + SPINE_WIDTH / 2, right - 1.0), y0 + 5.0)
-    return {"VSS": (track_y, y0 + 5.0)}
+        # The riser keeps clear of every spine that ends in this channel.
+        near = [x for one, x in routing.spine_x.items() if one == "VSS" or routing.spans[one][1] > track_y - 3.0]
+        want = (min(xs) + max(xs)) / 2
+        for step in range(200):
+            riser_x = snap(want + (step + 1) // 2 * 0.1 * (1 if step % 2 else -1))
+            if all(abs(riser_x - x) > SPINE_PITCH + 0.1 for x in near):
+                break
+        else:
+            raise SystemExit(f"no room for the {net} riser")
+        x0 = max(0.0, riser_x - width / 2)
+        assert x0 + 1.0 < riser_x < x0 + width - 0.5
+        assert not lefts or x0 > lefts[-1] + width + 0.4 + 1.0, "comparator plates overlap"
+
+        # riser and bar
+        canvas.square("via2", riser_x, track_y, VIA2)
+        canvas.box("met2", min(riser_x - 0.3, min(xs)), track_y - TRACK_WIDTH / 2, max(riser_x + 0.3, max(xs)),
+                   track_y + TRACK_WIDTH / 2)
+        canvas.box("met3", riser_x - SPINE_WIDTH / 2, track_y - 0.2, riser_x + SPINE_WIDTH / 2, joint_y + 0.2)
+        canvas.square("via3", riser_x, joint_y, VIA3)
+        canvas.box("met4", riser_x - 0.5, joint_y - 0.3, riser_x + 0.5, y0 + 3.0)
+        draw_plate(canvas, x0, y0, width, length)
+        lefts.append(x0)
+
+    # VSS into the bottom plates
+    right = lefts[-1] + width + 0.4
+    assert right < routing.right, "comparator plates over the spines"
+    canvas.box("met3", min(vss_x - SPINE_WIDTH / 2, lefts[0] + 1.0), y0 + 1.0,
+               max(vss_x + SPINE_WIDTH / 2, right - 1.0), y0 + 5.0)
+    return {"VSS": (rows_top, y0 + 5.0)}
 
 
 # ============================================================================
@@ -826,6 +872,13 @@ def buf(name, *args, **kwargs):
     return device(BUF, BUF_PORTS, "buf", name, *args, **kwargs)
 
 
+def amp_pair(left, right, body):
+    """Two amplifier devices on a shared terminal, with a dummy on either side."""
+    kind, _, _, _, _, width, length = AMP[left]
+    edge = dummy_island(kind, width, length, core_net("amp", AMP_PORTS, body))
+    return [edge, merged(AMP, AMP_PORTS, "amp", left, right), edge]
+
+
 def build():
     canvas = Canvas("core")
     rows = []
@@ -841,15 +894,12 @@ def build():
     # amplifier, folding sinks
     # XN1/XN2 interleave drain by drain in 8 um fingers, as wide as XNS, and
     # swap places about the middle. Both ends of the island are drains, so the
-    # dummies stand apart. XHS (two fingers) and XHX (one) copy XNS in the
-    # same 8 um fingers and stand on either side of it, because their 1 uA and
-    # 0.5 uA against XRP3 set the Cb switch points.
+    # dummies stand apart.
     folding = ["XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2", "XN1", "XN2"]
     sink_dummy = dummy_island("nfet", AMP["XNS"][5], AMP["XNS"][6], "VSS")
     rows.append(Row("folding", [
         Group("VSS", [sink_dummy, interleaved(AMP, AMP_PORTS, "amp", folding), sink_dummy,
-                      amp("XHX"), amp("XNS"), amp("XHS", 2), amp("XZB", 8), amp("XNP"), amp("XNCT"),
-                      amp("XNCB")]),
+                      amp("XNS"), amp("XZB", 8), amp("XNP"), amp("XNCT"), amp("XNCB")]),
     ]))
 
     # input pair, tail and mirror
@@ -858,11 +908,9 @@ def build():
     # forward-bias that well. XPM1/XPM2 keep their single fingers side by side
     # on a shared source, between dummies.
     pair = ["XP1", "XP2", "XP2", "XP1"] * 6
-    mirror_dummy = dummy_island("plvt", AMP["XPM1"][5], AMP["XPM1"][6], "VIN")
     rows.append(Row("input pair", [
         Group("amp_tail", [paired(AMP, AMP_PORTS, "amp", pair, dummy="amp_tail")]),
-        Group("VIN", [mirror_dummy, merged(AMP, AMP_PORTS, "amp", "XPM1", "XPM2"), mirror_dummy,
-                      amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN")]),
+        Group("VIN", amp_pair("XPM1", "XPM2", "VIN") + [amp("XPT", 6), amp("XPB"), amp("XPS"), amp("XPN")]),
     ]))
     rows.append(Row("amplifier bias", [
         Group("VSS", [amp(name) for name in ("XZE", "XZHN", "XSFN", "XSRN", "XICN", "XIEN", "XIRN")]),
@@ -870,13 +918,17 @@ def build():
         Group("amp_zp_mid", [amp("XZF", 4)]),
     ]))
 
-    # output branch
+    # output branch and plate follower
     # Every device on EA_OUT sits in this row around the n/p boundary, and the
     # Rz chain starts right above, so EA_OUT and rz_top stay short. Both load
-    # the output pole Rz C(EA_OUT).
+    # the output pole Rz C(EA_OUT). XG1 stands in its pair next to XPC2, the
+    # last EA_OUT drain, with its tail, mirror and switches beyond it.
     rows.append(Row("output", [
         Group("VSS", [amp(name) for name in ("XNC1", "XNC2", "XEQN", "XZSN")]),
         Group("VIN", [amp("XZSP"), amp("XEQP"), amp("XPC2"), amp("XPC1")]),
+        Group("amp_gtail", amp_pair("XG1", "XG2", "gtail")),
+        Group("VIN", [amp(name) for name in ("XGT", "XGS2", "XGS1")]),
+        Group("VSS", amp_pair("XGM1", "XGM2", "VSS") + [amp("XGC1"), amp("XGC2")]),
     ]))
     rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
 
@@ -906,40 +958,66 @@ def build():
     ]))
 
     # buffer, pull-ups and replica
-    # XRP2, XRP3 and XAR stand beside XRP1, whose current they copy into
-    # GATE, HEAVY and RTAIL.
+    # The replica group holds every copy of XRP1: XRP2 into GATE, XAR into
+    # RTAIL, the comparator shares XR1 to XR3 and the follower's XFR. XR1,
+    # with the lowest threshold, stands next to XRP1.
     # Every device here keeps the single finger of its netlist, XCU at 40 um
     # included. Split fingers fall in other model bins and carry other
-    # currents at the same bias, which moved the Cb switch point of XREP
-    # well below the schematic's. The 40 um finger is beyond the latch-up
+    # currents at the same bias, which would move the segment thresholds
+    # away from the schematic's. The 40 um finger is beyond the latch-up
     # distance from the tap strip, so a tap column stands beside it.
+    # XCD stands on the other side of XCU, and CDRV is a quiet net. The pole
+    # of CDRV lies near the crossing at ff_hot and 2 mA, where 20 fF of its
+    # wiring cost about 3 degrees (stability, extracted core).
+    replica = [buf("XREP"), buf("XRP2"), amp("XR2"), amp("XR1"), buf("XRP1"), amp("XR3"), amp("XFR"), buf("XAR")]
     rows.append(Row("buffer drivers", [
         Group("VSS", [buf("XRN1"), buf("XRN2")]),
-        Group("VIN", [TapColumn(False, "VIN", BUF["XCU"][5]), buf("XCU")]),
-        Group("VIN", [buf("XPU"), buf("XHU"), buf("XREP"), buf("XRP2"), buf("XRP1"),
-                      buf("XRP3"), buf("XAR"), buf("XAT")] + [buf(name) for name in ("XFP", "XCP", "XCD", "XPB", "XIP")]),
+        Group("VIN", [TapColumn(False, "VIN", BUF["XCU"][5]), buf("XCU"), buf("XCD")]),
+        Group("VIN", [buf("XPU"), buf("XHU")] + replica
+              + [buf(name) for name in ("XAT", "XFP", "XCP", "XPB", "XIP")]),
     ]))
     rows.append(Row("floor string", [ResistorChain(BUF_FLOOR, "buf_FLOOR", "VSS")]))
     rows.append(Row("ceiling string", [ResistorChain(BUF_CEIL, "VIN", "buf_CEIL")]))
 
-    # Cb switch control
-    # heavy_cmp swings rail to rail, so the comparator, its inverters and XCBS
-    # take the top row, far from EA_OUT, EA_IN, rz_top and bias_n, with XHC
-    # right above. heavy_cmp takes the top track of the channel, where no
-    # spine crosses it. HEAVY and the sinks carry little swing under the
-    # cascodes and come up on spines.
-    rows.append(Row("Cb switch", [
-        Group("VSS", [amp(name) for name in ("XHE", "XHON", "XHIN", "XHSC")]),
-        Group("VIN", [amp(name) for name in ("XHPC", "XHIP", "XHOP", "XCBS")]),
+    # segment follower and threshold sinks
+    # XSK1 to XSK3 copy their diode XNH in its 8 um finger and XHX1 to XHX3
+    # keep its length, all beside it between dummies, because their 0.5 uA
+    # and 0.125 uA against the replica shares set the segment thresholds.
+    threshold_dummy = dummy_island("nfet", AMP["XNH"][5], AMP["XNH"][6], "VSS")
+    thresholds = [threshold_dummy] + [amp(name) for name in ("XHX1", "XHX2", "XSK1", "XNH", "XSK2", "XSK3", "XHX3")]
+    rows.append(Row("segment follower", [
+        Group("VIN", [amp("XFT"), amp("XFE"), amp("XPH")]),
+        Group("amp_ftail", amp_pair("XF1", "XF2", "ftail")),
+        Group("VSS", amp_pair("XFM1", "XFM2", "VSS")),
+        Group("VSS", thresholds + [threshold_dummy]),
     ]))
+
+    # segment comparators
+    # cmpK, onK and offK swing rail to rail, so each comparator, its inverters
+    # and the switches of its segment stand in the top row, far from EA_OUT,
+    # EA_IN, rz_top, bias_n and REPP, with its XHC plate right above. These
+    # nets take the top tracks of the channel, where no spine runs over them.
+    # The shares and sinks carry little swing under the cascodes and come up
+    # on spines.
+    comparators = []
+    for k in SEGMENTS:
+        comparators += [
+            Group("VSS", [amp(f"{name}{k}") for name in ("XSC", "XHE", "XIN", "XON")]
+                  + [amp(f"XS{k}N"), amp(f"XD{k}N")]),
+            Group("VIN", [amp(f"{name}{k}") for name in ("XRC", "XIP", "XOP")] + [amp(f"XS{k}P"), amp(f"XD{k}P")]),
+        ]
+    rows.append(Row("comparators", comparators))
 
     ports = ["VIN", "VSS", "VREF", "FB", "EA_OUT", "EA_IN", "GATE", "THRESHOLD", "IB_AMP", "IB_TRIM", "IB_BUF",
              "CAL", "EQ", "HOLD", "READY"] + [f"T{bit}" for bit in range(6)]
-    routing = place_rows(canvas, rows, ["VIN", "amp_cz_plate", "amp_cb_foot"], {"EA_OUT", "EA_IN", "amp_rz_top"},
-                         ["amp_cb_off", "amp_heavy_n", "amp_heavy_cmp"])
+
+    # nets kept short or apart
+    quiet = {"EA_OUT", "EA_IN", "amp_rz_top", "buf_CDRV"}
+    loud = [f"amp_{net}{k}" for k in SEGMENTS for net in ("off", "on", "cmp")]
+    routing = place_rows(canvas, rows, ["amp_cz_plate"] + [f"amp_seg{k}" for k in SEGMENTS] + ["VIN"], quiet, loud)
     rows_top = max(y for _, _, tracks in routing.rows for y in tracks.values()) + 0.3
-    reach = draw_plates(canvas, routing.spine_x, rows_top)
-    reach.update(draw_comparator_cap(canvas, routing, rows_top))
+    reach = draw_plates(canvas, routing.spine_x)
+    reach.update(draw_comparator_caps(canvas, routing, rows_top))
     draw_spines(canvas, routing, reach)
     label_ports(canvas, routing, ports)
 
