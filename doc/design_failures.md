@@ -363,3 +363,71 @@ The model's error bench had been cut to 100 us at 5, 10 and 20 mA while Cb switc
 hysteresis the model keeps Cb on at 5 mA (its off point is about 6 mA at tt), and the sign-off run on 84913b2
 read sample 13 at 5 mA while it still drifted 0.24 mV per 10 us, so the worst calibrated error of 20 samples
 was 3.15 mV against 1.48 mV before. The 5 mA plateau is back to 300 us.
+
+## 41. Phase margin at the fifth corner lost to the Cb comparator
+
+At ss, 1.5 V, -20 C with low passives the extracted core on 845a442 crossed at 513 kHz at 3 mA, 811 kHz at
+4 mA and 907 kHz at 5 mA with Cb on, so the margin fell from 69.5 to 54.1 and 42.6 degrees, while 6 mA with
+Cb off crossed at 652 kHz with 60.0 degrees (stability at that corner). The state of Cb was not the cause.
+With Cb held on or off in a copy of the block, the crossing at 4 mA was 751 and 716 kHz on the schematic in
+either state, as long as the comparator sat low with the replica share just under its sink. With the share
+cut off (XRP3 drain at VIN), or with the comparator's sinks turned off, the crossing at 4 mA fell to 550 kHz
+and the margin rose to 69.7 degrees. The sinks hung on bias_n, the gate line of the folding sinks. Near its
+trip point the comparator node carried the replica's signal into heavy_sink, and the 16 um by 3 um XHS
+coupled it into bias_n and so into both folding nodes. On a bias leg of their own the sinks left 548 kHz and
+70.0 degrees at 4 mA. The floor assist's gain was not behind this loss. The comparators of the segments have
+their own bias leg, bias_h.
+
+## 42. One switch for the zero, and what the part-load steps need
+
+A step that ended below the single switch's off point kept the light-load zero, 80 us, so the step from 0.1
+to 3.5 mA at tt came within 2 mV only 150 us after it. The tail time constant that a part-load step needs was
+measured with Cz fixed, in a copy of the block with the comparator disabled. From 0.1 to 2 mA it settled in
+9.5, 15.3, 21.0, 26.7 and 34.7 us at tt with 4, 8, 12, 16 and 20 pF, and in 11.8, 19.7, 27.5, 34.6 and 43.2 us
+at ss_hot. So Cs alone must carry every load from 2 mA at every corner, and the margin with Cs alone sets
+how low the last segment may open: 58.1, 59.8 and 61.2 degrees at 1 mA at tt, ss_hot and ff_hot, but 48.6 at
+500 uA at tt. Cz is now Cs and three segments of 48, 24 and 12 pF, opened near 0.3, 0.5 and 1.1 mA at tt and
+all open from 1.3 mA at every corner.
+
+## 43. A follower of EA_OUT that closed segments off the plate
+
+The first segments were held, while open, by a five-transistor follower of EA_OUT with 1 um by 1 um inputs
+and a 1 uA tail. Its gain error left drive 26 mV below the plate at ff_hot and 13 mV above it at ss_cold
+(stability, schematic). At ff_hot segment 2 closed on the slow fall of cb_switch, opened 0.55 us later and
+closed again, because the closing moved GATE by more than the hysteresis allows where the pass device runs
+in weak inversion. The follower also lagged the plate by hundreds of millivolts after a release, at
+12 mV/us. The segments are now held by a follower of the plate itself, with 4 um by 4 um inputs and a 4 um by
+8 um mirror, which stays within 7 mV of the plate at every corner, and an eighth of the replica current joins
+its tail after READY. Every segment switches exactly twice on the ramp at every corner, also after 10 ms at
+20 mA at ff_hot and at fs, 85 C, 1.95 V, and each closing moves VOUT by 0.25 mV or less. The release after a
+20 mA step is slower than with the single switch, which closed onto the level of a 5 mA plate: at tt the
+output is 13.6, 13.2 and 1.3 mV high 10, 50 and 200 us after it, against 10.8, 6.6 and -3.1 mV before.
+
+## 44. Segment state lost by gmin stepping
+
+The stability deck chooses a segment's state where the load lies inside its hysteresis with nodesets on the
+comparator nodes. In the kit's compatibility mode the direct search for the operating point ran out of its
+default iterations, and gmin stepping, which took over, ignored the nodesets: at tt and 1 mA the open state
+came back with two segments open instead of three. With itl1 = 1000 the direct search converges and keeps
+the state that the nodesets ask for.
+
+## 45. False operating point at ss, 1.95 V, -20 C
+
+buffer_loop at ss, 1.95 V, -20 C and 50 uA found no crossing on 845a442 (`make crossings`), because gmin and
+source stepping both failed and the transient operating point ended with VOUT at -0.94 V. The stability deck
+of the new circuit did the same at 200 uA (VOUT at -7.8 V). The bias and its power-on detector are bistable,
+and a nodeset on any one of several bias nodes was enough for the direct search to converge. The decks that
+share released.inc and block_sources.inc now start from the running bias (NG, PG and BIAS_OK) with
+itl1 = 1000, which on the old circuit gives a crossing of 5.78 kHz and a gate pole ratio of 928 there. The
+stability and buffer_loop decks also stop with an error when the operating point is more than 50 mV from
+1.2 V.
+
+## 46. Plate held below the level the loop needs
+
+Until READY the plate was held by a copy of the pass device near 1 mA and of the follower at its current
+density. At 1.5 V and -20 C the floor assist carries the gate at 1 mA and the real follower only 0.09 to
+0.11 uA, so the plate waited about 50 mV below the EA_OUT that the loop needs and the output drifted after
+READY: startup_drift read 0.297 mV per 10 us at sf, 1.5 V, -20 C (`make crossings` on 6d8fe9c). The copy
+now holds the plate during CAL only, and from the end of CAL to READY a follower of EA_OUT drives the plate.
+Its 1 uA tail keeps its gm Rz near 15, so the loop keeps a zero in that time. The drift is 0.002 mV per
+10 us at that crossing and 0.001 at ss, 1.5 V, -20 C with low passives (startup, schematic).
