@@ -23,6 +23,10 @@ XPT   tail       IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=48   l
 XPS   bias_n     IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=4          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ half of IB
 XNS   bias_n     bias_n     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one finger of the folding sinks
 
+* comparator sink bias, apart from the folding sinks
+XPS2  bias_h     IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=4          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ half of IB
+XNS2  bias_h     bias_h     VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58
+
 * nfet cascode bias
 * The foot device sits in triode and sets the folding nodes near 0.13 V, so
 * EA_OUT keeps its gain down to 0.3 V.
@@ -133,8 +137,8 @@ XCBS  cb_foot    cb_off    VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=
 * kick to EA_OUT and GATE flipped the comparator back within a microsecond.
 XHPC  heavy_cmp  cascode_p HEAVY      VIN  sky130_fd_pr__pfet_01v8_lvt w=1    l=0.5        ad=0.29  as=0.29  pd=2.58  ps=2.58  $ keeps XRP3 in saturation
 XHSC  heavy_cmp  cascode_n heavy_sink VSS  sky130_fd_pr__nfet_01v8     w=1    l=1          ad=0.29  as=0.29  pd=2.58  ps=2.58  $ density of XNC1
-XHS   heavy_sink bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 2x XNS, 1 uA against the replica share
-XHX   hys_foot   bias_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one XNS, 0.5 uA of hysteresis
+XHS   heavy_sink bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=16   l=3    nf=2  ad=4.64  as=4.64  pd=33.16 ps=33.16 $ 2x XNS, 1 uA against the replica share
+XHX   hys_foot   bias_h    VSS        VSS  sky130_fd_pr__nfet_01v8     w=8    l=3          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ one XNS, 0.5 uA of hysteresis
 XHE   heavy_sink heavy_n   hys_foot   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on while Cb is on
 XHC   heavy_cmp  VSS       sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, about 1 us to cross with 0.5 uA
 XHIP  heavy_n    heavy_cmp VIN        VIN  sky130_fd_pr__pfet_01v8     w=0.42 l=1          ad=0.12  as=0.12  pd=1.42  ps=1.42  $ long, little current while heavy_cmp crosses
