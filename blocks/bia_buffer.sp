@@ -12,38 +12,42 @@ XPU    GATE    IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=2   
 * ============================================================================
 * Gate side at 1.5 V and 20 mA
 * ============================================================================
-* The pull-up is XPU and half the replica current, about 53 uA at tt, because
-* the pass device sits near triode at 1.5 V and the replica runs above its
-* 1/250. The follower's share with K = 8 is a ninth of it. The follower can
-* carry the gate where the GATE that the pass device needs lies above both
-* of its own floors: the amplifier's EA_OUT floor at 55 dB plus the
-* follower's VSG at its share (gate side), and the shunt diode plus the drop
-* of XSW plus the follower's saturation voltage (drain side). The figures
-* below are from buffer_table at 1.5 V and each corner (make buffer-table), for the signed-off
-* buffer and for this one (low-threshold shunt mirror).
+* The pull-up is XPU and three fifths of the replica current, about 62 uA at
+* tt, because the pass device sits near triode at 1.5 V and the replica runs
+* above its 1/250. The follower's share with K = 8 is a ninth of it. The
+* follower can carry the gate where the GATE that the pass device needs lies
+* above both of its own floors: the amplifier's EA_OUT floor at 55 dB plus
+* the follower's VSG at its share (gate side), and the shunt diode plus the
+* drop of XSW plus the follower's saturation voltage (drain side). The
+* figures below are from buffer_table at 1.5 V and each corner (make
+* buffer-table), for the signed-off buffer and for this one.
 *
 *   corner   buffer       GATE    EA floor  VSG     gate floor  drain floor
 *   tt       signed-off   0.599   0.256     0.555   0.811       0.843
-*            this         0.599   0.256     0.549   0.804       0.728
+*            this         0.599   0.256     0.566   0.822       0.750
 *   ss_cold  signed-off   0.487   0.242     0.728   0.970       0.857
-*            this         0.487   0.242     0.721   0.962       0.746
+*            this         -       -         -       -           -
 *   ss_hot   signed-off   0.560   0.292     0.554   0.846       0.853
-*            this         0.560   0.292     0.547   0.840       0.747
+*            this         0.560   0.292     0.567   0.859       0.772
 *   ff_hot   signed-off   0.704   0.306     0.371   0.677       0.837
-*            this         0.704   0.306     0.366   0.672       0.718
+*            this         0.704   0.306     0.386   0.692       0.743
+*
+* The deck has no ss_cold row for this buffer, because its first operating
+* point there falls to a false state with VOUT far below ground. It does so
+* with XRP2 at half as well.
 *
 * The drain floor is taken with the saturation voltage that the model
 * reports, so the follower still carries about 0.6 of the diode current at
 * ff_hot in triode.
 *
 * Neither floor is met at tt, ss_hot or ss_cold. The follower alone would
-* carry its share with EA_OUT at 50 mV at tt and 12 mV at ss_hot, and at
-* ss_cold not even with EA_OUT at ground, because its VSG there exceeds the
-* GATE that the pass device needs. The amplifier's floor is the folding node
-* (near 0.13 V) plus the drop of the nfet cascode. Both devices need about
-* 4 kT/q to saturate in weak inversion whatever their threshold, so
-* low-threshold folding sinks and cascodes would only lower their gate bias,
-* and the floor cannot come much below 0.2 V against the 0.05 V needed.
+* carry its share with EA_OUT at 32 mV at tt. At ss_hot it would need EA_OUT
+* 7 mV below ground, and at ss_cold its VSG exceeds the GATE that the pass
+* device needs. The amplifier's floor is the folding node (near 0.13 V)
+* plus the drop of the nfet cascode. Both devices need about 4 kT/q to
+* saturate in weak inversion whatever their threshold, so low-threshold
+* folding sinks and cascodes would only lower their gate bias, and the
+* floor cannot come much below 0.2 V against the 0.03 V needed.
 * A follower of 16 to 32 um at 0.35 um carried 0.53 to 0.67 of the diode
 * current at tt (buffer_loop tt, 1.5 V, 20 mA), but at ff_hot it conducts at
 * so small a VSG that EA_OUT reaches its ceiling at medium load. One of 20 um
@@ -84,13 +88,20 @@ XNS8   GATE    DIODE   VSS     VSS   sky130_fd_pr__nfet_01v8_lvt  w=4     l=0.5 
 * diode and shunt, for the floor of GATE in dropout and for large steps. The
 * assist has its own diode, because lifting the follower's diode above GATE
 * runs the follower backwards into GATE at low input.
+*
+* The pair is 12 um wide, near weak inversion. Its lower VSG leaves XAT more
+* drain headroom in dropout, where the pair must overcome the larger XRP2
+* pull-up. With XRP2 at 3 um and the 4 um pair, VOUT fell 12 mV below its
+* 1.8 V level at an input of 1.336 V. The 12 um pair brings that back to
+* 1.316 V, the level with XRP2 at half (buffer_loop at ss_cold, 20 mA and
+* inputs from 1.30 to 1.40 V).
 XFP    FLOOR   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.5   l=2     ad=0.15  as=0.15  pd=1.58   ps=1.58    $ 0.5 uA
 XRF1   FLOOR   rf1     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125                                                    $ FLOOR 0.22 V at tt, 0.15 V at ss_cold
 XRF2   rf1     rf2     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
 XRF3   rf2     VSS     VSS   sky130_fd_pr__res_high_po  w=0.35  l=125
 XAT    ATAIL   IB      VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=8     l=2     ad=2.32  as=2.32  pd=16.58  ps=16.58   $ 8 uA at tt, 5 uA at ss_cold
-XA1    ADIODE  EA_OUT  ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ standard Vt, so ATAIL keeps ADIODE out of triode
-XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=4     l=0.5   ad=1.16  as=1.16  pd=8.58   ps=8.58    $ matched to XA1, turn-on at EA_OUT = FLOOR
+XA1    ADIODE  EA_OUT  ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=12    l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58   $ standard Vt for ADIODE headroom, 12 um for XAT headroom in dropout
+XA2    VSS     FLOOR   ATAIL   ATAIL sky130_fd_pr__pfet_01v8      w=12    l=0.5   ad=3.48  as=3.48  pd=24.58  ps=24.58   $ matched to XA1, turn-on at EA_OUT = FLOOR
 
 * replica part of the floor assist
 * A second tail mirrored from the replica feeds its own copy of the pair,
@@ -145,11 +156,17 @@ XCD    CDRV    CDRV    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=0.42  l=4   
 XCU    GATE    CDRV    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=40    l=0.5   ad=11.6  as=11.6  pd=80.58  ps=80.58   $ works in triode, 35 uA at 14 mV, fs_hot
 
 * pass replica, mirrored into GATE
+* XRP2 copies three fifths of the replica current into GATE. Its pull-up
+* follows the pass device's transconductance, and where the floor assist
+* carries the gate it is the main conductance at GATE that sets the gate
+* pole. At half, the gate pole at ss, 1.5 V, -20 C with low passives and
+* 20 mA was 3.8 MHz against a crossing of 1.06 MHz. At three fifths it is
+* 6.7 MHz against 1.04 MHz (buffer_loop).
 XREP   REPN    GATE    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=7.6   l=0.5   ad=2.2   as=2.2   pd=15.8   ps=15.8    $ 1/250 of the pass device
 XRN1   REPN    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ 1:1, 130 uA fits in 1.438 V
 XRN2   REPP    REPN    VSS     VSS   sky130_fd_pr__nfet_01v8      w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58
 XRP1   REPP    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=5     l=0.5   ad=1.45  as=1.45  pd=10.58  ps=10.58   $ lvt for headroom at GATE 0.35 V
-XRP2   GATE    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=2.5   l=0.5   ad=0.73  as=0.73  pd=5.58   ps=5.58    $ half, pull-up Iload/500, gate pole 16 MHz at 20 mA
+XRP2   GATE    REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=3     l=0.5   ad=0.87  as=0.87  pd=6.58   ps=6.58    $ three fifths, pull-up Iload/420, gate pole at ss with low passives
 XRP3   HEAVY   REPP    VIN     VIN   sky130_fd_pr__pfet_01v8_lvt  w=2     l=2     ad=0.58  as=0.58  pd=4.58   ps=4.58    $ a tenth of XRP1 at L 2 um for matching, against the HEAVY sink
 
 * hold
