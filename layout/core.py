@@ -207,8 +207,8 @@ BUF = {
     # floor assist
     "XFP":  ("plvt", "FLOOR",  "IB",     "VIN",    "VIN",    0.5,  2),
     "XAT":  ("plvt", "ATAIL",  "IB",     "VIN",    "VIN",    8,    2),
-    "XA1":  ("pfet", "ADIODE", "EA_OUT", "ATAIL",  "ATAIL",  4,    0.5),
-    "XA2":  ("pfet", "VSS",    "FLOOR",  "ATAIL",  "ATAIL",  4,    0.5),
+    "XA1":  ("pfet", "ADIODE", "EA_OUT", "ATAIL",  "ATAIL",  12,   0.5),
+    "XA2":  ("pfet", "VSS",    "FLOOR",  "ATAIL",  "ATAIL",  12,   0.5),
     # replica part of the floor assist
     "XAR":  ("plvt", "RTAIL",  "REPP",   "VIN",    "VIN",    1,    0.5),
     "XA3":  ("pfet", "ADIODE", "EA_OUT", "RTAIL",  "RTAIL",  12,   0.5),
@@ -230,7 +230,7 @@ BUF = {
     "XRN1": ("nfet", "REPN",   "REPN",   "VSS",    "VSS",    5,    0.5),
     "XRN2": ("nfet", "REPP",   "REPN",   "VSS",    "VSS",    5,    0.5),
     "XRP1": ("plvt", "REPP",   "REPP",   "VIN",    "VIN",    5,    0.5),
-    "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",    2.5,  0.5),
+    "XRP2": ("plvt", "GATE",   "REPP",   "VIN",    "VIN",    3,    0.5),
     # hold
     "XIP":  ("pfet", "HOLD_N", "HOLD",   "VIN",    "VIN",    1,    0.15),
     "XIN":  ("nfet", "HOLD_N", "HOLD",   "VSS",    "VSS",    0.5,  0.15),
