@@ -5,6 +5,9 @@
 .include benches/trim_servo.inc
 Rbuffer    vin              ib_buf    300k
 
+* replica off, as under HOLD
+Rreplica   vin              repp      1k
+
 * ============================================================================
 * Analysis
 * ============================================================================

@@ -45,7 +45,7 @@ Rfb        fb_source        fb        1k
 * ============================================================================
 * Device under test
 * ============================================================================
-Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready heavy error_amp
+Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready repp error_amp
 Xtrim      vin 0 ib_trim t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
 
 * One step is about 0.5 mV, so V(FB) must settle far finer than the default

@@ -217,35 +217,19 @@ XZSN  EA_OUT     cal_n      rz_top     VSS  sky130_fd_pr__nfet_01v8     w=1    l
 XZSP  EA_OUT     CAL        rz_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ passes EA_OUT up to VIN
 
 * plate hold until READY
-* During CAL two diodes copy the pass device near 1 mA and the buffer's
-* follower at the same current density, so the plate waits near the EA_OUT
-* that the loop needs at 1 mA. The sink is eight fingers, because the plate
-* starts near VIN, where Cz couples it during the input ramp, and must reach
-* its level before the search ends. Loading THRESHOLD with Cz instead slowed
-* the mirror and spoiled the search. From the end of CAL to READY the plate
-* follower takes over, so the plate meets the EA_OUT that the loop needs
-* wherever the copy misses it (50 mV at sf, 1.5 V, -20 C, where the floor
-* assist carries the gate).
+* Two diodes copy the pass device near 1 mA and the buffer's follower at the
+* same current density, so the plate waits near the EA_OUT that the loop
+* needs at 1 mA. The sink is eight fingers, because the plate starts near
+* VIN, where Cz couples it during the input ramp, and must reach its level
+* before the search ends. Loading THRESHOLD with Cz instead slowed the mirror
+* and spoiled the search. Where the copy misses (4 mV of output at READY at
+* sf, 1.5 V, -20 C, where the floor assist carries the gate), the error
+* decays with the Rz Cz of the segments open at 1 mA, 4 to 17 us.
 XZP   zp_mid     zp_mid     VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=0.5        ad=2.32  as=2.32  pd=16.58 ps=16.58 $ pass current density near 1 mA
 XZF   cz_hold    cz_hold    zp_mid     zp_mid sky130_fd_pr__pfet_01v8_lvt w=32   l=0.5  nf=4  ad=9.28  as=9.28  pd=66.32 ps=66.32 $ eight followers, well on its source
 XZB   cz_hold    bias_n     zb_foot    VSS  sky130_fd_pr__nfet_01v8     w=64   l=3    nf=8  ad=18.56 as=18.56 pd=132.6 ps=132.6 $ eight sink fingers, 4 uA
-XZE   zb_foot    CAL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ on during CAL
-XZHN  cz_hold    CAL        cz_plate   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-XZHP  cz_hold    cal_n      cz_plate   VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
-
-* plate follower between CAL and READY
-* A second follower, on only between CAL and READY, takes EA_OUT to the plate
-* itself. Its gm Rz of about 15 leaves the loop a zero near that of Cz / 15,
-* 4.4 us at 1 mA, and brings the plate to EA_OUT within the 32 us before
-* READY. A stronger follower would leave the loop without its zero there.
-XGS1  g_mid      CAL        VIN        VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off during CAL
-XGS2  g_top      READY      g_mid      VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off after READY
-XGT   gtail      IB         g_top      VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA
-XG1   gdiode     EA_OUT     gtail      gtail sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58  $ 1 um2, little load on EA_OUT
-XG2   cz_plate   cz_plate   gtail      gtail sky130_fd_pr__pfet_01v8_lvt w=0.5  l=2          ad=0.15  as=0.15  pd=1.58  ps=1.58
-XGM1  gdiode     gdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
-XGM2  cz_plate   gdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=2    l=4          ad=0.58  as=0.58  pd=4.58  ps=4.58
-XGC1  gdiode     CAL        VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42  $ holds XGM2 off
-XGC2  gdiode     READY      VSS        VSS  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15       ad=0.122 as=0.122 pd=1.42  ps=1.42
+XZE   zb_foot    ready_n    VSS        VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58  $ off once READY
+XZHN  cz_hold    ready_n    cz_plate   VSS  sky130_fd_pr__nfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
+XZHP  cz_hold    READY      cz_plate   VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 
 .ends error_amp
