@@ -53,6 +53,10 @@ def main():
         print(f"model_{name} = {model[name]:.6g}")
     error = 100 * abs(model["peak_mv"] - transistor["peak_mv"]) / transistor["peak_mv"]
     print(f"deviation_error_pct = {error:.6g}")
+    if transistor["settle_2mv_us"] <= 0:
+        raise ValueError("the transistor view never leaves the 2 mV band")
+    error = 100 * abs(model["settle_2mv_us"] - transistor["settle_2mv_us"]) / transistor["settle_2mv_us"]
+    print(f"settle_error_pct = {error:.6g}")
 
 
 if __name__ == "__main__":

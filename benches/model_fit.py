@@ -9,6 +9,7 @@ import sys
 import numpy
 
 BOLTZMANN_OVER_CHARGE = 8.617333e-5
+SEGMENTS = 3
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
 
 
@@ -129,6 +130,66 @@ def fit_pass(source_gate, source_drain, current, thermal):
 
 
 # ============================================================================
+# Follower of EA_OUT
+# ============================================================================
+# The follower gives I_lim tanh(gm x / I_lim) at an error x. A big step is
+# timed between two errors, which takes the integral of C dx over that
+# current, so I_lim is found by bisection on it.
+
+def slew_limit(capacitance, transconductance, duration, start, end):
+    error = numpy.linspace(end, start, 401)
+
+    def time_for(limit):
+        current = limit * numpy.tanh(transconductance * error / limit)
+        return numpy.trapezoid(capacitance / current, error)
+
+    low, high = 1e-9, 1e-3
+    if not time_for(high) < duration < time_for(low):
+        raise FitError("the follower's big step is faster than its time constant allows")
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        if time_for(middle) > duration:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# ============================================================================
+# Segment comparators
+# ============================================================================
+# A comparator node integrates (I - I_sw) / Q between its rails, 0 closed
+# and 1 open, and switches at its trip point p, where I_sw is the opening
+# point while closed and the closing point while open. After a step to a
+# steady current it switches after p Q / (I - I_sw) or (1 - p) Q / (I_sw - I),
+# and on a ramp of slope s it switches sqrt(2 p Q s) or sqrt(2 (1 - p) Q s)
+# past I_sw. Both are solved together, the ramp's lag being a few percent.
+
+def switch_points(segments):
+    high, low = figure(segments, "step_high"), figure(segments, "step_low")
+    result = ([], [], [], [])
+    for k in range(1, SEGMENTS + 1):
+        ramp_open, ramp_close = figure(segments, f"segment_open_{k}"), figure(segments, f"segment_close_{k}")
+        open_slope, close_slope = figure(segments, f"open_slope_{k}"), figure(segments, f"close_slope_{k}")
+        open_delay, close_delay = figure(segments, f"open_delay_{k}"), figure(segments, f"close_delay_{k}")
+        if not low < ramp_close < ramp_open < high or min(open_delay, close_delay) <= 0:
+            raise FitError(f"the steps of segment {k} do not cross its switch points")
+        opening, closing = ramp_open, ramp_close
+        for _ in range(50):
+            rising = open_delay * (high - opening)
+            falling = close_delay * (closing - low)
+            opening = ramp_open - math.sqrt(2 * rising * open_slope)
+            closing = ramp_close + math.sqrt(2 * falling * close_slope)
+        if not closing < opening:
+            raise FitError(f"segment {k} has no hysteresis left")
+        for values, value in zip(result, (opening, closing, rising + falling, rising / (rising + falling))):
+            values.append(value)
+    if result[0] != sorted(result[0]):
+        raise FitError("the segments do not open in order")
+    return result
+
+
+# ============================================================================
 # Parameters
 # ============================================================================
 
@@ -139,6 +200,11 @@ def main():
 
     def put(name, value):
         out.append(f"{name} {value:.9g}")
+
+    def points(name, values):
+        put(f"{name}_points", len(values))
+        for k, value in enumerate(values):
+            put(f"{name}_{k}", value)
 
     def table(name, grid, values):
         steps = numpy.diff(grid)
@@ -196,28 +262,50 @@ def main():
     put("ea_capacitance", figure(amp, "ea_admittance_10meg_im") / omega)
     put("fb_capacitance", figure(amp, "fb_admittance_10meg_im") / omega)
 
-    # Rz-Cz network from the admittance it adds at 3 kHz
+    # Rz-Cz network in each state, from the admittance it adds at 3 kHz
+    segments = read_figures(f"{run_dir}/amp_segments.log")
     omega = 2 * math.pi * 3e3
-    network = complex(figure(amp, "ea_admittance_3k_re") - figure(amp, "ea_admittance_3k_open_re"),
-                      figure(amp, "ea_admittance_3k_im") - figure(amp, "ea_admittance_3k_open_im"))
-    impedance = 1.0 / network
-    zero_resistance = impedance.real
-    zero_capacitance = -1.0 / (omega * impedance.imag)
-    put("zero_resistance", zero_resistance)
-    put("zero_capacitance", zero_capacitance)
-    network = complex(figure(amp, "ea_admittance_3k_heavy_re") - figure(amp, "ea_admittance_3k_heavy_open_re"),
-                      figure(amp, "ea_admittance_3k_heavy_im") - figure(amp, "ea_admittance_3k_heavy_open_im"))
-    put("heavy_capacitance", -1.0 / (omega * (1.0 / network).imag))
-    put("heavy_load", figure(amp, "heavy_load"))
-    put("heavy_release", figure(amp, "heavy_release"))
+    half = vin / 2
+    on_capacitance = []
+    for state in range(SEGMENTS + 1):
+        opened = [figure(segments, f"state_off_{k + 1}_{state}") > half for k in range(SEGMENTS)]
+        if opened != [k < state for k in range(SEGMENTS)]:
+            raise FitError(f"state {state} of the segment deck has segments {opened} open")
+        network = complex(figure(segments, f"network_3k_re_{state}") - figure(segments, f"network_3k_open_re_{state}"),
+                          figure(segments, f"network_3k_im_{state}") - figure(segments, f"network_3k_open_im_{state}"))
+        impedance = 1.0 / network
+        if state == 0:
+            put("zero_resistance", impedance.real)
+        on_capacitance.append(-1.0 / (omega * impedance.imag))
+    segment_capacitance = [on_capacitance[k] - on_capacitance[k + 1] for k in range(SEGMENTS)]
+    if min(segment_capacitance) <= 0:
+        raise FitError("the on-capacitance does not fall from one state to the next")
+    put("plate_capacitance", on_capacitance[SEGMENTS])
+    points("segment_capacitance", segment_capacitance)
 
-    # plate hold, from the plate at two levels of EA_OUT
-    plate_low, plate_high = figure(amp, "plate_at_0v3"), figure(amp, "plate_at_1v0")
-    share = (plate_high - plate_low) / 0.7
-    hold_resistance = zero_resistance * share / (1.0 - share)
-    hold_level = (plate_low * (zero_resistance + hold_resistance) - 0.3 * hold_resistance) / zero_resistance
-    put("plate_hold_resistance", hold_resistance)
-    put("plate_hold_drop", vin - hold_level)
+    # switch points, in the order the segments open, less the comparator lag
+    opening, closing, charge, trip = switch_points(segments)
+    points("segment_open", opening)
+    points("segment_close", closing)
+    points("segment_charge", charge)
+    points("segment_trip", trip)
+
+    # follower of EA_OUT, stepped with every segment open
+    if min(figure(segments, f"follower_open_{k + 1}") for k in range(SEGMENTS)) < half:
+        raise FitError("a segment closed during the follower's steps")
+    driven = sum(segment_capacitance)
+    transconductance = driven / figure(segments, "follower_time")
+    put("drive_transconductance", transconductance)
+    put("drive_source_limit", slew_limit(driven, transconductance, figure(segments, "follower_source_time"), 0.3, 0.1))
+    put("drive_sink_limit", slew_limit(driven, transconductance, figure(segments, "follower_sink_time"), 0.5, 0.2))
+    level, offset = read_table(f"{run_dir}/follower_offset.txt", (0, 1))
+    table("drive_offset", level, offset)
+
+    # plate hold during CAL, against the plate and the segments closed then
+    held = on_capacitance[SEGMENTS] + sum(capacitance for k, capacitance in enumerate(segment_capacitance)
+                                          if figure(amp, f"hold_off_{k + 1}") < half)
+    put("plate_hold_resistance", figure(amp, "plate_hold_time") / held)
+    put("plate_hold_drop", vin - figure(amp, "plate_hold_level"))
     put("eq_conductance", figure(amp, "eq_conductance"))
 
     # pass device

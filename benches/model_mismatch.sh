@@ -32,6 +32,10 @@ fail() {
 Rhold      vin              hold      1k
 Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 
+* trim_servo.inc still calls the replica gate heavy, so the buffer's REPP
+* is joined to it to keep the segment mirrors off a floating gate.
+Vrepp      repp             heavy     0
+
 * divider at its regulated output
 Vdivider   divider_out      0         1.2
 Xdiv       divider_out divider_fb 0 divider
@@ -87,7 +91,7 @@ done
 # ============================================================================
 # The sample's own offset, code offsets and divider ratio replace those of
 # the parameter benches. A 5 ns step reads the same settled levels as 1 ns.
-# The model simulates about 1370 us calibrated and 1300 us untrimmed.
+# The model simulates about 940 us calibrated and 870 us untrimmed.
 awk -v ratio="$divider_ratio" -v offsets="$dir/code_offsets.txt" '
   BEGIN {
     while ((getline entry < offsets) > 0) {

@@ -71,6 +71,10 @@ else
 Rhold      vin              hold      1k
 Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 
+* trim_servo.inc still calls the replica gate heavy, so the buffer's REPP
+* is joined to it to keep the segment mirrors off a floating gate.
+Vrepp      repp             heavy     0
+
 .control
 dc Vcode 0 63 1
 let offset_code = v(fb) - v(vref)
@@ -100,7 +104,7 @@ Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
 * controls, code 100000
 Vreference reference_source 0         0.6
 Rreference reference_source vref      1k
-Vcal       cal_source       0         0
+Vcal       cal_source       0         DC 0 PWL(0 0)
 Rcal       cal_source       cal       1k
 Veq        eq_source        0         0
 Req        eq_source        eq        1k
@@ -157,9 +161,9 @@ DECK
 # most of the amplifier's time, so three decks share its points.
 #
 # Most points of the DC decks fail to converge from the point before, even
-# with nodesets on the latch's SR pair and on the feet of the switched Cz,
-# and fall back to a solution from scratch. The feet, the plate hold
-# (zb_foot, cz_hold) and the buffer's CDRV carry only leakage, so their
+# with nodesets on the latch's SR pair and on the compensation's floating
+# nodes, and fall back to a solution from scratch. Those nodes, the plate
+# hold (zb_foot, cz_hold) and the buffer's CDRV carry only leakage, so their
 # levels are set by gmin and differ between gmin and source stepping, which
 # moves the residue by up to 0.2 uV. Gmin stepping is therefore skipped in
 # these decks, so every such point goes straight to source stepping, which
@@ -214,6 +218,10 @@ alter Vdiff dc = $high
 dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
 wrdata range_high.txt current
+
+* level of the EA_OUT follower, which no input or segment moves
+let offset = v(xamp.drive) - v(ea_out)
+wrdata follower_offset.txt offset
 alter Vdiff dc = $low
 dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
@@ -250,71 +258,42 @@ echo "fb_admittance_10meg_im = $&y_im"
 alter Vdiff acmag = 0
 alter Vea acmag = 1
 
-* Rz-Cz network, admittance with and without it at 3 kHz
-ac lin 1 3k 3k
-let y = -i(Vea)
-let y_re = real(y)
-let y_im = imag(y)
-echo "ea_admittance_3k_re = $&y_re"
-echo "ea_admittance_3k_im = $&y_im"
-alter Vcal dc = @VIN@
-op
-ac lin 1 3k 3k
-let y = -i(Vea)
-let y_re = real(y)
-let y_im = imag(y)
-echo "ea_admittance_3k_open_re = $&y_re"
-echo "ea_admittance_3k_open_im = $&y_im"
-
-* the same under heavy load, where the replica switches Cb off
-alter Vcal dc = 0
-alter Vea dc = 0.4
-op
-let level = v(xamp.cb_off)
-echo "cb_off_at_0v4 = $&level"
-ac lin 1 3k 3k
-let y = -i(Vea)
-let y_re = real(y)
-let y_im = imag(y)
-echo "ea_admittance_3k_heavy_re = $&y_re"
-echo "ea_admittance_3k_heavy_im = $&y_im"
-alter Vcal dc = @VIN@
-op
-ac lin 1 3k 3k
-let y = -i(Vea)
-let y_re = real(y)
-let y_im = imag(y)
-echo "ea_admittance_3k_heavy_open_re = $&y_re"
-echo "ea_admittance_3k_heavy_open_im = $&y_im"
-
-* switch points, pass current where Cb goes off and on again
-* A slow sweep of EA_OUT down and back up shows the comparator's hysteresis,
-* which a DC sweep loses wherever a point falls back to source stepping.
-alter Vcal dc = 0
-alter @Vea[pwl] = [ 0 1.4 10u 1.4 110u 0.3 120u 0.3 220u 1.4 ]
-tran 0.1u 220u
-let half = @VIN@/2
-meas tran heavy_on_time when v(xamp.cb_off)=half rise=1
-meas tran heavy_off_time when v(xamp.cb_off)=half fall=1
-meas tran heavy_current find i(Vout) at=heavy_on_time
-meas tran release_current find i(Vout) at=heavy_off_time
-let heavy_load = abs(heavy_current)
-let heavy_release = abs(release_current)
-echo "heavy_load = $&heavy_load"
-echo "heavy_release = $&heavy_release"
-
-* plate hold before READY, at two levels of EA_OUT
-alter Vcal dc = 0
+* plate hold during CAL
+* The copy's level is read with CAL high, where it alone holds the plate.
+* Its sink is off out of CAL, so cz_hold rests near VIN and kicks the plate
+* up when CAL joins them. The plate starts at EA_OUT 30 mV above the level,
+* with CAL low and READY high, and the copy's resistance is read from the
+* tail of its return, between 6 and 2.2 mV above the level, against the
+* capacitance of the plate and of the segments closed at that load.
 alter Vready dc = 0
-alter Vea dc = 0.3
+alter Vcal dc = @VIN@
 op
-let plate = v(xamp.cz_plate)
-echo "plate_at_0v3 = $&plate"
-alter Vea dc = 1.0
-op
-let plate = v(xamp.cz_plate)
-echo "plate_at_1v0 = $&plate"
+let level = v(xamp.cz_plate)
+set hold_level = $&level
+echo "plate_hold_level = $hold_level"
+let value = level + 0.03
+set start = $&value
 alter Vready dc = @VIN@
+alter Vcal dc = 0
+alter Vea dc = $start
+alter @Vea[pwl] = [ 0 $start ]
+alter @Vcal[pwl] = [ 0 0 1u 0 1.01u @VIN@ ]
+tran 2n 20u 0 10n
+meas tran hold_off_1 find v(xamp.off1) at=0.99u
+meas tran hold_off_2 find v(xamp.off2) at=0.99u
+meas tran hold_off_3 find v(xamp.off3) at=0.99u
+let target = $hold_level + 0.006
+meas tran tail_start when v(xamp.cz_plate)=$&target fall=1 td=1.01u
+let target = $hold_level + 0.0022
+meas tran tail_end when v(xamp.cz_plate)=$&target fall=1 td=1.01u
+let plate_hold_time = (tail_end - tail_start)/ln(0.006/0.0022)
+echo "plate_hold_time = $&plate_hold_time"
+echo "hold_off_1 = $&hold_off_1"
+echo "hold_off_2 = $&hold_off_2"
+echo "hold_off_3 = $&hold_off_3"
+alter @Vcal[pwl] = [ 0 0 ]
+alter Vea dc = $threshold
+alter @Vea[pwl] = [ 0 $threshold ]
 
 * equalizer, 10 mV either side of THRESHOLD, open and closed
 let value = $threshold + 0.01
@@ -345,6 +324,201 @@ echo "eq_conductance = $&eq_conductance"
 DECK
 } | fill > "$dir/amp.sp"
 start amp
+
+# ============================================================================
+# Compensation segments
+# ============================================================================
+# EA_OUT sets the pass current through the buffer, and the replica current
+# from REPP opens each segment. EA_OUT falls from 40 mV to 260 mV below
+# THRESHOLD (about 0.17 to 1.7 mA at tt) and rises back, each way in 2.2 ms.
+# A comparator node integrates the replica current less its sink, so each
+# switch point reads late by a few percent on the ramp. Two load steps give
+# each node's charge to its trip point either way, and the fit takes that
+# lag off the ramp's points with the slope of the pass current printed at
+# each of them. The network's admittance at 3 kHz is taken with and without
+# it at four loads, one in each state, between the switch points. Simulated
+# time 4.4 ms, 55 us, 45 us and 265 us.
+segment_state() {
+  cat <<DECK
+
+* state $1
+alter Vea dc = \$state_level_$1
+alter @Vea[pwl] = [ 0 \$state_level_$1 ]
+alter Vcal dc = 0
+op
+let current = abs(i(Vout))
+let off_1 = v(xamp.off1)
+let off_2 = v(xamp.off2)
+let off_3 = v(xamp.off3)
+echo "state_current_$1 = \$&current"
+echo "state_off_1_$1 = \$&off_1"
+echo "state_off_2_$1 = \$&off_2"
+echo "state_off_3_$1 = \$&off_3"
+ac lin 1 3k 3k
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "network_3k_re_$1 = \$&y_re"
+echo "network_3k_im_$1 = \$&y_im"
+alter Vcal dc = @VIN@
+op
+ac lin 1 3k 3k
+let y = -i(Vea)
+let y_re = real(y)
+let y_im = imag(y)
+echo "network_3k_open_re_$1 = \$&y_re"
+echo "network_3k_open_im_$1 = \$&y_im"
+DECK
+}
+
+{
+  amp_deck "error amplifier, segments"
+  cat <<'DECK'
+
+* servo off
+alter Vservo dc = 0
+
+* switch points, pass current where each segment opens and closes again
+* A DC sweep would lose the hysteresis wherever a point falls back to
+* source stepping.
+let value = $threshold - 0.04
+set light = $&value
+let value = $threshold - 0.26
+set heavy = $&value
+alter @Vea[pwl] = [ 0 $light 20u $light 2220u $heavy 2240u $heavy 4440u $light ]
+tran 1u 4440u 0 1u
+let pass_current = abs(i(Vout))
+let pass_slope = abs(deriv(pass_current))
+meas tran open_time_1 when v(xamp.off1)=@HALF@ rise=1
+meas tran open_time_2 when v(xamp.off2)=@HALF@ rise=1
+meas tran open_time_3 when v(xamp.off3)=@HALF@ rise=1
+meas tran close_time_1 when v(xamp.off1)=@HALF@ fall=1
+meas tran close_time_2 when v(xamp.off2)=@HALF@ fall=1
+meas tran close_time_3 when v(xamp.off3)=@HALF@ fall=1
+meas tran segment_open_1 find pass_current at=open_time_1
+meas tran segment_open_2 find pass_current at=open_time_2
+meas tran segment_open_3 find pass_current at=open_time_3
+meas tran segment_close_1 find pass_current at=close_time_1
+meas tran segment_close_2 find pass_current at=close_time_2
+meas tran segment_close_3 find pass_current at=close_time_3
+echo "segment_open_1 = $&segment_open_1"
+echo "segment_open_2 = $&segment_open_2"
+echo "segment_open_3 = $&segment_open_3"
+echo "segment_close_1 = $&segment_close_1"
+echo "segment_close_2 = $&segment_close_2"
+echo "segment_close_3 = $&segment_close_3"
+meas tran open_slope_1 find pass_slope at=open_time_1
+meas tran open_slope_2 find pass_slope at=open_time_2
+meas tran open_slope_3 find pass_slope at=open_time_3
+meas tran close_slope_1 find pass_slope at=close_time_1
+meas tran close_slope_2 find pass_slope at=close_time_2
+meas tran close_slope_3 find pass_slope at=close_time_3
+echo "open_slope_1 = $&open_slope_1"
+echo "open_slope_2 = $&open_slope_2"
+echo "open_slope_3 = $&open_slope_3"
+echo "close_slope_1 = $&close_slope_1"
+echo "close_slope_2 = $&close_slope_2"
+echo "close_slope_3 = $&close_slope_3"
+
+* one load in each state
+* State 0 is THRESHOLD, below every switch point. States 1 and 2 lie
+* midway, on a log scale, between one segment's opening and the next one's
+* closing, and state 3 is the heavy end of the sweep.
+let point = sqrt(segment_open_1*segment_close_2)
+meas tran level_1 find v(ea_out) when pass_current=$&point cross=1
+let point = sqrt(segment_open_2*segment_close_3)
+meas tran level_2 find v(ea_out) when pass_current=$&point cross=1
+set state_level_0 = $threshold
+set state_level_1 = $&level_1
+set state_level_2 = $&level_2
+set state_level_3 = $heavy
+DECK
+  for state in 0 1 2 3; do
+    segment_state "$state"
+  done
+  cat <<'DECK'
+
+* comparator delays
+* EA_OUT steps from state 0 to state 3 and back, and each node's delay is
+* read at the pass current held after the step.
+alter Vcal dc = 0
+alter Vea dc = $threshold
+alter @Vea[pwl] = [ 0 $threshold 5u $threshold 5.01u $heavy 30u $heavy 30.01u $threshold 55u $threshold ]
+tran 10n 55u 0 200n
+let pass_current = abs(i(Vout))
+meas tran step_high find pass_current at=29u
+meas tran step_low find pass_current at=54u
+echo "step_high = $&step_high"
+echo "step_low = $&step_low"
+meas tran open_step_1 when v(xamp.off1)=@HALF@ rise=1 td=5u
+meas tran open_step_2 when v(xamp.off2)=@HALF@ rise=1 td=5u
+meas tran open_step_3 when v(xamp.off3)=@HALF@ rise=1 td=5u
+meas tran close_step_1 when v(xamp.off1)=@HALF@ fall=1 td=30u
+meas tran close_step_2 when v(xamp.off2)=@HALF@ fall=1 td=30u
+meas tran close_step_3 when v(xamp.off3)=@HALF@ fall=1 td=30u
+let open_delay_1 = open_step_1 - 5u
+let open_delay_2 = open_step_2 - 5u
+let open_delay_3 = open_step_3 - 5u
+let close_delay_1 = close_step_1 - 30u
+let close_delay_2 = close_step_2 - 30u
+let close_delay_3 = close_step_3 - 30u
+echo "open_delay_1 = $&open_delay_1"
+echo "open_delay_2 = $&open_delay_2"
+echo "open_delay_3 = $&open_delay_3"
+echo "close_delay_1 = $&close_delay_1"
+echo "close_delay_2 = $&close_delay_2"
+echo "close_delay_3 = $&close_delay_3"
+
+* follower of EA_OUT onto the open segments
+* From the state 3 load, where every segment is open, EA_OUT steps 4 mV
+* down for the follower's time constant.
+alter Vea dc = $heavy
+let value = $heavy - 0.004
+set near = $&value
+alter @Vea[pwl] = [ 0 $heavy 5u $heavy 5.01u $near 45u $near ]
+tran 50n 45u 0 200n
+meas tran drive_heavy find v(xamp.drive) at=4.9u
+meas tran drive_near find v(xamp.drive) at=44.9u
+let target = drive_heavy + 0.632*(drive_near - drive_heavy)
+meas tran near_time when v(xamp.drive)=$&target fall=1 td=5.01u
+let follower_time = near_time - 5.01u
+echo "follower_time = $&follower_time"
+
+* From state 0, EA_OUT steps to 400 mV below state 3, so the segments open
+* at the plate's light-load level and the follower pulls them down, and then
+* to state 3, where it pulls them up. The steps are timed where the pair's
+* tail limits the current, from 500 to 200 mV and from 300 to 100 mV off the
+* final level.
+alter Vea dc = $threshold
+let value = $heavy - 0.404
+set far = $&value
+alter @Vea[pwl] = [ 0 $threshold 5u $threshold 5.01u $far 165u $far 165.01u $heavy 265u $heavy ]
+tran 50n 265u 0 200n
+meas tran follower_open_1 min v(xamp.off1) from=10u
+meas tran follower_open_2 min v(xamp.off2) from=10u
+meas tran follower_open_3 min v(xamp.off3) from=10u
+meas tran drive_far find v(xamp.drive) at=164.9u
+meas tran drive_heavy find v(xamp.drive) at=264.9u
+let target = drive_far + 0.5
+meas tran sink_start when v(xamp.drive)=$&target fall=1 td=5.01u
+let target = drive_far + 0.2
+meas tran sink_end when v(xamp.drive)=$&target fall=1 td=5.01u
+let target = drive_heavy - 0.3
+meas tran source_start when v(xamp.drive)=$&target rise=1 td=165.01u
+let target = drive_heavy - 0.1
+meas tran source_end when v(xamp.drive)=$&target rise=1 td=165.01u
+let follower_sink_time = sink_end - sink_start
+let follower_source_time = source_end - source_start
+echo "follower_open_1 = $&follower_open_1"
+echo "follower_open_2 = $&follower_open_2"
+echo "follower_open_3 = $&follower_open_3"
+echo "follower_sink_time = $&follower_sink_time"
+echo "follower_source_time = $&follower_source_time"
+.endc
+.end
+DECK
+} | fill > "$dir/amp_segments.sp"
+start amp_segments
 
 # ============================================================================
 # Buffer and pass gate

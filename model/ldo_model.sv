@@ -25,21 +25,28 @@ module ldo_model #(
     // Parameters from the block benches
     // ========================================================================
 
-    localparam int TABLES     = 8;
-    localparam int TABLE_SIZE = 128;
-    localparam int TRIM_SHIFT = 0;
-    localparam int RESIDUE    = 1;
-    localparam int SOURCE     = 2;
-    localparam int SINK       = 3;
-    localparam int GATE       = 4;
-    localparam int PULL_DOWN  = 5;
-    localparam int GATE_CAP   = 6;
-    localparam int CAP_LEVEL  = 7;
+    localparam int TABLES         = 14;
+    localparam int TABLE_SIZE     = 128;
+    localparam int TRIM_SHIFT     = 0;
+    localparam int RESIDUE        = 1;
+    localparam int SOURCE         = 2;
+    localparam int SINK           = 3;
+    localparam int GATE           = 4;
+    localparam int PULL_DOWN      = 5;
+    localparam int GATE_CAP       = 6;
+    localparam int CAP_LEVEL      = 7;
+    localparam int DRIVE_OFFSET   = 8;
+    localparam int SEGMENT_CAP    = 9;
+    localparam int SEGMENT_OPEN   = 10;
+    localparam int SEGMENT_CLOSE  = 11;
+    localparam int SEGMENT_CHARGE = 12;
+    localparam int SEGMENT_TRIP   = 13;
+    localparam int SEGMENTS       = 3;
 
     real    table_value [TABLES][TABLE_SIZE];
     real    table_start [TABLES];
     real    table_step  [TABLES];
-    integer table_points[TABLES];
+    int     table_points[TABLES];
 
     real offset_v;
     real thermal_voltage;
@@ -52,10 +59,10 @@ module ldo_model #(
     real ea_capacitance;
     real fb_capacitance;
     real zero_resistance;
-    real zero_capacitance;
-    real heavy_capacitance;
-    real heavy_load;
-    real heavy_release;
+    real plate_capacitance;
+    real drive_transconductance;
+    real drive_source_limit;
+    real drive_sink_limit;
     real plate_hold_resistance;
     real plate_hold_drop;
     real eq_conductance;
@@ -81,14 +88,20 @@ module ldo_model #(
     real output_esr;
 
     function automatic int table_index(input string key);
-        if (key == "trim_shift") return TRIM_SHIFT;
-        if (key == "residue")    return RESIDUE;
-        if (key == "source")     return SOURCE;
-        if (key == "sink")       return SINK;
-        if (key == "gate")       return GATE;
-        if (key == "pull_down")  return PULL_DOWN;
-        if (key == "gate_cap")   return GATE_CAP;
-        if (key == "cap_level")  return CAP_LEVEL;
+        if (key == "trim_shift")          return TRIM_SHIFT;
+        if (key == "residue")             return RESIDUE;
+        if (key == "source")              return SOURCE;
+        if (key == "sink")                return SINK;
+        if (key == "gate")                return GATE;
+        if (key == "pull_down")           return PULL_DOWN;
+        if (key == "gate_cap")            return GATE_CAP;
+        if (key == "cap_level")           return CAP_LEVEL;
+        if (key == "drive_offset")        return DRIVE_OFFSET;
+        if (key == "segment_capacitance") return SEGMENT_CAP;
+        if (key == "segment_open")        return SEGMENT_OPEN;
+        if (key == "segment_close")       return SEGMENT_CLOSE;
+        if (key == "segment_charge")      return SEGMENT_CHARGE;
+        if (key == "segment_trip")        return SEGMENT_TRIP;
         return -1;
     endfunction
 
@@ -111,10 +124,10 @@ module ldo_model #(
         else if (name == "ea_capacitance")          ea_capacitance = value;
         else if (name == "fb_capacitance")          fb_capacitance = value;
         else if (name == "zero_resistance")         zero_resistance = value;
-        else if (name == "zero_capacitance")        zero_capacitance = value;
-        else if (name == "heavy_capacitance")       heavy_capacitance = value;
-        else if (name == "heavy_load")              heavy_load = value;
-        else if (name == "heavy_release")           heavy_release = value;
+        else if (name == "plate_capacitance")       plate_capacitance = value;
+        else if (name == "drive_transconductance")  drive_transconductance = value;
+        else if (name == "drive_source_limit")      drive_source_limit = value;
+        else if (name == "drive_sink_limit")        drive_sink_limit = value;
         else if (name == "plate_hold_resistance")   plate_hold_resistance = value;
         else if (name == "plate_hold_drop")         plate_hold_drop = value;
         else if (name == "eq_conductance")          eq_conductance = value;
@@ -184,6 +197,16 @@ module ldo_model #(
             $display("ldo_model: %0d of %0d parameters in %s", scalars_read, SCALARS, PARAMS);
             $finish(1);
         end
+        for (int slot = 0; slot < TABLES; slot++)
+            if (table_points[slot] < 1) begin
+                $display("ldo_model: a table is missing from %s", PARAMS);
+                $finish(1);
+            end
+        for (int slot = SEGMENT_CAP; slot <= SEGMENT_TRIP; slot++)
+            if (table_points[slot] != SEGMENTS) begin
+                $display("ldo_model: %s must give %0d segments", PARAMS, SEGMENTS);
+                $finish(1);
+            end
     endtask
 
     // ========================================================================
@@ -275,13 +298,15 @@ module ldo_model #(
     // State
     // ========================================================================
 
-    real ea;          // EA_OUT
-    real plate;       // Cz plate
-    real cb_voltage;  // across the switched part of Cz, plate less its foot
-    logic heavy;      // switched part off under heavy load
-    real gate;        // GATE
-    real fb;          // FB
-    real cap_voltage; // output capacitor, behind its ESR
+    real  ea;                     // EA_OUT
+    real  plate;                  // Cz plate, Cs and the closed segments
+    real  drive;                  // follower output, the open segments
+    logic segment_open[SEGMENTS]; // segment off the plate, on drive
+    real  comparator[SEGMENTS];   // comparator node, 0 closed to 1 open
+    logic joined;                 // follower on the plate, CAL to READY
+    real  gate;                   // GATE
+    real  fb;                     // FB
+    real  cap_voltage;            // output capacitor, behind its ESR
 
     real threshold, hold_level, pass_now, cap_current, step_s;
 
@@ -300,6 +325,77 @@ module ldo_model #(
     function automatic real residual_offset();
         return offset_v - table_value[TRIM_SHIFT][trim];
     endfunction
+
+    // ========================================================================
+    // Compensation
+    // ========================================================================
+    // Cz is Cs plus three segments. Each segment opens above its own pass
+    // current and closes again below a lower one. An open segment sits on
+    // drive, the follower of EA_OUT, and shares its charge with the node
+    // that it joins at each switching.
+    //
+    // Each comparator node integrates the replica current less its sink,
+    // dx/dt = (I_pass - I_sw) / Q between its rails, and switches where x
+    // crosses its trip point. I_sw is the opening point while the segment
+    // is closed and the closing point while it is open.
+
+    function automatic real closed_capacitance();
+        real total;
+        total = plate_capacitance;
+        for (int k = 0; k < SEGMENTS; k++)
+            if (!segment_open[k])
+                total += table_value[SEGMENT_CAP][k];
+        return total;
+    endfunction
+
+    function automatic real open_capacitance();
+        real total;
+        total = 0.0;
+        for (int k = 0; k < SEGMENTS; k++)
+            if (segment_open[k])
+                total += table_value[SEGMENT_CAP][k];
+        return total;
+    endfunction
+
+    // level that the follower settles to at this EA_OUT
+    function automatic real drive_target();
+        return ea + lookup(DRIVE_OFFSET, ea);
+    endfunction
+
+    // follower current I_lim tanh(gm x / I_lim) and its slope at error x
+    task automatic drive_follower(input real error, output real current, output real conductance);
+        real limit, share;
+        limit       = error >= 0.0 ? drive_source_limit : drive_sink_limit;
+        share       = tanh(drive_transconductance * error / limit);
+        current     = limit * share;
+        conductance = drive_transconductance * (1.0 - share * share);
+    endtask
+
+    // open or close each segment on the pass current of the last step
+    task automatic switch_segments();
+        logic opens;
+        real  switch_point, part, held;
+        for (int k = 0; k < SEGMENTS; k++) begin
+            switch_point  = table_value[segment_open[k] ? SEGMENT_CLOSE : SEGMENT_OPEN][k];
+            comparator[k] += step_s * (pass_now - switch_point) / table_value[SEGMENT_CHARGE][k];
+            if (comparator[k] < 0.0)
+                comparator[k] = 0.0;
+            if (comparator[k] > 1.0)
+                comparator[k] = 1.0;
+            opens = comparator[k] > table_value[SEGMENT_TRIP][k];
+            if (opens != segment_open[k]) begin
+                part = table_value[SEGMENT_CAP][k];
+                if (opens) begin
+                    held  = open_capacitance();
+                    drive = (held * drive + part * plate) / (held + part);
+                end else begin
+                    held  = closed_capacitance();
+                    plate = (held * plate + part * drive) / (held + part);
+                end
+                segment_open[k] = opens;
+            end
+        end
+    endtask
 
     // DC point at a load with the controls released and the code held. The
     // testbench calls it where the transistor bench starts from its operating
@@ -332,9 +428,16 @@ module ldo_model #(
             fb   = vref + net_offset + residue(ea);
             vout = fb / divider_ratio;
         end
+        // Open segments rest at the follower's level. The load has risen to
+        // its level, so each segment is open above its opening point.
+        pass_now = pass_current(vin - gate, vin - vout);
+        for (int k = 0; k < SEGMENTS; k++) begin
+            segment_open[k] = pass_now > table_value[SEGMENT_OPEN][k];
+            comparator[k]   = segment_open[k] ? 1.0 : 0.0;
+        end
         plate       = ea;
-        heavy       = pass_current(vin - gate, vin - vout) > heavy_load;
-        cb_voltage  = plate - vin;
+        drive       = drive_target();
+        joined      = 1'b0;
         cap_voltage = vout;
         threshold   = vin - threshold_drop;
     endtask
@@ -353,8 +456,13 @@ module ldo_model #(
         step_s      = STEP_NS * 1e-9;
         ea          = 0.0;
         plate       = 0.0;
-        heavy       = 1'b0;
-        cb_voltage  = 0.0;
+        drive       = 0.0;
+        joined      = 1'b0;
+        pass_now    = 0.0;
+        foreach (segment_open[k]) begin
+            segment_open[k] = 1'b0;
+            comparator[k]   = 0.0;
+        end
         gate        = 0.0;
         fb          = 0.0;
         cap_voltage = 0.0;
@@ -367,9 +475,9 @@ module ldo_model #(
     end
 
     task integrate();
-        real net_offset, input_diff, drive, source_limit, sink_limit, amp_current;
-        real network_g, equalizer_g, hold_g, capacitance, node_charge, switched;
-        logic heavy_next;
+        real net_offset, input_diff, amp_drive, source_limit, sink_limit, amp_current;
+        real network_g, equalizer_g, hold_g, capacitance, node_charge;
+        real follower_current, follower_g;
         real gate_target, pull_up, follower, buffer_current, buffer_g, sink_max;
         real vout_old, upper_g, lower_g;
 
@@ -385,19 +493,19 @@ module ldo_model #(
         // error amplifier
         net_offset   = offset_v - table_value[TRIM_SHIFT][trim];
         input_diff   = (cal ? 0.0 : fb - vref) - net_offset;
-        drive        = transconductance * (input_diff - residue(ea));
+        amp_drive    = transconductance * (input_diff - residue(ea));
         source_limit = lookup(SOURCE, ea);
         sink_limit   = lookup(SINK, ea);
-        if (drive >= 0.0)
-            amp_current = source_limit > 1e-12 ? source_limit * tanh(drive / source_limit) : 0.0;
+        if (amp_drive >= 0.0)
+            amp_current = source_limit > 1e-12 ? source_limit * tanh(amp_drive / source_limit) : 0.0;
         else
-            amp_current = sink_limit > 1e-12 ? sink_limit * tanh(drive / sink_limit) : 0.0;
+            amp_current = sink_limit > 1e-12 ? sink_limit * tanh(amp_drive / sink_limit) : 0.0;
 
         network_g   = cal ? 0.0 : 1.0 / zero_resistance;
         equalizer_g = eq ? eq_conductance : 0.0;
-        hold_g      = ready ? 0.0 : 1.0 / plate_hold_resistance;
+        hold_g      = cal ? 1.0 / plate_hold_resistance : 0.0;
 
-        // EA_OUT and the plate
+        // EA_OUT
         node_charge = ea_capacitance * ea + step_s * (amp_current + network_g * plate + equalizer_g * threshold);
         ea          = node_charge / (ea_capacitance + step_s * (network_g + equalizer_g));
         if (ea < 0.0)
@@ -405,19 +513,39 @@ module ldo_model #(
         if (ea > vin)
             ea = vin;
 
-        // Cz is Cs alone under heavy load. The switched part keeps its charge
-        // while it is off and shares it with the plate when it closes again.
-        // Cb goes off above heavy_load and on again below heavy_release.
-        switched = zero_capacitance - heavy_capacitance;
-        heavy_next = heavy ? pass_now > heavy_release : pass_now > heavy_load;
-        if (heavy && !heavy_next)
-            plate = vin + (heavy_capacitance * (plate - vin) + switched * cb_voltage) / zero_capacitance;
-        heavy       = heavy_next;
-        capacitance = heavy ? heavy_capacitance : zero_capacitance;
-        node_charge = capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
-        plate       = node_charge / (capacitance + step_s * (network_g + hold_g));
-        if (!heavy)
-            cb_voltage = plate - vin;
+        // segments
+        switch_segments();
+
+        // plate and drive
+        if (!cal && !ready) begin
+            // From the end of CAL to READY the follower drives the plate and
+            // every segment as one node.
+            if (!joined) begin
+                plate  = (closed_capacitance() * plate + open_capacitance() * drive)
+                         / (closed_capacitance() + open_capacitance());
+                joined = 1'b1;
+            end
+            capacitance = closed_capacitance() + open_capacitance();
+            drive_follower(drive_target() - plate, follower_current, follower_g);
+            node_charge = capacitance * plate + step_s * (network_g * ea + follower_current + follower_g * plate);
+            plate       = node_charge / (capacitance + step_s * (network_g + follower_g));
+            drive       = plate;
+        end else begin
+            // plate on Rz, and on the copy during CAL
+            joined      = 1'b0;
+            capacitance = closed_capacitance();
+            node_charge = capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
+            plate       = node_charge / (capacitance + step_s * (network_g + hold_g));
+
+            // open segments on the follower
+            capacitance = open_capacitance();
+            if (capacitance > 0.0) begin
+                drive_follower(drive_target() - drive, follower_current, follower_g);
+                drive = drive + step_s * follower_current / (capacitance + step_s * follower_g);
+            end else begin
+                drive = drive_target();
+            end
+        end
 
         // buffer
         pass_now    = pass_current(vin - gate, vin - vout);

@@ -23,11 +23,12 @@ module model_error_tb;
 
     real    loads [LEVELS] = '{50e-6, 200e-6, 1e-3, 5e-3, 10e-3, 20e-3};
 
-    // Time at each load in us. Cb is still on at 5 mA below its off point
-    // (about 6 mA at tt), so that level waits as long as the light ones. At
-    // 10 and 20 mA Cb is off, and those levels read the same to the printed
-    // digit from 75 us on.
-    real    plateaus [LEVELS] = '{300.0, 300.0, 300.0, 300.0, 100.0, 100.0};
+    // Time at each load in us. Every segment is open from about 1 mA, and
+    // the 5 to 20 mA levels settle with Rz Cs within 40 us. At 1 mA the last
+    // segment can stay closed near its opening point, and that level waits
+    // for Rz (Cs + C3). Below 0.25 mA every segment is on the plate, so the
+    // light levels wait as long as before.
+    real    plateaus [LEVELS] = '{300.0, 300.0, 150.0, 60.0, 60.0, 60.0};
 
     real    offset, plateau, early, late, level, worst, drift;
     integer levels, first;
@@ -95,7 +96,8 @@ module model_error_tb;
             average(5e3, level);
             average(5e3, late);
             level = (early + level + late) / 3.0;
-            $display("load_ua = %.1f vout_v = %.6f", loads[k] * 1e6, level);
+            $display("load_ua = %.1f vout_v = %.6f drift_mv_per_10us = %.6f", loads[k] * 1e6, level,
+                     $abs(late - early) * 1e3);
             if ($abs(level - 1.2) > worst)
                 worst = $abs(level - 1.2);
             if ($abs(late - early) > drift)
