@@ -97,6 +97,7 @@ amp_deck() {
   if [ -n "${2:-}" ]; then
     echo "$2"
   fi
+  printf '%-11s%-17s%-10s%s\n' Vsegments amp_repp "${3:-repp}" 0
   cat <<'DECK'
 Vsupply    vin              0         {vin_fit}
 Xbias      vin 0 vref ib_amp ib_trim ib_buf bias_ok bias
@@ -128,7 +129,7 @@ Cw_fb      fb               0         20f
 Vea        ea_out           0         DC 0.6 AC 1 PWL(0 0.6)
 
 * amplifier with its loads: trim DAC, buffer, pass gate and latch
-Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready repp error_amp
+Xamp       vin 0 vref fb ea_out threshold fold_out fold_ref ib_amp cal eq ready amp_repp error_amp
 Xtrim      vin 0 ib_trim t0 t1 t2 t3 t4 t5 fold_out fold_ref trim_dac
 Vhold      hold             0         0
 Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
@@ -171,7 +172,26 @@ DECK
 # from the point before keep its state, so the balance before the sweep,
 # which is not read, still moves the first points of a deck by 0.1 uV and
 # stays.
+#
+# The segment comparators have a bistable point where their replica current
+# meets the sink, and near it source stepping failed on a few mismatch
+# samples and stopped the sweep. They switch only capacitors and load REPP
+# with gates, so these decks hold the amplifier's REPP at VIN, which keeps
+# every segment on the plate. A deck that still stops runs again with gmin
+# stepping, and a note in the bench's log names it.
 dc_options=".options gminsteps=0"
+
+dc_spice() {
+  if ! ( spice "$1" ) 2> /dev/null; then
+    echo "model_params: $1.sp runs again with gmin stepping" >&2
+    grep -v -x -F "$dc_options" "$dir/$1.sp" > "$dir/$1_gmin.sp"
+    spice "$1_gmin"
+  fi
+}
+
+dc_start() {
+  beside "$1" dc_spice "$1"
+}
 levels=$(awk -v top="$(calc "$vin - 0.3")" 'BEGIN { print int((top - 0.2) / 0.025 + 0.5) + 1 }')
 residue_parts="residue_1 residue_2 residue_3"
 first=0
@@ -180,20 +200,20 @@ for name in $residue_parts; do
   part=$((part + 1))
   last=$((levels * part / 3 - 1))
   {
-    amp_deck "error amplifier, $name" "$dc_options"
+    amp_deck "error amplifier, $name" "$dc_options" vin
     echo "dc Vea $(calc "0.2 + 0.025 * $first") $(calc "0.2 + 0.025 * $last") 0.025"
     echo "let residue = v(fb) - v(vref)"
     echo "wrdata $name.txt residue"
     echo ".endc"
     echo ".end"
   } | fill > "$dir/$name.sp"
-  start "$name"
+  dc_start "$name"
   first=$((last + 1))
 done
 
 # transfer and output range, decks of their own
 {
-  amp_deck "error amplifier, transfer" "$dc_options"
+  amp_deck "error amplifier, transfer" "$dc_options" vin
   cat <<'DECK'
 
 * transconductance, servo off
@@ -206,10 +226,10 @@ wrdata transfer.txt current
 .end
 DECK
 } | fill > "$dir/amp_transfer.sp"
-start amp_transfer
+dc_start amp_transfer
 
 {
-  amp_deck "error amplifier, output range" "$dc_options"
+  amp_deck "error amplifier, output range" "$dc_options" vin
   cat <<'DECK'
 
 * output current limits with a large input either way, servo off
@@ -230,7 +250,7 @@ wrdata range_low.txt current
 .end
 DECK
 } | fill > "$dir/amp_range.sp"
-start amp_range
+dc_start amp_range
 
 {
   amp_deck "error amplifier"
@@ -329,15 +349,17 @@ start amp
 # Compensation segments
 # ============================================================================
 # EA_OUT sets the pass current through the buffer, and the replica current
-# from REPP opens each segment. EA_OUT falls from 40 mV to 260 mV below
-# THRESHOLD (about 0.17 to 1.7 mA at tt) and rises back, each way in 2.2 ms.
-# A comparator node integrates the replica current less its sink, so each
-# switch point reads late by a few percent on the ramp. Two load steps give
-# each node's charge to its trip point either way, and the fit takes that
-# lag off the ramp's points with the slope of the pass current printed at
-# each of them. The network's admittance at 3 kHz is taken with and without
-# it at four loads, one in each state, between the switch points. Simulated
-# time 4.4 ms, 55 us, 45 us and 265 us.
+# from REPP opens each segment. A fast ramp of EA_OUT finds the levels for
+# 0.12 and 3 mA, because the buffer's offset moves them by tens of
+# millivolts between samples, and EA_OUT then falls slowly between them and
+# rises back, each way in 3 ms. A comparator node integrates the replica
+# current less its sink, so each switch point reads late by a few percent on
+# the slow ramp. Two load steps give each node's charge to its trip point
+# either way, and the fit takes that lag off the ramp's points with the
+# slope of the pass current printed at each of them. The network's
+# admittance at 3 kHz is taken with and without it at four loads, one in
+# each state, between the switch points. Simulated time 100 us, 6 ms, 55 us,
+# 45 us and 265 us.
 segment_state() {
   cat <<DECK
 
@@ -378,15 +400,22 @@ DECK
 * servo off
 alter Vservo dc = 0
 
+* ends of the slow ramp
+let value = $threshold - 0.6
+set deep = $&value
+alter @Vea[pwl] = [ 0 $threshold 100u $deep ]
+tran 0.1u 100u 0 0.5u
+let pass_current = abs(i(Vout))
+meas tran light_level find v(ea_out) when pass_current=0.12m cross=1
+meas tran heavy_level find v(ea_out) when pass_current=3m cross=1
+set light = $&light_level
+set heavy = $&heavy_level
+
 * switch points, pass current where each segment opens and closes again
 * A DC sweep would lose the hysteresis wherever a point falls back to
 * source stepping.
-let value = $threshold - 0.04
-set light = $&value
-let value = $threshold - 0.26
-set heavy = $&value
-alter @Vea[pwl] = [ 0 $light 20u $light 2220u $heavy 2240u $heavy 4440u $light ]
-tran 1u 4440u 0 1u
+alter @Vea[pwl] = [ 0 $light 20u $light 3020u $heavy 3040u $heavy 6040u $light ]
+tran 1u 6040u 0 1u
 let pass_current = abs(i(Vout))
 let pass_slope = abs(deriv(pass_current))
 meas tran open_time_1 when v(xamp.off1)=@HALF@ rise=1
@@ -423,11 +452,16 @@ echo "close_slope_3 = $&close_slope_3"
 * one load in each state
 * State 0 is THRESHOLD, below every switch point. States 1 and 2 lie
 * midway, on a log scale, between one segment's opening and the next one's
-* closing, and state 3 is the heavy end of the sweep.
+* closing, and state 3 is the heavy end of the sweep. The comparator steps
+* go to 1.7 times the last opening point, where the first node still takes
+* over 0.1 us.
 let point = sqrt(segment_open_1*segment_close_2)
 meas tran level_1 find v(ea_out) when pass_current=$&point cross=1
 let point = sqrt(segment_open_2*segment_close_3)
 meas tran level_2 find v(ea_out) when pass_current=$&point cross=1
+let point = 1.7*segment_open_3
+meas tran step_level find v(ea_out) when pass_current=$&point cross=1
+set raised = $&step_level
 set state_level_0 = $threshold
 set state_level_1 = $&level_1
 set state_level_2 = $&level_2
@@ -439,11 +473,11 @@ DECK
   cat <<'DECK'
 
 * comparator delays
-* EA_OUT steps from state 0 to state 3 and back, and each node's delay is
-* read at the pass current held after the step.
+* EA_OUT steps from state 0 up and back, and each node's delay is read at
+* the pass current held after the step.
 alter Vcal dc = 0
 alter Vea dc = $threshold
-alter @Vea[pwl] = [ 0 $threshold 5u $threshold 5.01u $heavy 30u $heavy 30.01u $threshold 55u $threshold ]
+alter @Vea[pwl] = [ 0 $threshold 5u $threshold 5.01u $raised 30u $raised 30.01u $threshold 55u $threshold ]
 tran 10n 55u 0 200n
 let pass_current = abs(i(Vout))
 meas tran step_high find pass_current at=29u
