@@ -153,11 +153,8 @@ XD3P  drive      on3        seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * tens of millivolts off the plate moves EA_OUT and GATE with it, and at a
 * light-load threshold the pass device runs in weak inversion, where 10 mV
 * of GATE changes the replica current by a quarter and flips the comparator
-* back. After READY an eighth of the replica current joins its tail, so
-* drive keeps up with the plate after a load release.
+* back.
 XFT   ftail      IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA, as XPB
-XFR   fr_top     REPP       VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=0.62 l=0.5        ad=0.18  as=0.18  pd=1.82  ps=1.82  $ an eighth of XRP1
-XFE   ftail      ready_n    fr_top     VIN  sky130_fd_pr__pfet_01v8     w=1    l=0.15       ad=0.29  as=0.29  pd=2.58  ps=2.58
 XF1   fdiode     cz_plate   ftail      ftail sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for gain and matching
 XF2   drive      drive      ftail      ftail sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58
 XFM1  fdiode     fdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=4    l=8          ad=1.16  as=1.16  pd=8.58  ps=8.58

@@ -125,23 +125,11 @@ AMP = {
     "XZP":  ("plvt", "zp_mid",     "zp_mid",    "VIN",        "VIN",    8,    0.5),
     "XZF":  ("plvt", "cz_hold",    "cz_hold",   "zp_mid",     "zp_mid", 32,   0.5),
     "XZB":  ("nfet", "cz_hold",    "bias_n",    "zb_foot",    "VSS",    64,   3),
-    "XZE":  ("nfet", "zb_foot",    "CAL",       "VSS",        "VSS",    1,    0.15),
-    "XZHN": ("nfet", "cz_hold",    "CAL",       "cz_plate",   "VSS",    1,    0.15),
-    "XZHP": ("pfet", "cz_hold",    "cal_n",     "cz_plate",   "VIN",    1,    0.15),
-    # plate follower between CAL and READY
-    "XGS1": ("pfet", "g_mid",      "CAL",       "VIN",        "VIN",    1,    0.15),
-    "XGS2": ("pfet", "g_top",      "READY",     "g_mid",      "VIN",    1,    0.15),
-    "XGT":  ("plvt", "gtail",      "IB",        "g_top",      "VIN",    8,    2),
-    "XG1":  ("plvt", "gdiode",     "EA_OUT",    "gtail",      "gtail",  0.5,  2),
-    "XG2":  ("plvt", "cz_plate",   "cz_plate",  "gtail",      "gtail",  0.5,  2),
-    "XGM1": ("nfet", "gdiode",     "gdiode",    "VSS",        "VSS",    2,    4),
-    "XGM2": ("nfet", "cz_plate",   "gdiode",    "VSS",        "VSS",    2,    4),
-    "XGC1": ("nfet", "gdiode",     "CAL",       "VSS",        "VSS",    0.42, 0.15),
-    "XGC2": ("nfet", "gdiode",     "READY",     "VSS",        "VSS",    0.42, 0.15),
+    "XZE":  ("nfet", "zb_foot",    "ready_n",   "VSS",        "VSS",    1,    0.15),
+    "XZHN": ("nfet", "cz_hold",    "ready_n",   "cz_plate",   "VSS",    1,    0.15),
+    "XZHP": ("pfet", "cz_hold",    "READY",     "cz_plate",   "VIN",    1,    0.15),
     # segment follower
     "XFT":  ("plvt", "ftail",      "IB",        "VIN",        "VIN",    8,    2),
-    "XFR":  ("plvt", "fr_top",     "REPP",      "VIN",        "VIN",    0.62, 0.5),
-    "XFE":  ("pfet", "ftail",      "ready_n",   "fr_top",     "VIN",    1,    0.15),
     "XF1":  ("plvt", "fdiode",     "cz_plate",  "ftail",      "ftail",  4,    4),
     "XF2":  ("plvt", "drive",      "drive",     "ftail",      "ftail",  4,    4),
     "XFM1": ("nfet", "fdiode",     "fdiode",    "VSS",        "VSS",    4,    8),
@@ -835,6 +823,13 @@ def draw_comparator_caps(canvas, routing, rows_top):
         else:
             raise SystemExit(f"no room for the {net} riser")
         x0 = max(0.0, riser_x - width / 2)
+
+        # The VSS spine rises into the bottom plates, so it must stand under
+        # a plate or well clear of its capm edge (capm.11).
+        if x0 - 1.6 < vss_x < x0 + 0.5:
+            x0 = vss_x - 1.0
+        elif x0 + width - 0.1 < vss_x < x0 + width + 2.0:
+            x0 = vss_x - width + 0.6
         assert x0 + 1.0 < riser_x < x0 + width - 0.5
         assert not lefts or x0 > lefts[-1] + width + 0.4 + 1.0, "comparator plates overlap"
 
@@ -918,17 +913,13 @@ def build():
         Group("amp_zp_mid", [amp("XZF", 4)]),
     ]))
 
-    # output branch and plate follower
+    # output branch
     # Every device on EA_OUT sits in this row around the n/p boundary, and the
     # Rz chain starts right above, so EA_OUT and rz_top stay short. Both load
-    # the output pole Rz C(EA_OUT). XG1 stands in its pair next to XPC2, the
-    # last EA_OUT drain, with its tail, mirror and switches beyond it.
+    # the output pole Rz C(EA_OUT).
     rows.append(Row("output", [
         Group("VSS", [amp(name) for name in ("XNC1", "XNC2", "XEQN", "XZSN")]),
         Group("VIN", [amp("XZSP"), amp("XEQP"), amp("XPC2"), amp("XPC1")]),
-        Group("amp_gtail", amp_pair("XG1", "XG2", "gtail")),
-        Group("VIN", [amp(name) for name in ("XGT", "XGS2", "XGS1")]),
-        Group("VSS", amp_pair("XGM1", "XGM2", "VSS") + [amp("XGC1"), amp("XGC2")]),
     ]))
     rows.append(Row("rz", [ResistorChain(AMP_RZ, "amp_rz_top", "amp_cz_plate")]))
 
@@ -959,7 +950,7 @@ def build():
 
     # buffer, pull-ups and replica
     # The replica group holds every copy of XRP1: XRP2 into GATE, XAR into
-    # RTAIL, the comparator shares XR1 to XR3 and the follower's XFR. XR1,
+    # RTAIL and the comparator shares XR1 to XR3. XR1,
     # with the lowest threshold, stands next to XRP1.
     # Every device here keeps the single finger of its netlist, XCU at 40 um
     # included. Split fingers fall in other model bins and carry other
@@ -969,7 +960,7 @@ def build():
     # XCD stands on the other side of XCU, and CDRV is a quiet net. The pole
     # of CDRV lies near the crossing at ff_hot and 2 mA, where 20 fF of its
     # wiring cost about 3 degrees (stability, extracted core).
-    replica = [buf("XREP"), buf("XRP2"), amp("XR2"), amp("XR1"), buf("XRP1"), amp("XR3"), amp("XFR"), buf("XAR")]
+    replica = [buf("XREP"), buf("XRP2"), amp("XR2"), amp("XR1"), buf("XRP1"), amp("XR3"), buf("XAR")]
     rows.append(Row("buffer drivers", [
         Group("VSS", [buf("XRN1"), buf("XRN2")]),
         Group("VIN", [TapColumn(False, "VIN", BUF["XCU"][5]), buf("XCU"), buf("XCD")]),
@@ -986,7 +977,7 @@ def build():
     threshold_dummy = dummy_island("nfet", AMP["XNH"][5], AMP["XNH"][6], "VSS")
     thresholds = [threshold_dummy] + [amp(name) for name in ("XHX1", "XHX2", "XSK1", "XNH", "XSK2", "XSK3", "XHX3")]
     rows.append(Row("segment follower", [
-        Group("VIN", [amp("XFT"), amp("XFE"), amp("XPH")]),
+        Group("VIN", [amp("XFT"), amp("XPH")]),
         Group("amp_ftail", amp_pair("XF1", "XF2", "ftail")),
         Group("VSS", amp_pair("XFM1", "XFM2", "VSS")),
         Group("VSS", thresholds + [threshold_dummy]),
