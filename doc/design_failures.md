@@ -395,13 +395,14 @@ The first segments were held, while open, by a five-transistor follower of EA_OU
 and a 1 uA tail. Its gain error left drive 26 mV below the plate at ff_hot and 13 mV above it at ss_cold
 (stability, schematic). At ff_hot segment 2 closed on the slow fall of cb_switch, opened 0.55 us later and
 closed again, because the closing moved GATE by more than the hysteresis allows where the pass device runs
-in weak inversion. The follower also lagged the plate by hundreds of millivolts after a release, at
-12 mV/us. The segments are now held by a follower of the plate itself, with 4 um by 4 um inputs and a 4 um by
-8 um mirror, which stays within 7 mV of the plate at every corner, and an eighth of the replica current joins
-its tail after READY. Every segment switches exactly twice on the ramp at every corner, also after 10 ms at
-20 mA at ff_hot and at fs, 85 C, 1.95 V, and each closing moves VOUT by 0.25 mV or less. The release after a
-20 mA step is slower than with the single switch, which closed onto the level of a 5 mA plate: at tt the
-output is 13.6, 13.2 and 1.3 mV high 10, 50 and 200 us after it, against 10.8, 6.6 and -3.1 mV before.
+in weak inversion. The segments are now held by a follower of the plate itself, with 4 um by 4 um inputs and
+a 4 um by 8 um mirror, which stays within 7 mV of the plate at every corner. Every segment switches exactly
+twice on the ramp at every corner, also after 10 ms at 20 mA at ff_hot and at fs, 85 C, 1.95 V, and each
+closing moves VOUT by 0.25 mV or less. A share of the replica current added to the follower's tail, so that
+drive would keep up with the plate after a release, changed no load-step figure by more than 1 mV and was
+taken out. The release after a 20 mA step is slower than with the single switch, which closed onto the
+level of a 5 mA plate: at tt the output is 13.3, 12.6 and 1.3 mV high 10, 50 and 200 us after it, against
+10.8, 6.6 and -3.1 mV before.
 
 ## 44. Segment state lost by gmin stepping
 
@@ -422,15 +423,19 @@ itl1 = 1000, which on the old circuit gives a crossing of 5.78 kHz and a gate po
 stability and buffer_loop decks also stop with an error when the operating point is more than 50 mV from
 1.2 V.
 
-## 46. Plate held below the level the loop needs
+## 46. A follower on the plate before READY
 
-Until READY the plate was held by a copy of the pass device near 1 mA and of the follower at its current
+Until READY the plate is held by a copy of the pass device near 1 mA and of the follower at its current
 density. At 1.5 V and -20 C the floor assist carries the gate at 1 mA and the real follower only 0.09 to
-0.11 uA, so the plate waited about 50 mV below the EA_OUT that the loop needs and the output drifted after
-READY: startup_drift read 0.297 mV per 10 us at sf, 1.5 V, -20 C (`make crossings` on 6d8fe9c). The copy
-now holds the plate during CAL only, and from the end of CAL to READY a follower of EA_OUT drives the plate.
-Its 1 uA tail keeps its gm Rz near 15, so the loop keeps a zero in that time. The drift is 0.002 mV per
-10 us at that crossing and 0.001 at ss, 1.5 V, -20 C with low passives (startup, schematic).
+0.11 uA, so the plate waited about 50 mV below the EA_OUT that the loop needs, and with the light-load zero
+of 80 us the output drifted after READY: startup_drift read 0.297 mV per 10 us at sf, 1.5 V, -20 C
+(`make crossings` on 6d8fe9c). A follower of EA_OUT on the plate from the end of CAL to READY was tried
+first. While the output rose, EA_OUT sat near ground and the follower took the plate down with it, 0.05 to
+0.15 V, and its 1 uA could not bring 88 pF back in the 32 us before READY. At 50 uA the plate was left 0.3 V
+below EA_OUT at ff_hot, the output 13 mV high, and regulation_drift read 0.45 mV per 10 us at ff_hot and
+0.23 at ss_cold (regulation, schematic). The copy holds the plate until READY again. At 1 mA two or three
+segments are open, so the copy's miss now decays with 4 to 17 us: startup_drift is 0.114 mV per 10 us at
+sf, 1.5 V, -20 C and 0.033 at ss, 1.5 V, -20 C with low passives (startup, schematic).
 
 ## 47. Gate pole ratio at the fifth corner
 
@@ -456,3 +461,14 @@ and the gate pole rise with the load, and XA1/XA2 are 12 um wide, so their lower
 that the harder pull-up takes in dropout. The lowest ratio is 6.39 (that corner, 20 mA), the dropout is 112 to
 125 mV over the five corners, the follower's share at tt, 20 mA is 0.864 and the load-step peak rose by 2 to
 7 %.
+
+## 48. Longer CDRV after the replica group grew
+
+The first drawing of the new core gave 56.6 degrees at ff_hot and 2 mA on the extracted core against 60.3 on
+the schematic, and 60.4 with all wiring removed. Removing one net's wiring at a time showed CDRV, the gate of
+the ceiling pull-up XCU, worth 3.1 degrees at 23.7 fF, because XR1 to XR3 in the replica group had pushed XCD
+away from XCU. EA_OUT, EA_IN, GATE, the folding nodes and rz_top were worth 0.3 to 0.4 degrees each. XCD now
+stands beside XCU and CDRV is drawn as a quiet net, with the low tracks and wider spacing (14.1 fF, 57.4
+degrees). When the plate follower of item 46 was taken out, the rows grew shorter and a comparator plate
+came 0.9 um from the VSS spine, against the 1.34 um of capm.11 (Magic DRC). The script now places each
+comparator plate over the spine or well clear of it.
