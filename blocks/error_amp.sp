@@ -96,11 +96,13 @@ XEQP  EA_OUT     eq_n       THRESHOLD  VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 *   none            88 pF   1.3 to 2.3 kHz
 *   1               40 pF   2.9 to 5.1 kHz          0.3 mA
 *   1, 2            16 pF   7.2 to 12.8 kHz         0.5 mA
-*   1, 2, 3         4 pF    28 to 51 kHz            1.1 mA
+*   1, 2, 3         4 pF    28 to 51 kHz            1.0 mA
 *
-* Each segment opens where the crossing lies at least twice above the next
-* zero, and every segment is open from 1.3 mA at every corner, so the steps
-* to 2, 5 and 20 mA all settle with Cs alone.
+* The last segment opens where the crossing is only 1.3 to 1.5 times the
+* zero of Cs, because a step to 2 mA needs Cs alone, but the margin there is
+* still 57 deg or more in every state the hysteresis allows (stability,
+* schematic). Every segment is open from 1.3 mA at every corner, so the
+* steps to 2, 5 and 20 mA all settle with Cs alone.
 *
 * An open segment is held by a follower of the plate, so it closes onto the
 * plate's level whatever the time it was open. A floating foot kept the

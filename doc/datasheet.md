@@ -17,9 +17,9 @@ where the follower runs out of headroom at low input and heavy load, and a ceili
 within 13 mV of VIN at light load (fs, 85 C, 1.95 V, Donbia design review, section 3, L1). The pass device is
 a 1900 um pfet_01v8_lvt at L 0.5 um. The divider is made of res_high_po legs of 120 kOhm with a 1 pF
 cap_mim_m3_1 feedforward capacitor, and the loop is compensated by a series Rz-Cz from EA_OUT to VIN (1 MOhm
-with 80 pF under light load). Above about 5 mA the replica switches 76 pF of Cz off, and below about 3.3 mA it
-switches it on again, so the zero follows the load and the output settles within 2 mV about 11 us after a full
-load step.
+with 88 pF under light load). Cz is a fixed 4 pF and three segments of 48, 24 and 12 pF that open one by one
+as the replica current passes their thresholds (near 0.3, 0.5 and 1.0 mA at tt), so the zero follows the load
+and the output settles within 2 mV 10 to 14 us after a step from 0.1 mA to 2, 5 or 20 mA.
 
 At start-up a controller holds the pass device off, ties both amplifier inputs to VREF and runs a
 successive-approximation search on a 6-bit current trim DAC in the amplifier's folding nodes. A StrongARM
@@ -215,19 +215,29 @@ were checked to make thermal noise in the same run. Run: f3e96f1, noise, tt.
 
 Once READY is asserted the loop regulates with the trim code fixed. The output pole is dominant at light load.
 The Rz-Cz network puts the amplifier's pole low and its zero below the crossing, so the amplifier output is
-resistive through the crossing, which moves from about 5 kHz at 50 uA to 0.3 to 0.8 MHz at 20 mA (section 4.2).
-Cz is a 4 pF part Cs that stays on the plate and a 76 pF part Cb that a pfet switch removes under heavy load. A
-cascoded current comparator sets a share of the replica current (Iload/2500) against 1.5 uA while Cb is on and
-1 uA while it is off. Cb therefore goes off at 4.0 to 7.2 mA and on again at 2.3 to 4.4 mA over the corners
-(5.4 and 3.3 mA at tt, cb_switch on the schematic), and the comparator neither hovers nor toggles at a steady
-load. The zero is 1.5 to
-2.3 kHz at light load and 28 to 45 kHz at heavy load over the corners, while gm1 Rz, and with it the crossing,
-stays the same. Both states are stable between the two switch points.
-After a load step EA_OUT must move, and the output keeps an error of about dV_EA/(beta gm1 Rz), 20 mV at tt,
-until Cz has followed. With Cb off that error decays with Rz Cs (4.4 us) instead of 80 us. Cb keeps its charge
-while it is off and brings the plate back toward its light-load level when the load falls. The gate
-pole follows the load through the replica and stays at least five times above the crossing. The divider's
-feedforward capacitor adds a zero near 1.3 MHz.
+resistive through the crossing, which moves from about 5 kHz at 50 uA to 0.3 to 1.1 MHz at 20 mA (section 4.2).
+Cz is a 4 pF part Cs that stays on the plate and three segments of 48, 24 and 12 pF, each joined to the plate
+by a transmission gate while the load is below its threshold. Each segment has its own current comparator,
+which sets a mirror of the replica current (Iload/250, scaled 1, 0.45 and 0.17 times) against a 0.5 uA sink,
+plus 0.125 uA while the segment is on, so each opens at its threshold and closes again about 15 % lower.
+The thresholds and the zero in each state over the corners are listed below (cb_switch and stability on the
+schematic).
+
+| Segments open | Cz    | Zero over the corners | Opens near (tt) |
+|---------------|-------|-----------------------|-----------------|
+| none          | 88 pF | 1.3 to 2.3 kHz        |                 |
+| 1             | 40 pF | 2.9 to 5.1 kHz        | 0.3 mA          |
+| 1 and 2       | 16 pF | 7.2 to 12.8 kHz       | 0.5 mA          |
+| 1, 2 and 3    | 4 pF  | 28 to 50 kHz          | 1.0 mA          |
+
+gm1 Rz, and with it the crossing, is the same in every state. Every segment is open from 1.3 mA at every
+corner, so after a step to 2, 5 or 20 mA the error of about dV_EA/(beta gm1 Rz) that the plate leaves decays
+with Rz Cs (4.4 us). Each segment opens where the crossing lies well above the next zero, and the phase margin
+in the state with more segments open, wherever the load lies in a hysteresis band, is given in section 3
+(row phase_margin_states). An open segment is held by a follower of the plate with long devices, which stays
+within 7 mV of the plate, so a segment closes without a kick however long it was open. The gate pole follows
+the load through the replica and stays at least five times above the crossing. The divider's feedforward
+capacitor adds a zero near 1.3 MHz.
 
 ### 5.2 Start-up and calibration
 
