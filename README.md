@@ -194,14 +194,16 @@ renders doc/core_layout.png. The script holds one device table for each block, c
 places the devices in rows of diffusion islands with a tap strip under each well group. Islands and groups
 stand with their tops level under the channel, so short devices beside a tall one keep short risers. Every
 terminal rises in metal 1 to a metal 2 track in the channel above its row, and nets that leave a row run on
-metal 3 spines. The two Cb plates stand to the right of the spines and the Cs plate above the rows, and the
-three resistor strings (Rz, FLOOR and CEIL) each fill a row of their own. The Cb switch, its comparator and
-inverters take the top row, with the XHC plate right above it, because heavy_cmp swings rail to rail and
-must stay away from EA_OUT, EA_IN, rz_top and bias_n. heavy_cmp takes the top track of that channel, where
-no spine runs over it.
+metal 3 spines. Cs and the seven 12 pF unit plates of the three segments stand in a grid of two rows to the
+right of the spines, with VIN as the rightmost spine, and the three resistor strings (Rz, FLOOR and CEIL)
+each fill a row of their own. The segment comparators, their inverters and the segment switches take the
+top row, with each comparator's XHC plate right above it, because cmp1 to cmp3, on1 to on3 and off1 to off3
+swing rail to rail and must stay away from EA_OUT, EA_IN, rz_top, bias_n and REPP. They take the top tracks
+of that channel, where no spine runs over them.
 
 Every device is drawn in the fingers of its netlist, one unless nf is given, because split fingers fall in
-other model bins. XCU is therefore one 40 um finger, with a tap column beside it for the latch-up distance.
+other model bins. XCU is therefore one 40 um finger, with a tap column beside it for the latch-up distance,
+and XCD stands beside it, so CDRV stays short.
 
 Matching is drawn as follows:
 
@@ -214,9 +216,10 @@ Matching is drawn as follows:
 | XNAD, XNA1 to XNA12  | as XND, standard threshold                                                 |
 | XA1, XA2             | single fingers on a shared source, own well on ATAIL, dummies on either side |
 | XA3, XA4             | as XA1 and XA2, own well on RTAIL shared with the clamp XAC, beside XA1 and XA2 |
-| XRP1, XRP2, XRP3, XAR | side by side, single fingers as in the netlist                            |
+| XRP1, XRP2, XAR, XR1 to XR3 | side by side in the replica group, XR1 next to XRP1, single fingers as in the netlists |
 | XC1, XC2             | single fingers on a shared source, dummies on either side                  |
-| XHX, XNS, XHS        | side by side in 8 um fingers, XHS two of them                              |
+| XNH, XSK1 to XSK3, XHX1 to XHX3 | side by side at 3 um length, the sinks in XNH's 8 um finger, between dummies |
+| XF1, XF2 and XFM1, XFM2 | each pair in single fingers on a shared source, dummies on either side  |
 | trim units, XREF     | 123 upright units under one gate, pairs symmetric about the cell 0 unit, end dummies |
 
 Every dummy has its gate, source and drain on one net, so LVS drops it. The capacitance of EA_OUT, EA_IN and
@@ -224,52 +227,49 @@ the Rz chain's top sets the output pole Rz C, so these nets are kept short. The 
 beside the other devices on EA_OUT rather than beside the mirror, every device on EA_IN stands in one row of
 short islands, and these nets take the lowest track of their channel. signoff/core.toml (kind analog) runs
 the kit's KLayout deck, Magic's DRC, Magic and netgen LVS and a capacitance-only extraction, and holds phase
-margin on the extracted core. signoff/donbia.toml gives the core the same layout, so every bench that
-instantiates `core` simulates the extracted netlist. The buffer_loop, trim, latch_residual and model_mismatch
+margin on the extracted core at every load and, where the load lies in a threshold's hysteresis, in both
+states of the segments. signoff/donbia.toml gives the core the same layout, so every bench that instantiates
+`core` simulates the extracted netlist. The buffer_loop, cb_switch, trim, latch_residual and model_mismatch
 benches instantiate the blocks themselves and stay on the schematic.
 
-The results of `signoff run signoff/core.toml` on commit 5832d4d (SIGNOFF PASS) are listed below, with the
-wiring figures of the extraction.
+The results of `signoff run signoff/core.toml` on commit 333ba48 (DRC, LVS and extraction, then the rows)
+are listed below, with the wiring figures of the extraction.
 
 | Item                                        | Figure                                  |
 |---------------------------------------------|-----------------------------------------|
 | DRC, kit's KLayout deck and Magic            | clean                                   |
-| LVS, Magic and netgen                        | match, 209 devices                      |
-| area (core.area_um2)                         | 97 173 um2                              |
-| wiring capacitance (core.wiring_fF)          | 6129 fF, 3235 fF of it between the Cb plates and 520 fF from cb_foot to VSS |
-| EA_OUT, EA_IN and rz_top wiring              | 7.5 fF, 8.4 fF and 6.8 fF               |
-| GATE wiring                                  | 71.8 fF                                 |
-| RTAIL wiring                                 | 47.3 fF, 25.8 fF of it to VSS           |
-| heavy_cmp wiring                             | 32.5 fF, 27.6 fF of it to VSS, none to EA_OUT, EA_IN, rz_top, bias_n or REPP |
-| phase margin, tt                             | 69.0 deg (20 mA) to 86.6 deg            |
-| phase margin, ss_cold                        | 58.2 deg (5 mA) to 84.8 deg             |
-| phase margin, ss_hot                         | 64.3 deg (20 mA) to 86.0 deg            |
-| phase margin, ff_hot                         | 69.0 deg (50 uA) to 83.5 deg            |
-| compensation zero, 50 uA                     | 1396 Hz (ss_hot) to 2173 Hz (ff_hot)    |
-| compensation zero, 20 mA                     | 24.2 kHz (ss_hot) to 36.8 kHz (ff_hot)  |
+| LVS, Magic and netgen                        | match, 254 devices and 21 ports         |
+| area (core.area_um2)                         | 106 280 um2                             |
+| wiring capacitance (core.wiring_fF)          | 7010 fF, 3571 fF of it from the unit plates to VIN |
+| EA_OUT, EA_IN and rz_top wiring              | 7.4 fF, 8.7 fF and 6.7 fF               |
+| GATE wiring                                  | 73.8 fF                                 |
+| REPP and CDRV wiring                         | 19.0 fF and 13.9 fF                     |
+| cmp1, cmp2 and cmp3 wiring                   | 36.9, 38.6 and 39.0 fF, about 29.5 fF of each to VSS, none to EA_OUT, EA_IN, rz_top, bias_n, REPP or GATE |
+| drive and cz_plate wiring                    | 35.0 fF and 285 fF                      |
+| phase margin, lowest over every load and state | 56.97 deg (ff_hot, 2 mA, three segments open) |
+| phase margin, lowest in a hysteresis band    | 57.32 deg (ss_hot, 800 uA, three segments open) |
+| compensation zero, 50 uA                     | 1266 Hz (ss_hot) to 2225 Hz (ss_cold_low_passives) |
+| compensation zero, 20 mA                     | 26.6 kHz (ss_hot) to 46.7 kHz (ss_cold_low_passives) |
 
-The phase margin of that run at every corner and load is listed below, in degrees.
+The phase margin of that run at every corner and load, with the segments closed wherever both states are
+stable, is listed below, in degrees.
 
-| Corner  | 50 uA | 200 uA | 500 uA | 1 mA | 2 mA | 5 mA | 10 mA | 20 mA |
-|---------|-------|--------|--------|------|------|------|-------|-------|
-| tt      | 69.9  | 82.8   | 85.8   | 86.6 | 86.6 | 85.4 | 75.1  | 69.0  |
-| ss_cold | 73.8  | 84.2   | 84.8   | 81.3 | 75.3 | 58.2 | 59.4  | 62.0  |
-| ss_hot  | 71.9  | 83.4   | 86.0   | 85.7 | 85.0 | 73.9 | 67.0  | 64.3  |
-| ff_hot  | 69.0  | 83.5   | 80.5   | 75.5 | 71.5 | 83.5 | 74.6  | 75.7  |
+| Corner               | 50 uA | 200 uA | 500 uA | 1 mA | 2 mA | 5 mA | 10 mA | 20 mA |
+|----------------------|-------|--------|--------|------|------|------|-------|-------|
+| tt                   | 71.3  | 83.3   | 82.4   | 78.7 | 66.0 | 73.0 | 73.7  | 67.1  |
+| ss_cold              | 74.6  | 84.4   | 78.3   | 68.9 | 67.5 | 58.4 | 58.9  | 61.9  |
+| ss_hot               | 73.4  | 83.9   | 76.0   | 59.5 | 66.4 | 72.6 | 66.2  | 63.2  |
+| ff_hot               | 70.5  | 83.7   | 78.7   | 71.4 | 57.0 | 67.6 | 72.7  | 74.1  |
+| ss_cold_low_passives | 70.2  | 83.3   | 81.7   | 76.2 | 64.8 | 60.2 | 60.2  | 57.8  |
 
-The EA_IN track of the buffer input row spans four well groups, because XA3, XA4 and the clamp XAC stand in
-a well of their own on RTAIL beside the XA1/XA2 pair. Its wiring is 8.4 fF, against 5.0 fF without the
-replica part of the floor assist (core.toml on ccfa9f1).
+With a segment open inside its hysteresis the margin was 58.1 deg at tt and 1 mA (three open) and 57.3 deg at
+ss_hot and 800 uA (three open), against 78.7 and 78.4 deg with that segment closed. At ff_hot and 2 mA the
+schematic gives 60.3 deg against 57.0 deg extracted. Removing one net's wiring at a time showed CDRV, the
+gate of the ceiling pull-up, worth 3 deg there before XCD was moved beside XCU (design failure 48), and every
+other net 0.4 deg or less.
 
-Under heavy load the wiring from cb_foot to VSS, in series with Cb, adds to Cs, so the extracted zero at
-20 mA lies about 16 % below the schematic's (30.3 kHz against 36.2 kHz, stability bench at tt). At ss_hot
-and 20 mA the schematic gave 73.3 deg against 65.6 deg extracted (stability bench on 5953556). The wiring behind that
-difference is spread over EA_OUT, rz_top, the folding nodes and the rails, with no single net dominating.
-
-At the crossings (doc/crossings.md, eight loads, `make crossings` on 6d8fe9c) the extracted core gave at
-least 49.99 deg except at ss_cold_low_passives and 5 mA, where it gave 42.6 deg (section 2, design failure
-38). The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves
-out one via of a trim switch, which LVS must find.
+The planted layout fault (tests/faults/trim_switch_open_via.patch) leaves out one via of a trim switch,
+which LVS must find.
 
 ## 5. Controller
 
