@@ -336,3 +336,94 @@ the power-down mode, which is not built yet, and N4 and N5 the work of section 4
        and only its time constant falls to Rz Cs (4.4 us).
      - As M1: rows load_step_settle, zero_light and zero_heavy at every corner, and stability at every
        load and corner (phase margin 58.2 deg or more on the extracted core).
+
+6. Findings on the load-following zero
+======================================
+
+The regulator with the single switched part of Cz was reviewed by reading and by runs outside CI (Donbia
+design review, section 6). Figures named "extracted" are from signoff/core.toml on 333ba48, and the others
+from ``signoff sim signoff/donbia.toml BENCH --schematic`` on the same circuit.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 32 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the work that carries it
+     - Test or run
+   * - P1
+     - high
+     - ss, 1.5 V, -20 C, low passives, 5 mA: phase margin 42.55 deg on the extracted core, gate pole 3.36
+       times the crossing, zero_light 2452 Hz.
+     - The corner is the fifth corner of the locked limits. The comparator's sinks sat on bias_n and coupled
+       the replica's signal into the folding sinks near the trip point (design failure 41); the segment
+       comparators have their own bias leg. XRP2 copies three fifths of the replica current into GATE and
+       XA1/XA2 are 12 um, so the gate pole rises with the load (design failure 47). Cz is 88 pF under light
+       load.
+     - phase_margin and phase_margin_states at five corners: 56.97 deg or more extracted (ff_hot, 2 mA),
+       57.05 deg or more on the schematic; gate_pole_ratio 6.43 or more (that corner, 10 mA);
+       zero_light 2225 Hz extracted and 2342 Hz on the schematic at that corner.
+   * - P2
+     - medium
+     - Both circuit faults were caught on transistor rows.
+     - The divider fault is aimed at vout_calibrated_model, the model fed the nominal blocks' parameters,
+       one short run at tt.
+     - [[fault]] divider_lower_unit_missing, row vout_calibrated_model.
+   * - P3
+     - medium
+     - Start-up inrush of 178 mA at tt and 239 mA at ff_hot.
+     - Carried by the power-down work: a soft start at start-up and wake-up, held to 60 mA.
+     - Not built yet, no row yet.
+   * - P4
+     - low
+     - buffer_loop found no crossing at ss, 1.95 V, -20 C, 50 uA.
+     - The operating point search ended on a false point; the decks now start it from the running bias
+       with more direct iterations, and stop when VOUT is more than 50 mV off (design failure 45).
+     - make crossings, buffer_loop and stability at ss_cold_1v95, every load.
+   * - P5
+     - low
+     - After a long hold at 20 mA the release overshoots and the open Cb's foot drifts.
+     - The segments are held by a follower of the plate while open, so nothing drifts; the release still
+       takes the light-load zero once the segments close (13.3, 12.6 and 1.3 mV at 10, 50 and 200 us at
+       tt). Not a fault of any row.
+     - load_step prints the release at 10, 50 and 200 us; cb_switch after 10 ms at 20 mA.
+
+7. Findings on the switched compensation
+========================================
+
+The switched Cb, its comparator and the buffer's floor assist were reviewed by reading, with runs outside CI
+(Donbia design review, section 7). Q4 and Q5 are carried by the work on the model at every corner and sample,
+and Q6 by the current limit of the power-down work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 28 32 27
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or the work that carries it
+     - Test or run
+   * - Q1
+     - high
+     - tt, 0.1 to 3.5 mA: within 2 mV only 150 us after the step, because the step ends below the switch's
+       off point.
+     - Cz is Cs and three segments of 48, 24 and 12 pF, opened near 0.3, 0.5 and 1.0 mA at tt and all open
+       from 1.3 mA at every corner (design failure 42).
+     - Rows load_step_settle, load_step_settle_2ma and load_step_settle_5ma at five corners, read against
+       plateaus that drift 0.04 mV per 10 us or less (row load_step_plateau).
+   * - Q2
+     - medium
+     - fs, 85 C, 1.95 V, 10 ms at 20 mA: Cb closed, opened and closed again, and VOUT rose 6.9 mV.
+     - An open segment is held by a follower of the plate with long devices, within 7 mV of the plate
+       (design failure 43).
+     - cb_switch with 20 mA held for 10 ms: row cb_switch_edges_long_hold at ff_hot, and at fs, 85 C,
+       1.95 V in make crossings; each closing moves VOUT by 0.25 mV or less.
+   * - Q3
+     - low
+     - The plate copy before READY misses by 50 mV at sf, 1.5 V, -20 C: startup_drift 0.297 mV per 10 us.
+     - The copy holds the plate until READY; at 1 mA two or three segments are open, so its miss decays with
+       4 to 17 us. A follower of EA_OUT on the plate before READY was tried and dropped (design failure 46).
+     - startup_drift at five corners and at sf_cold_1v5 in make crossings.

@@ -35,9 +35,9 @@ The blocks are listed below, one subcircuit a file.
 | Block      | File                 | Contents                                                                 |
 |------------|----------------------|--------------------------------------------------------------------------|
 | bias       | blocks/bias.sp       | beta multiplier, start-up, current outputs, power-on detector (BIAS_OK)   |
-| error_amp  | blocks/error_amp.sp  | lvt folded cascode, CAL input switch, EQ switch, Rz-Cz compensation with a load-switched part of Cz |
+| error_amp  | blocks/error_amp.sp  | lvt folded cascode, CAL input switch, EQ switch, Rz-Cz compensation with Cz in a fixed part and three segments opened by the load, their comparators and follower |
 | trim_dac   | blocks/trim_dac.sp   | six binary cells steering a unit of IB/60 between the folding nodes      |
-| bia_buffer | blocks/bia_buffer.sp | follower with K = 8 shunt, floor assist with K = 24 shunt, ceiling pull-up, 1/250 pass replica, HOLD pull-up |
+| bia_buffer | blocks/bia_buffer.sp | follower with K = 8 shunt, floor assist with K = 24 shunt, ceiling pull-up, 1/250 pass replica mirrored into GATE at three fifths, HOLD pull-up |
 | pass       | blocks/pass.sp       | pfet_01v8_lvt, 1900 um at L 0.5 um                                        |
 | divider    | blocks/divider.sp    | res_high_po 120 kOhm legs, 1 pF Cff                                       |
 | latch      | blocks/latch.sp      | StrongARM comparator with NAND output latch                              |
