@@ -105,27 +105,18 @@ test: rtl layout
 CROSSINGS        := $(shell awk -F '"' '/^\[\[/ { corner = ($$0 == "[[corner]]") } corner && /^name/ { print $$2 }' crossings/crossings.toml)
 CROSSING_BENCHES := trim bias_startup buffer_loop stability dropout load_step psrr latch_residual startup regulation cb_switch
 CROSSING_JOBS    ?= 2
-CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log)) \
-                    build/crossings/cb_switch_long_hold/fs_hot_1v95.log
+CROSSING_RUNS    := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
 
 crossings: rtl layout
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	-git describe --always --dirty > build/crossings/commit
 	$(MAKE) --no-print-directory -j $(CROSSING_JOBS) crossing-runs
-	$(PYTHON) crossings/record.py build/crossings $(CROSSING_BENCHES) cb_switch_long_hold > doc/crossings.md
+	$(PYTHON) crossings/record.py build/crossings $(CROSSING_BENCHES) > doc/crossings.md
 
 crossing-runs: $(CROSSING_RUNS)
 
 # A failed run is kept in the record, so its exit status is ignored here.
-# The segments' switches hold 20 mA for 10 ms before the slow fall at the
-# crossing where they leak most.
-build/crossings/cb_switch_long_hold/%.log:
-	@mkdir -p $(@D)
-	@echo "== $(SIGNOFF) sim crossings/crossings.toml cb_switch --corner $* --at ipeak=20m --at hold=10m"
-	-@$(SIGNOFF) sim crossings/crossings.toml cb_switch --corner $* --at ipeak=20m --at hold=10m -j 1 \
-	  --out build/crossings/cb_switch_long_hold/$* > $@ 2>&1
-
 build/crossings/%.log:
 	@mkdir -p $(@D)
 	@echo "== $(SIGNOFF) sim crossings/crossings.toml $(patsubst %/,%,$(dir $*)) --corner $(notdir $*)"

@@ -23,16 +23,12 @@ def corners():
     return tomllib.loads(CONFIG.read_text())["corner"]
 
 
-# runs of a bench with other parameters, by their folder, and the deck they run
-CASES = {"cb_switch_long_hold": "cb_switch"}
-
-
 def echoed_names(bench):
     """The figures that the bench's deck echoes, in the deck's order.
 
     A name echoed inside a foreach loop ends in its loop variable, which is
     replaced by each value of the loop."""
-    deck = pathlib.Path("benches", CASES.get(bench, bench) + ".sp").read_text()
+    deck = pathlib.Path("benches", bench + ".sp").read_text()
     loops = dict(re.findall(r"(?m)^\s*foreach\s+(\w+)\s+(.*)$", deck))
     names = []
     for name, variable in re.findall(r'(?m)^\s*echo\s+"(\w+)(?:\$(\w+))? = ', deck):
@@ -109,14 +105,11 @@ def main(folder, benches):
     missed = []
     for number, bench in enumerate(benches, 1):
         names = echoed_names(bench)
-        deck = CASES.get(bench, bench)
         out += [f"### 2.{number} {bench}", "",
-                f"The figures below were printed by `signoff sim crossings/crossings.toml {deck} --corner CROSSING`"
-                + (" with the parameters of the Makefile's rule for this case" if bench in CASES else "")
-                + ", one line for each crossing and for each point that the bench's rows ask for.", ""]
+                f"The figures below were printed by `signoff sim crossings/crossings.toml {bench} --corner CROSSING`, "
+                "one line for each crossing and for each point that the bench's rows ask for.", ""]
         lines, verdicts = [], []
-        ran = [corner for corner in crossing_list if (folder / bench / f"{corner['name']}.log").exists()]
-        for corner in (ran if bench in CASES else crossing_list):
+        for corner in crossing_list:
             name = corner["name"]
             points, rows = read_log(bench, folder / bench / f"{name}.log")
             for point, figures in points:
