@@ -130,7 +130,7 @@ def fit_pass(source_gate, source_drain, current, thermal):
 
 
 # ============================================================================
-# Follower of EA_OUT
+# Segment follower
 # ============================================================================
 # The follower gives I_lim tanh(gm x / I_lim) at an error x. A big step is
 # timed between two errors, which takes the integral of C dx over that
@@ -290,18 +290,20 @@ def main():
     points("segment_charge", charge)
     points("segment_trip", trip)
 
-    # follower of EA_OUT, stepped with every segment open
-    if min(figure(segments, f"follower_open_{k + 1}") for k in range(SEGMENTS)) < half:
+    # follower of the plate, stepped with every segment open, and its level
+    # against the plate
+    follower = read_figures(f"{run_dir}/follower.log")
+    if min(figure(follower, f"follower_open_{k + 1}") for k in range(SEGMENTS)) < half:
         raise FitError("a segment closed during the follower's steps")
     driven = sum(segment_capacitance)
-    transconductance = driven / figure(segments, "follower_time")
+    transconductance = driven / figure(follower, "follower_time")
     put("drive_transconductance", transconductance)
-    put("drive_source_limit", slew_limit(driven, transconductance, figure(segments, "follower_source_time"), 0.3, 0.1))
-    put("drive_sink_limit", slew_limit(driven, transconductance, figure(segments, "follower_sink_time"), 0.5, 0.2))
-    level, offset = read_table(f"{run_dir}/follower_offset.txt", (0, 1))
-    table("drive_offset", level, offset)
+    put("drive_source_limit", slew_limit(driven, transconductance, figure(follower, "follower_source_time"), 0.3, 0.1))
+    put("drive_sink_limit", slew_limit(driven, transconductance, figure(follower, "follower_sink_time"), 0.3, 0.1))
+    plate, offset = read_table(f"{run_dir}/follower_offset.txt", (1, 3))
+    table("drive_offset", plate, offset)
 
-    # plate hold during CAL, against the plate and the segments closed then
+    # plate hold until READY, against the plate and the segments closed then
     held = on_capacitance[SEGMENTS] + sum(capacitance for k, capacitance in enumerate(segment_capacitance)
                                           if figure(amp, f"hold_off_{k + 1}") < half)
     put("plate_hold_resistance", figure(amp, "plate_hold_time") / held)

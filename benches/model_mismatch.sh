@@ -32,10 +32,6 @@ fail() {
 Rhold      vin              hold      1k
 Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 
-* trim_servo.inc still calls the replica gate heavy, so the buffer's REPP
-* is joined to it to keep the segment mirrors off a floating gate.
-Vrepp      repp             heavy     0
-
 * divider at its regulated output
 Vdivider   divider_out      0         1.2
 Xdiv       divider_out divider_fb 0 divider

@@ -71,10 +71,6 @@ else
 Rhold      vin              hold      1k
 Xbuf       vin 0 ea_out gate hold ib_buf repp bia_buffer
 
-* trim_servo.inc still calls the replica gate heavy, so the buffer's REPP
-* is joined to it to keep the segment mirrors off a floating gate.
-Vrepp      repp             heavy     0
-
 .control
 dc Vcode 0 63 1
 let offset_code = v(fb) - v(vref)
@@ -109,7 +105,7 @@ Vcal       cal_source       0         DC 0 PWL(0 0)
 Rcal       cal_source       cal       1k
 Veq        eq_source        0         0
 Req        eq_source        eq        1k
-Vready     ready_source     0         {vin_fit}
+Vready     ready_source     0         DC {vin_fit} PWL(0 {vin_fit})
 Rready     ready_source     ready     1k
 Rt0        0                t0        1k
 Rt1        0                t1        1k
@@ -238,10 +234,6 @@ alter Vdiff dc = $high
 dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
 wrdata range_high.txt current
-
-* level of the EA_OUT follower, which no input or segment moves
-let offset = v(xamp.drive) - v(ea_out)
-wrdata follower_offset.txt offset
 alter Vdiff dc = $low
 dc Vea 0.02 @VIN@ 0.02
 let current = -i(Vea)
@@ -278,12 +270,13 @@ echo "fb_admittance_10meg_im = $&y_im"
 alter Vdiff acmag = 0
 alter Vea acmag = 1
 
-* plate hold during CAL
-* The copy's level is read with CAL high, where it alone holds the plate.
-* Its sink is off out of CAL, so cz_hold rests near VIN and kicks the plate
-* up when CAL joins them. The plate starts at EA_OUT 30 mV above the level,
-* with CAL low and READY high, and the copy's resistance is read from the
-* tail of its return, between 6 and 2.2 mV above the level, against the
+* plate hold until READY
+* The copy's level is read with READY low and CAL high, where it alone
+* holds the plate. Its sink is off once READY is high, so cz_hold rests near
+* VIN and kicks the plate up when READY falls. The plate starts at EA_OUT
+* 30 mV above the level, with CAL low and READY high, and at 1 us CAL rises
+* and READY falls. The copy's resistance is read from the tail of the
+* plate's return, between 6 and 2.2 mV above the level, against the
 * capacitance of the plate and of the segments closed at that load.
 alter Vready dc = 0
 alter Vcal dc = @VIN@
@@ -298,6 +291,7 @@ alter Vcal dc = 0
 alter Vea dc = $start
 alter @Vea[pwl] = [ 0 $start ]
 alter @Vcal[pwl] = [ 0 0 1u 0 1.01u @VIN@ ]
+alter @Vready[pwl] = [ 0 @VIN@ 1u @VIN@ 1.01u 0 ]
 tran 2n 20u 0 10n
 meas tran hold_off_1 find v(xamp.off1) at=0.99u
 meas tran hold_off_2 find v(xamp.off2) at=0.99u
@@ -312,6 +306,7 @@ echo "hold_off_1 = $&hold_off_1"
 echo "hold_off_2 = $&hold_off_2"
 echo "hold_off_3 = $&hold_off_3"
 alter @Vcal[pwl] = [ 0 0 ]
+alter @Vready[pwl] = [ 0 @VIN@ ]
 alter Vea dc = $threshold
 alter @Vea[pwl] = [ 0 $threshold ]
 
@@ -358,8 +353,8 @@ start amp
 # either way, and the fit takes that lag off the ramp's points with the
 # slope of the pass current printed at each of them. The network's
 # admittance at 3 kHz is taken with and without it at four loads, one in
-# each state, between the switch points. Simulated time 100 us, 6 ms, 55 us,
-# 45 us and 265 us.
+# each state, between the switch points. Simulated time 100 us, 6 ms and
+# 55 us.
 segment_state() {
   cat <<DECK
 
@@ -503,44 +498,79 @@ echo "close_delay_1 = $&close_delay_1"
 echo "close_delay_2 = $&close_delay_2"
 echo "close_delay_3 = $&close_delay_3"
 
-* follower of EA_OUT onto the open segments
-* From the state 3 load, where every segment is open, EA_OUT steps 4 mV
-* down for the follower's time constant.
+.endc
+.end
+DECK
+} | fill > "$dir/amp_segments.sp"
+start amp_segments
+
+# ============================================================================
+# Segment follower
+# ============================================================================
+# A 0 V source from EA_OUT forces the plate, the follower's input, so a step
+# on it reaches the follower at once, while EA_OUT holds the pass current at
+# 3 mA and every segment open on drive. A DC sweep of the plate gives the
+# follower's level over the plate's range, a 4 mV step its time constant
+# against the three segments, and a step from 200 mV above that load's level
+# to 200 mV below it and back its sink and source limits, timed from 300 to
+# 100 mV off the final level. Down to an input of 1.5 V the steps stay
+# between 0.25 V and VIN - 0.45 V, where the follower's level lies within
+# 10 mV of the plate. Simulated time 100 us, 45 us and 205 us.
+{
+  amp_deck "segment follower" "$(printf '%-11s%-17s%-10s%s' Vplate xamp.cz_plate ea_out 'DC 0 PWL(0 0)')"
+  cat <<'DECK'
+
+* servo off
+alter Vservo dc = 0
+
+* EA_OUT at 3 mA
+let value = $threshold - 0.6
+set deep = $&value
+alter @Vea[pwl] = [ 0 $threshold 100u $deep ]
+tran 0.1u 100u 0 0.5u
+let pass_current = abs(i(Vout))
+meas tran heavy_level find v(ea_out) when pass_current=3m cross=1
+set heavy = $&heavy_level
+echo "follower_load_level = $heavy"
 alter Vea dc = $heavy
-let value = $heavy - 0.004
-set near = $&value
-alter @Vea[pwl] = [ 0 $heavy 5u $heavy 5.01u $near 45u $near ]
+alter @Vea[pwl] = [ 0 $heavy ]
+
+* level over the plate's range, 0.02 V to VIN
+let value = 0.02 - $heavy
+set bottom = $&value
+let value = @VIN@ - $heavy
+set top = $&value
+dc Vplate $bottom $top 0.02
+let offset = v(xamp.drive) - v(xamp.cz_plate)
+wrdata follower_offset.txt v(xamp.cz_plate) offset
+
+* time constant, the plate 4 mV down
+alter Vplate dc = 0
+alter @Vplate[pwl] = [ 0 0 5u 0 5.01u -0.004 45u -0.004 ]
 tran 50n 45u 0 200n
-meas tran drive_heavy find v(xamp.drive) at=4.9u
-meas tran drive_near find v(xamp.drive) at=44.9u
-let target = drive_heavy + 0.632*(drive_near - drive_heavy)
+meas tran drive_start find v(xamp.drive) at=4.9u
+meas tran drive_end find v(xamp.drive) at=44.9u
+let target = drive_start + 0.632*(drive_end - drive_start)
 meas tran near_time when v(xamp.drive)=$&target fall=1 td=5.01u
 let follower_time = near_time - 5.01u
 echo "follower_time = $&follower_time"
 
-* From state 0, EA_OUT steps to 400 mV below state 3, so the segments open
-* at the plate's light-load level and the follower pulls them down, and then
-* to state 3, where it pulls them up. The steps are timed where the pair's
-* tail limits the current, from 500 to 200 mV and from 300 to 100 mV off the
-* final level.
-alter Vea dc = $threshold
-let value = $heavy - 0.404
-set far = $&value
-alter @Vea[pwl] = [ 0 $threshold 5u $threshold 5.01u $far 165u $far 165.01u $heavy 265u $heavy ]
-tran 50n 265u 0 200n
-meas tran follower_open_1 min v(xamp.off1) from=10u
-meas tran follower_open_2 min v(xamp.off2) from=10u
-meas tran follower_open_3 min v(xamp.off3) from=10u
-meas tran drive_far find v(xamp.drive) at=164.9u
-meas tran drive_heavy find v(xamp.drive) at=264.9u
-let target = drive_far + 0.5
+* sink and source limits, the plate 400 mV down and back
+alter @Vplate[pwl] = [ 0 0.2 5u 0.2 5.01u -0.2 105u -0.2 105.01u 0.2 205u 0.2 ]
+tran 50n 205u 0 200n
+meas tran follower_open_1 min v(xamp.off1) from=1u
+meas tran follower_open_2 min v(xamp.off2) from=1u
+meas tran follower_open_3 min v(xamp.off3) from=1u
+meas tran drive_low find v(xamp.drive) at=104.9u
+meas tran drive_high find v(xamp.drive) at=204.9u
+let target = drive_low + 0.3
 meas tran sink_start when v(xamp.drive)=$&target fall=1 td=5.01u
-let target = drive_far + 0.2
+let target = drive_low + 0.1
 meas tran sink_end when v(xamp.drive)=$&target fall=1 td=5.01u
-let target = drive_heavy - 0.3
-meas tran source_start when v(xamp.drive)=$&target rise=1 td=165.01u
-let target = drive_heavy - 0.1
-meas tran source_end when v(xamp.drive)=$&target rise=1 td=165.01u
+let target = drive_high - 0.3
+meas tran source_start when v(xamp.drive)=$&target rise=1 td=105.01u
+let target = drive_high - 0.1
+meas tran source_end when v(xamp.drive)=$&target rise=1 td=105.01u
 let follower_sink_time = sink_end - sink_start
 let follower_source_time = source_end - source_start
 echo "follower_open_1 = $&follower_open_1"
@@ -551,8 +581,8 @@ echo "follower_source_time = $&follower_source_time"
 .endc
 .end
 DECK
-} | fill > "$dir/amp_segments.sp"
-start amp_segments
+} | fill > "$dir/follower.sp"
+start follower
 
 # ============================================================================
 # Buffer and pass gate

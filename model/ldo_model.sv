@@ -300,10 +300,9 @@ module ldo_model #(
 
     real  ea;                     // EA_OUT
     real  plate;                  // Cz plate, Cs and the closed segments
-    real  drive;                  // follower output, the open segments
+    real  drive;                  // follower of the plate, the open segments
     logic segment_open[SEGMENTS]; // segment off the plate, on drive
     real  comparator[SEGMENTS];   // comparator node, 0 closed to 1 open
-    logic joined;                 // follower on the plate, CAL to READY
     real  gate;                   // GATE
     real  fb;                     // FB
     real  cap_voltage;            // output capacitor, behind its ESR
@@ -330,9 +329,14 @@ module ldo_model #(
     // Compensation
     // ========================================================================
     // Cz is Cs plus three segments. Each segment opens above its own pass
-    // current and closes again below a lower one. An open segment sits on
-    // drive, the follower of EA_OUT, and shares its charge with the node
-    // that it joins at each switching.
+    // current and closes again below a lower one. The plate holds Cs and the
+    // closed segments on Rz out of CAL and on the copy until READY,
+    //   C_closed dVp/dt = (V_EA - Vp) / Rz + (V_hold - Vp) / R_hold,
+    // and an open segment sits on drive, the follower of the plate, whose
+    // input takes no current,
+    //   C_open dVd/dt = I_lim tanh(gm (Vp + V_os(Vp) - Vd) / I_lim).
+    // A segment shares its charge with the node that it joins at each
+    // switching.
     //
     // Each comparator node integrates the replica current less its sink,
     // dx/dt = (I_pass - I_sw) / Q between its rails, and switches where x
@@ -357,9 +361,9 @@ module ldo_model #(
         return total;
     endfunction
 
-    // level that the follower settles to at this EA_OUT
+    // level that the follower settles to at this plate
     function automatic real drive_target();
-        return ea + lookup(DRIVE_OFFSET, ea);
+        return plate + lookup(DRIVE_OFFSET, plate);
     endfunction
 
     // follower current I_lim tanh(gm x / I_lim) and its slope at error x
@@ -437,7 +441,6 @@ module ldo_model #(
         end
         plate       = ea;
         drive       = drive_target();
-        joined      = 1'b0;
         cap_voltage = vout;
         threshold   = vin - threshold_drop;
     endtask
@@ -457,7 +460,6 @@ module ldo_model #(
         ea          = 0.0;
         plate       = 0.0;
         drive       = 0.0;
-        joined      = 1'b0;
         pass_now    = 0.0;
         foreach (segment_open[k]) begin
             segment_open[k] = 1'b0;
@@ -503,7 +505,7 @@ module ldo_model #(
 
         network_g   = cal ? 0.0 : 1.0 / zero_resistance;
         equalizer_g = eq ? eq_conductance : 0.0;
-        hold_g      = cal ? 1.0 / plate_hold_resistance : 0.0;
+        hold_g      = ready ? 0.0 : 1.0 / plate_hold_resistance;
 
         // EA_OUT
         node_charge = ea_capacitance * ea + step_s * (amp_current + network_g * plate + equalizer_g * threshold);
@@ -516,35 +518,18 @@ module ldo_model #(
         // segments
         switch_segments();
 
-        // plate and drive
-        if (!cal && !ready) begin
-            // From the end of CAL to READY the follower drives the plate and
-            // every segment as one node.
-            if (!joined) begin
-                plate  = (closed_capacitance() * plate + open_capacitance() * drive)
-                         / (closed_capacitance() + open_capacitance());
-                joined = 1'b1;
-            end
-            capacitance = closed_capacitance() + open_capacitance();
-            drive_follower(drive_target() - plate, follower_current, follower_g);
-            node_charge = capacitance * plate + step_s * (network_g * ea + follower_current + follower_g * plate);
-            plate       = node_charge / (capacitance + step_s * (network_g + follower_g));
-            drive       = plate;
-        end else begin
-            // plate on Rz, and on the copy during CAL
-            joined      = 1'b0;
-            capacitance = closed_capacitance();
-            node_charge = capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
-            plate       = node_charge / (capacitance + step_s * (network_g + hold_g));
+        // plate on Rz, and on the copy until READY
+        capacitance = closed_capacitance();
+        node_charge = capacitance * plate + step_s * (network_g * ea + hold_g * hold_level);
+        plate       = node_charge / (capacitance + step_s * (network_g + hold_g));
 
-            // open segments on the follower
-            capacitance = open_capacitance();
-            if (capacitance > 0.0) begin
-                drive_follower(drive_target() - drive, follower_current, follower_g);
-                drive = drive + step_s * follower_current / (capacitance + step_s * follower_g);
-            end else begin
-                drive = drive_target();
-            end
+        // open segments on the follower
+        capacitance = open_capacitance();
+        if (capacitance > 0.0) begin
+            drive_follower(drive_target() - drive, follower_current, follower_g);
+            drive = drive + step_s * follower_current / (capacitance + step_s * follower_g);
+        end else begin
+            drive = drive_target();
         end
 
         // buffer
