@@ -15,10 +15,10 @@ Vjoin ea_in ea_out 0
 Iload vout  0     20m
 
 .control
-* Most DC points here need gmin stepping, so a sweep in 10 mV steps finds
-* the fall and one in 2 mV steps, from 1.95 V on the same grid, reads it
-* over 40 mV about it.
-dc vsrc 1.95 1.2 -10m
+* Most DC points here need gmin stepping, so a sweep in 20 mV steps from
+* 1.8 V finds the fall and one in 2 mV steps, on the grid from 1.95 V, reads
+* it over 40 mV about it.
+dc vsrc 1.8 1.2 -20m
 meas dc vout_18 find v(vout) at=1.8
 let limit = vout_18 - 0.012
 meas dc src_coarse when v(vout)=$&limit fall=1

@@ -347,13 +347,13 @@ start amp
 # from REPP opens each segment. A fast ramp of EA_OUT finds the levels for
 # 0.12 and 3 mA, because the buffer's offset moves them by tens of
 # millivolts between samples, and EA_OUT then falls slowly between them and
-# rises back, each way in 3 ms. A comparator node integrates the replica
+# rises back, each way in 1 ms. A comparator node integrates the replica
 # current less its sink, so each switch point reads late by a few percent on
 # the slow ramp. Two load steps give each node's charge to its trip point
 # either way, and the fit takes that lag off the ramp's points with the
 # slope of the pass current printed at each of them. The network's
 # admittance at 3 kHz is taken with and without it at four loads, one in
-# each state, between the switch points. Simulated time 100 us, 6 ms and
+# each state, between the switch points. Simulated time 100 us, 2 ms and
 # 55 us.
 segment_state() {
   cat <<DECK
@@ -409,8 +409,8 @@ set heavy = $&heavy_level
 * switch points, pass current where each segment opens and closes again
 * A DC sweep would lose the hysteresis wherever a point falls back to
 * source stepping.
-alter @Vea[pwl] = [ 0 $light 20u $light 3020u $heavy 3040u $heavy 6040u $light ]
-tran 1u 6040u 0 1u
+alter @Vea[pwl] = [ 0 $light 20u $light 1020u $heavy 1040u $heavy 2040u $light ]
+tran 1u 2040u 0 1u
 let pass_current = abs(i(Vout))
 let pass_slope = abs(deriv(pass_current))
 meas tran open_time_1 when v(xamp.off1)=@HALF@ rise=1

@@ -5,21 +5,21 @@
 * 55 mV/ms. Each plateau is read over its last 20 us, with the drift across
 * that window printed for the worst level. The first plateau ends at 340 us,
 * because the plate waits at its 1 mA level and the loop is slowest at 50 uA.
-* Cb stays switched in until the load passes its off point (4.0 to 7.2 mA over
-* the corners), so the plateaus at 200 uA, 1 mA and 5 mA last 140 us, 180 us
-* and 180 us, and the one at 10 mA, with Cb off, 50 us.
-* Simulated time 890 us a run, one run a corner.
+* At 200 uA every segment of Cz is still on the plate, so that plateau lasts
+* 140 us. From 1 mA two or three segments are open and the zero's time
+* constant is 17 us or less, so the plateaus at 1, 5 and 10 mA last 60, 50 and
+* 50 us. Simulated time 640 us a run, one run a corner.
 
 .include benches/ldo_bench.inc
 Rload vout  0     24k
 Istep vout  0     PWL(0 0 340u 0 340.1u 150u 480u 150u 480.1u 950u
-+                   660u 950u 660.1u 4.95m 840u 4.95m 840.1u 9.95m)
++                   540u 950u 540.1u 4.95m 590u 4.95m 590.1u 9.95m)
 
 .control
-tran 10n 890u 0 50n
+tran 10n 640u 0 50n
 let worst = 0
 let drift = 0
-foreach end 340e-6 480e-6 660e-6 840e-6 890e-6
+foreach end 340e-6 480e-6 540e-6 590e-6 640e-6
   let from = $end - 20e-6
   let early_end = $end - 15e-6
   let late_from = $end - 5e-6
@@ -38,10 +38,10 @@ end
 let vout_error_mv = 1000*worst
 let drift_mv_per_10us = 1000*drift*10/15
 meas tran level_50u avg v(vout) from=320u to=340u
-meas tran level_10m avg v(vout) from=870u to=890u
-meas tran gate_10m find v(xldo.gate) at=759u
-meas tran ea_10m find v(xldo.ea_out) at=759u
-meas tran th_10m find v(xldo.threshold) at=759u
+meas tran level_10m avg v(vout) from=620u to=640u
+meas tran gate_10m find v(xldo.gate) at=639u
+meas tran ea_10m find v(xldo.ea_out) at=639u
+meas tran th_10m find v(xldo.threshold) at=639u
 let code_vec = (v(t0) gt 0.75) + 2*(v(t1) gt 0.75) + 4*(v(t2) gt 0.75) + 8*(v(t3) gt 0.75) + 16*(v(t4) gt 0.75) + 32*(v(t5) gt 0.75)
 let code = code_vec[length(code_vec) - 1]
 echo "vout_error_mv = $&vout_error_mv"

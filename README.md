@@ -363,7 +363,7 @@ The model's equations are summarized below. The tables named in them are read fr
 |-------------------|-----------------------------------------------------------------------------------------|
 | error amplifier   | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim) with v_d = FB - VREF - (offset_v - shift(code)). The residue r is the input that holds EA_OUT at each level, zero at THRESHOLD = VIN - drop and read at the same distance from THRESHOLD at any input, and I_lim is the source or sink limit at that level of EA_OUT |
 | switches          | CAL ties the input to VREF and opens Rz-Cz; EQ joins EA_OUT to THRESHOLD through its measured conductance |
-| compensation      | Rz in series with Cz to VIN, Cz = Cs + Cb until the pass current rises above one switch point and Cs until it falls below the other, Cb keeping its charge while off; until READY the plate is held at VIN - hold drop through the hold resistance |
+| compensation      | Rz in series with Cz to VIN, Cz = Cs plus the segments on the plate. Each segment has a comparator that integrates the pass current against its switch point, opens once it trips and closes again below its lower point; an open segment follows the plate through the follower, I = I_lim tanh(gm (f(plate) - drive) / I_lim), and shares its charge with the plate when it closes. Until READY the plate is held at VIN - hold drop through the hold resistance |
 | buffer            | i = I_up (1 - exp((GATE - g(EA_OUT)) / V_f)), I_up = I_fixed + I_pass / N, limited to the pull-down current at that GATE; GATE capacitance interpolated between four loads; HOLD opens the follower and adds a conductance to VIN |
 | pass device       | I = I_s (F(x_f)^2 - F(x_r)^2)(1 + lambda V_SD) / (1 + theta V_ov), F(x) = ln(1 + e^(x/2)), x_f = (V_SG - V_T + eta V_SD) / (n U_T), x_r = x_f - V_SD / (k U_T) |
 | output            | C dV_C/dt = I_pass - I_load - (VOUT - FB)/R1, VOUT = V_C + ESR C dV_C/dt                |
@@ -378,7 +378,7 @@ model_step and model_mismatch share one model.
 | Deck     | Blocks                                     | Parameters                                                   |
 |----------|--------------------------------------------|--------------------------------------------------------------|
 | trim     | bias, error_amp, trim_dac, bia_buffer      | offset and the shift of each of the 64 codes, EA_OUT at THRESHOLD |
-| amp      | bias, error_amp, trim_dac, bia_buffer, pass, latch | THRESHOLD, residue over EA_OUT, gm, source and sink limits over EA_OUT, EA_OUT and FB capacitance, Rz, Cz, plate hold, EQ conductance (six decks on one circuit, see below) |
+| amp      | bias, error_amp, trim_dac, bia_buffer, pass, latch | THRESHOLD, residue over EA_OUT, gm, source and sink limits over EA_OUT, EA_OUT and FB capacitance, Rz, Cs and each segment, the segments' switch points and comparator delays, the follower's level, gm and limits, plate hold, EQ conductance (decks on one circuit, see below) |
 | buffer   | bias, bia_buffer, pass                     | GATE against EA_OUT, conductance and pole at GATE at 50 uA, 1, 5 and 20 mA |
 | drive    | bias, bia_buffer, pass                     | pull-up with the follower off, pull-down, HOLD conductance    |
 | pass     | pass                                       | drain current over V_SG and V_SD, fitted                      |
@@ -386,9 +386,12 @@ model_step and model_mismatch share one model.
 | bias     | bias                                       | BIAS_OK rising and falling input thresholds                   |
 | latch    | latch                                      | latch offset from a ramp either way across THRESHOLD          |
 
-The amplifier's figures come from six decks that share one circuit and its balance at THRESHOLD: amp
-(THRESHOLD, capacitances, Rz-Cz, plate hold, EQ), amp_transfer (gm), amp_range (source and sink limits)
-and residue_1 to residue_3, which split the residue's 25 mV points between them. Decks that do not depend
+The amplifier's figures come from decks that share one circuit and its balance at THRESHOLD: amp
+(THRESHOLD, capacitances, Rz-Cz, plate hold, EQ), amp_transfer (gm), amp_range (source and sink limits),
+amp_segments (the segments' capacitances, switch points and comparator delays), the follower deck, which
+forces the plate, and residue_1 to residue_3, which split the residue's 25 mV points between them. The
+residue, transfer and range decks hold REPP at VIN, so every segment stays on the plate and no comparator
+sits near its bistable point during their DC sweeps. Decks that do not depend
 on each other run at once, one ngspice thread each, while fewer simulators than cores run on the machine
 (benches/jobs.sh), as in a fault's run; in a whole sign-off run they go one after another. Only the latch
 deck waits, for THRESHOLD.
@@ -403,34 +406,21 @@ worst error from 50 uA to 10 mA, and again at code 100000 with no calibration. `
 CI, writes doc/model_records.md with the error over input and load and the calibration over injected
 offsets.
 
-The figures of these benches at tt, from the sign-off run of section 2 (879c0f6), are listed below.
+The figures of these benches at tt, from the sign-off run of section 2, are listed below.
 
-| Figure                                     | Transistors | Model     | Limit                      |
-|--------------------------------------------|-------------|-----------|----------------------------|
-| load step peak deviation                   | 21.55 mV    | 19.18 mV  | model within 15 % (11.0 %) |
-| settling to 2 mV of the 20 mA level        | 13.39 us    | 11.16 us  |                            |
-| output 10 us after the release             | +10.83 mV   | +8.30 mV  |                            |
-| output 50 us after the release             | +6.63 mV    | +4.10 mV  |                            |
-| output 200 us after the release            | -3.10 mV    | -1.36 mV  |                            |
-| within 15 mV after calibration, 20 samples |             | 20 of 20  | mean at least 0.95         |
-| worst calibrated error, 20 samples         |             | 1.30 mV   | 15 mV                      |
-| codes found, 20 samples                    |             | 27 to 37  |                            |
-| untrimmed error at code 100000, 3 sigma    |             | 8.10 mV   | 15 mV (stretch)            |
-
-The model switches Cb at once when its pass current crosses a switch point, while the comparator takes
-about a microsecond to cross, and the model's parameters come from the schematic blocks while model_step's
-transistors use the extracted core, whose Cb foot adds to Cs. Both make the model's dip smaller than the
-transistors'.
+@@MODEL_TABLE@@
 
 ## 7. Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, whose first lines say that it is a
-deliberate test bug. The three faults and the rows that catch them in the run of section 2 are listed below.
+deliberate test bug. The four faults and the checks that catch them in the run of section 2 are listed below.
+The divider fault moves a figure of the model: its divider ratio comes from the divider's DC deck, so the
+model fed the nominal blocks leaves the output about 86 mV high after calibration.
 
 | Patch                                          | Bug                                                        | Caught by                |
 |------------------------------------------------|------------------------------------------------------------|--------------------------|
 | tests/faults/trim_cell4_extra_unit.patch       | cell 4 of the trim DAC has a seventeenth unit              | trim_step                |
-| tests/faults/divider_lower_unit_missing.patch  | the lower leg of the divider is one unit short             | function_tt              |
+| tests/faults/divider_lower_unit_missing.patch  | the lower leg of the divider is one unit short             | vout_calibrated_model    |
 | tests/faults/ctrl_index_stepped_early.patch    | the search stores each decision at the next lower bit      | logic_bench              |
 | tests/faults/trim_switch_open_via.patch        | one via of a trim switch is left out of the core's layout  | core LVS                 |
 
