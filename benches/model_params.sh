@@ -540,7 +540,7 @@ let value = 0.02 - $heavy
 set bottom = $&value
 let value = @VIN@ - $heavy
 set top = $&value
-dc Vplate $bottom $top 0.02
+dc Vplate $bottom $top 0.05
 let offset = v(xamp.drive) - v(xamp.cz_plate)
 wrdata follower_offset.txt v(xamp.cz_plate) offset
 

@@ -373,8 +373,9 @@ model_mismatch, which reads settled levels only), short against the gate pole of
 |-----------------|------------------------------------------------------------------------------------------------------|
 | amplifier       | i = I_lim tanh(gm (v_d - r(EA_OUT)) / I_lim), v_d = FB - VREF - (V_os - shift(code))                   |
 | EA_OUT          | C_ea dEA_OUT/dt = i + (plate - EA_OUT)/Rz + G_eq (THRESHOLD - EA_OUT)                                 |
-| Cz plate        | Cz dplate/dt = (EA_OUT - plate)/Rz + (V_hold - plate)/R_hold until READY, Cz = Cs + Cb until the pass current rises above I_on, Cs until it falls below I_off |
-| Cb              | keeps its charge while off, and shares it with the plate when it closes                                 |
+| Cz plate        | (Cs + C_closed) dplate/dt = (EA_OUT - plate)/Rz + (V_hold - plate)/R_hold until READY, C_closed the segments on the plate |
+| segment k       | C_cmp,k dv_k/dt = I_pass - I_k (v_k clamped to its rails), open once v_k trips, I_k = I_open,k while closed and I_close,k while open |
+| drive           | C_open ddrive/dt = I_lim tanh(gm (f(plate) - drive)/I_lim), C_open the open segments; a closing segment shares its charge with the plate |
 | buffer          | C_g(GATE) dGATE/dt = I_up (1 - exp((GATE - g(EA_OUT))/V_f)), I_up = I_fixed + I_pass/N, down to -I_down(GATE) |
 | pass device     | I_pass = I_s (q_f^2 - q_r^2)(1 + lambda V_SD)/(1 + 2 theta n U_T q_f), q = ln(1 + exp(x/2))            |
 | pass arguments  | x_f = (V_SG - V_T + eta V_SD)/(n U_T), x_r = x_f - V_SD/(k U_T)                                       |
@@ -472,15 +473,15 @@ whole trim span a quarter step apart. Its results are in the Donbia model record
 ![Core layout](core_layout.png)
 
 The core (error amplifier, trim DAC and buffer with the Rz-Cz network) is drawn as one cell by a klayout.db
-script. Its figures from `signoff run signoff/core.toml` on commit 5832d4d (SIGNOFF PASS) are listed below.
+script. Its figures from `signoff run signoff/core.toml` on commit 333ba48 are listed below.
 
 | Item                            | Figure                                |
 |---------------------------------|---------------------------------------|
-| area                            | 97 173 um2                            |
-| devices (LVS, Magic and netgen) | 209, match                            |
+| area                            | 106 280 um2                           |
+| devices (LVS, Magic and netgen) | 254, match                            |
 | DRC, kit's KLayout deck, Magic  | clean                                 |
-| wiring capacitance              | 6129 fF                               |
-| phase margin, extracted core    | 58.2 deg (ss_cold, 5 mA) to 86.6 deg  |
+| wiring capacitance              | 7010 fF, 3571 fF of it from the unit plates to VIN |
+| phase margin, extracted core    | 56.97 deg (ff_hot, 2 mA) to 84.4 deg, every state of the segments included |
 
 ### 8.2 Controller
 
@@ -493,22 +494,21 @@ cells and 48 tap cells.
 
 ## 9. Not met
 
-Every row of the specification met its limit in the run of section 3. One project row is open and stays in
-signoff/pending: follower_share_1v5, the follower's share of the diode current at 1.5 V and 20 mA, is 0.632 at
-ff_hot but 0.081 at tt, 0.036 at ss_hot and 0.0004 at ss_cold, because the GATE that the pass device needs lies
-below the EA_OUT floor plus the follower's VSG there (Donbia design failures record, item 33). The floor
-assist with its replica tail carries the gate at those corners, and the gate pole stays at 5.34 times the
-crossing or more. The behaviours below lie outside the specified corners or are not judged by a row, and are
-given for the user.
+Every row of the specification met its limit in the run of section 3. One project row stays open in
+signoff/pending and is recorded as out of reach with three attempts: follower_share_1v5, the follower's share
+of the diode current at 1.5 V and 20 mA, is 0.646 at ff_hot but 0.090 at tt, 0.042 at ss_hot, 0.0004 at ss_cold and 0.0002 at ss_cold_low_passives, because the GATE that the pass device needs lies below the
+EA_OUT floor plus the follower's VSG there (Donbia design failures record, item 33). The floor assist with
+its replica tail carries the gate at those corners, and the gate pole stays at 6.4 times the crossing or
+more. The behaviours below lie outside the specified corners or are not judged by a row, and are given for
+the user.
 
 | Item                      | Behaviour                                                                                                  |
 |---------------------------|------------------------------------------------------------------------------------------------------------|
-| ss_cold with low passives | phase margin 42.6 deg at 5 mA on the extracted core, gate pole 3.36 times the crossing (Donbia crossings record, design failure 38) |
-| follower share at 20 mA   | below 0.5 at the 1.5 V cold crossings, where the floor assist carries the gate |
-| settling at sf_cold and fs_hot | the start-up and regulation decks end before the output has settled at the sf_cold_1v5 and fs_hot_1v95 crossings (drift 0.297 and 0.372 mV per 10 us) |
-| Cb switch band            | between its two switch points (2.3 to 4.4 mA on and 4.0 to 7.2 mA off over the corners) the state depends on the load's history; both states are stable |
+| follower share at 20 mA   | below 0.5 at the 1.5 V cold crossings, where the floor assist carries the gate (Donbia crossings record) |
+| segment hysteresis        | inside a segment's hysteresis band (about 15 % of its threshold) the state depends on the load's history; both states are stable and their margins are held by phase_margin_states |
+| release after a step      | after a release from 20 mA the segments close onto the plate's level, so the last of the plate's travel takes the light-load zero: 13.8, 13.8 and 1.4 mV above the final value 10, 50 and 200 us after the release at tt (load_step, extracted core) |
 | no load at ff_hot         | input current about 60 uA and VOUT above 1.2 V, because the pass device leaks more than the divider draws; the lightest specified load is 50 uA |
 | model off its fitting input | every table but the residue is taken at one input, so the model is compared with the transistors at that input only (model_step at the corner's input, model_mismatch at 1.5 V) |
 | model_mismatch inputs     | each sample's offset and trim table come from a DC deck at the corner's 1.8 V while the model runs at 1.5 V; the trim table differs by up to 0.27 mV between those inputs at the ends of the code range and by under 0.01 mV near mid-scale |
 | model input source        | the model's testbenches drive VIN from an ideal source, while the transistor benches have 0.1 Ohm in series with the input |
-| model's Cb switch         | the model switches Cb at once, while the comparator takes about a microsecond, so its load-step peak is lower than the transistors' |
+| model's follower          | the model takes one source and sink limit for the segment follower at its fitting input, while the circuit's sink limit varies by about 12 % with the plate's level |
