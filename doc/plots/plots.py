@@ -38,9 +38,9 @@ MODEL_STEP_RELEASE_US = 100.0
 WRITE = ["set wr_singlescale", "set wr_vecnames"]
 
 # The regulation deck gets a 20 mA plateau of 50 us after its last one, as
-# long as the one at 10 mA, where Cb is off. Its own five windows end
-# before it, so the bench's figures do not move.
-PLATEAUS = [("50u", 340), ("200u", 480), ("1m", 660), ("5m", 840), ("10m", 890), ("20m", 940)]
+# long as the one at 10 mA, where every segment is open. Its own five
+# windows end before it, so the bench's figures do not move.
+PLATEAUS = [("50u", 340), ("200u", 480), ("1m", 540), ("5m", 590), ("10m", 640), ("20m", 690)]
 
 
 def plateau_lines():
@@ -62,9 +62,9 @@ EDITS = {
                         "wrdata curve.dat v(vin) v(vout) v(ready) code_vec"]},
     "trim": {"add": ["wrdata curve.dat offset_mv"]},
     "dropout": {"replace": {"Iload vout  0     20m": ".param iload = 20m\nIload vout  0     {iload}",
-                            "dc vsrc 1.95 1.2 -10m": "dc vsrc 1.95 1.1 -10m"}},
-    "regulation": {"replace": {"840.1u 9.95m)": "840.1u 9.95m 890u 9.95m 890.1u 19.95m)",
-                               "tran 10n 890u 0 50n": "tran 10n 940u 0 50n"},
+                            "dc vsrc 1.8 1.2 -20m": "dc vsrc 1.8 1.1 -20m"}},
+    "regulation": {"replace": {"590.1u 9.95m)": "590.1u 9.95m 640u 9.95m 640.1u 19.95m)",
+                               "tran 10n 640u 0 50n": "tran 10n 690u 0 50n"},
                    "add": plateau_lines()},
     "noise": {"add": ["setplot noise1", "wrdata curve.dat onoise_spectrum"]},
 }

@@ -45,91 +45,109 @@ The blocks are listed below, one subcircuit a file.
 
 ## 2. Results
 
-The figures below were made by `signoff run signoff/donbia.toml` in `.ci/run` on a clean clone of main at
-879c0f6, with an empty HOME, in 10.1 minutes on 8 cores. signoff/core.toml ended in SIGNOFF PASS and
-signoff/donbia.toml in SIGNOFF OPEN, with one project row open in signoff/pending (follower_share_1v5, below).
-Benches that instantiate `core` (start-up, regulation, dropout, stability, load step, quiescent, supply
-rejection, restart, en_tied, droop, bias start-up) simulate the extracted core, with the bias, pass device,
-divider, latch and controller drivers from their schematics. The trim, buffer_loop, cb_switch, latch_residual
-and model_mismatch benches instantiate the blocks themselves and stay on the schematic. The worst column
-names the corner of the worst figure over tt, ss_cold, ss_hot and ff_hot.
+The figures below were made by `make test` (`signoff run` on signoff/core.toml and signoff/donbia.toml) on
+commit 8105080, with the five locked corners, in 18.5 minutes on 8 cores. signoff/core.toml ended in SIGNOFF
+PASS and signoff/donbia.toml in SIGNOFF OPEN, with one project row open in signoff/pending and recorded as
+out of reach with three attempts (follower_share_1v5, below). Benches that instantiate `core` (start-up,
+regulation, dropout, stability, load step, quiescent, supply rejection, restart, en_tied, droop, bias
+start-up) simulate the extracted core, with the bias, pass device, divider, latch and controller drivers
+from their schematics. The trim, buffer_loop, cb_switch, latch_residual and model_mismatch benches
+instantiate the blocks themselves and stay on the schematic. The worst column names the corner of the worst
+figure over tt, ss_cold, ss_hot, ff_hot and ss_cold_low_passives.
 
 | Row               | Bench          | Figure at tt                     | Worst, corner                  | Limit           | Source      |
 |-------------------|----------------|----------------------------------|--------------------------------|-----------------|-------------|
-| function_tt       | startup        | 1.08 mV, code 31                 | 1.08 mV, tt                    | at most 15 mV   | extracted   |
-| function          | startup        | 1.08 mV                          | 1.08 mV, tt                    | at most 15 mV   | extracted   |
-| vout_calibrated   | regulation     | 0.69 mV, 1.5 V input             | 1.04 mV, ss_hot                | at most 15 mV   | extracted   |
-| dropout           | dropout        | 106 mV at 20 mA                  | 127 mV, ss_cold                | at most 250 mV  | extracted   |
-| phase_margin      | stability      | 69.0 deg (20 mA) to 86.6 deg     | 58.2 deg, ss_cold, 5 mA        | at least 45 deg | extracted   |
-| load_step         | load_step      | 21.6 mV                          | 21.6 mV, tt                    | at most 60 mV   | extracted   |
-| startup           | startup        | 47.1 us at 1.5 V input           | 49.8 us, ss_cold               | at most 80 us   | extracted   |
-| quiescent_current | quiescent      | 35.3 uA, output capacitor metered | (tt only)                     | at most 60 uA   | extracted   |
-| psrr (stretch)    | psrr           | 47.6 dB at 100 kHz, 20 mA        | 39.3 dB, ss_cold               | at least 30 dB  | extracted   |
+| function_tt       | startup        | 0.24 mV, code 31                 | 0.24 mV, tt                    | at most 15 mV   | extracted   |
+| function          | startup        | 0.24 mV                          | 0.46 mV, ff_hot                | at most 15 mV   | extracted   |
+| vout_calibrated   | regulation     | 0.65 mV, 1.5 V input             | 1.24 mV, ss_hot                | at most 15 mV   | extracted   |
+| dropout           | dropout        | 107 mV at 20 mA                  | 126 mV, ss_cold                | at most 250 mV  | extracted   |
+| phase_margin      | stability      | 66.0 deg (2 mA) to 83.3 deg      | 57.0 deg, ff_hot, 2 mA         | at least 45 deg | extracted   |
+| load_step         | load_step      | 20.8 mV                          | 20.8 mV, tt                    | at most 60 mV   | extracted   |
+| startup           | startup        | 47.6 us at 1.5 V input           | 51.9 us, ss_cold               | at most 80 us   | extracted   |
+| quiescent_current | quiescent      | 36.1 uA, output capacitor metered | (tt only)                     | at most 60 uA   | extracted   |
+| psrr (stretch)    | psrr           | 42.8 dB at 100 kHz, 20 mA        | 35.1 dB, ss_cold_low_passives  | at least 30 dB  | extracted   |
 | trim_step         | trim           | 0.518 mV                         | 0.597 mV, ff_hot               | at most 0.8 mV  | schematic   |
-| trim_span         | model_mismatch | 0.083 sigma, 20 samples          | (tt only)                      | at most 0.2     | schematic   |
+| trim_span         | model_mismatch | 0.086 sigma, 20 samples          | (tt only)                      | at most 0.2     | schematic   |
 | offset_sigma (stretch) | model_mismatch | 1.35 mV sigma, 20 samples   | (tt only)                      | at most 3 mV    | schematic   |
-| buffer_stability  | buffer_loop    | 74.8 deg (50 uA), 91.4 deg (20 mA) | 74.8 deg, tt, 50 uA          | at least 45 deg | schematic   |
-| bias_startup      | bias_startup   | 7.3 us, into its consumers       | 8.0 us, ss_cold                | at most 20 us   | extracted   |
-| vout_calibrated_mismatch | model_mismatch | 20 of 20 within 15 mV, worst 1.30 mV | (tt only)          | at least 0.95   | model       |
-| error_before_trim (stretch) | model_mismatch | 8.10 mV, 3 sigma of 20 samples | (tt only)            | at most 15 mV   | model       |
-| model_agreement   | model_step     | 11.0 %, 19.18 mV against 21.55 mV | (tt only)                    | at most 15 %    | model       |
+| buffer_stability  | buffer_loop    | 74.5 deg (50 uA), 91.3 deg (20 mA) | 74.5 deg, tt, 50 uA          | at least 45 deg | schematic   |
+| bias_startup      | bias_startup   | 7.2 us, into its consumers       | 8.0 us, ss_cold_low_passives   | at most 20 us   | extracted   |
+| vout_calibrated_mismatch | model_mismatch | 20 of 20 within 15 mV, worst 1.19 mV | (tt only)          | at least 0.95   | model       |
+| error_before_trim (stretch) | model_mismatch | 7.79 mV, 3 sigma of 20 samples | (tt only)            | at most 15 mV   | model       |
+| model_agreement   | model_step     | 6.4 %, 19.48 mV against 20.81 mV | (tt only)                      | at most 15 %    | model       |
 | logic_bench       | logic          | 0 of 34 cases failed             | (no corner)                    | at most 0       | logic       |
 | logic_reset       | logic_reset    | 0 unknown output bits of 22      | (no corner)                    | at most 0       | logic       |
 | flow_route        | flow           | 0 violations                     | (no corner)                    | at most 0       | flow        |
 | flow_setup        | flow           | 396.5 ns, slow corner            | (no corner)                    | at least 0 ns   | flow        |
 | flow_hold         | flow           | 0.18 ns, fast corner             | (no corner)                    | at least 0 ns   | flow        |
 
-The project's own rows, from the reviews of the plan, of the first circuit and of the signed-off regulator
-(Donbia design review, sections 3 and 4), are listed below with the same run.
+signoff/core.toml holds the phase margin on the extracted core alone: 56.97 deg at worst (ff_hot, 2 mA), and
+57.32 deg at worst in the state with more segments open wherever a load lies in a threshold's hysteresis
+(row phase_margin_states, ss_hot, 800 uA).
 
-| Row                 | Bench          | Figure at tt                     | Worst, corner                  | Limit             | Source    |
-|---------------------|----------------|----------------------------------|--------------------------------|-------------------|-----------|
-| load_step_settle    | load_step      | 13.4 us to 2 mV                  | 15.4 us, ss_hot                | at most 20 us     | extracted |
-| zero_light          | stability      | 1766 Hz at 50 uA                 | 2173 Hz, ff_hot                | at most 2400 Hz   | extracted |
-| zero_heavy          | stability      | 30.3 kHz at 20 mA                | 24.2 kHz, ss_hot               | at least 20 kHz   | extracted |
-| cb_switch_edges     | cb_switch      | 2 edges                          | 2, every corner                | exactly 2         | schematic |
-| por_en_tied         | en_tied        | 0.97 mV, EN tied to VIN          | 0.97 mV, tt                    | at most 15 mV     | extracted |
-| restart_error       | restart        | 0.45 mV at 20 mA                 | 0.77 mV, ss_cold               | at most 15 mV     | extracted |
-| restart_code        | restart        | 0 codes                          | 0 codes                        | at most 1 code    | extracted |
-| function_mismatch   | startup        | 0.23 to 1.34 mV, 8 samples       | (tt only)                      | at most 15 mV     | extracted |
-| startup_drift       | startup        | 0.092 mV per 10 us               | 0.092, tt                      | at most 0.2       | extracted |
-| regulation_drift    | regulation     | 0.103 mV per 10 us               | 0.116, ss_hot                  | at most 0.2       | extracted |
-| restart_drift       | restart        | 0.001 mV per 10 us               | 0.003, ss_hot                  | at most 0.2       | extracted |
-| en_tied_drift       | en_tied        | 0.081 mV per 10 us               | 0.081, tt                      | at most 0.2       | extracted |
-| droop_reset         | droop          | 0 resets, input 1.5 V to 1.25 V  | 0                              | at most 0         | extracted |
-| droop_code          | droop          | 0 codes                          | 0                              | at most 0         | extracted |
-| follower_share      | buffer_loop    | 1.000 (50 uA), 1.000 (1 mA), 0.859 (20 mA) | (tt only)            | at least 0.5      | schematic |
-| follower_share_1v5  | buffer_loop    | 0.081 at 20 mA, 1.5 V input      | 0.0004, ss_cold (open)         | at least 0.5      | schematic |
-| gate_pole_ratio     | buffer_loop    | 28.8 at 20 mA                    | 5.34, ss_cold, 5 mA            | at least 5        | schematic |
-| gate_pole_ratio_1v5 | buffer_loop    | 6.36 at 20 mA, 1.5 V input       | 5.34, ss_cold, 5 mA            | at least 5        | schematic |
-| latch_residual      | latch_residual | 0 wrong decisions                | 0                              | at most 0         | schematic |
+The project's own rows, from the reviews of the plan, of the first circuit, of the signed-off regulator and
+of the load-following zero (Donbia design review, sections 3, 4, 6 and 7), are listed below with the same run.
 
-follower_share_1v5 is met at ff_hot (0.632) and open at tt, ss_hot (0.036) and ss_cold, where the GATE that
-the pass device needs lies below the EA_OUT floor plus the follower's VSG (gate-side table in
-blocks/bia_buffer.sp, three attempts in doc/design_failures.md, item 33). The replica-tailed floor assist
-carries the gate there, with the gate pole at 5.34 times the loop crossing or more.
+| Row                    | Bench          | Figure at tt                     | Worst, corner                  | Limit             | Source    |
+|------------------------|----------------|----------------------------------|--------------------------------|-------------------|-----------|
+| vout_calibrated_model  | model_mismatch | 0.42 mV, code 31, nominal blocks | (tt only)                      | at most 15 mV     | model     |
+| model_settle           | model_step     | 4.8 %, 11.24 us against 11.80 us | (tt only)                      | at most 15 %      | model     |
+| load_step_settle       | load_step      | 11.8 us to 2 mV, 0.1 to 20 mA    | 13.9 us, ss_hot                | at most 20 us     | extracted |
+| load_step_settle_2ma   | load_step      | 12.4 us, 0.1 to 2 mA             | 14.8 us, ss_hot                | at most 20 us     | extracted |
+| load_step_settle_5ma   | load_step      | 10.6 us, 0.1 to 5 mA             | 13.4 us, ss_hot                | at most 20 us     | extracted |
+| load_step_plateau      | load_step      | 0.013 mV per 10 us, 20 mA        | 0.052, ss_hot                  | at most 0.2       | extracted |
+| load_step_plateau_part | load_step      | 0.007 (2 mA), 0.002 (5 mA)       | 0.030, ss_hot, 5 mA            | at most 0.2       | extracted |
+| zero_light             | stability      | 1604 Hz at 50 uA                 | 2225 Hz, ss_cold_low_passives  | at most 2400 Hz   | extracted |
+| zero_heavy             | stability      | 33.7 kHz at 20 mA                | 26.6 kHz, ss_hot               | at least 20 kHz   | extracted |
+| cb_switch_edges        | cb_switch      | 2 edges of each segment          | 2, every corner                | exactly 2         | schematic |
+| cb_switch_edges_long_hold | cb_switch   | (ff_hot only)                    | 2 of each segment, ff_hot      | exactly 2         | schematic |
+| por_en_tied            | en_tied        | 0.24 mV, EN tied to VIN          | 0.44 mV, ff_hot                | at most 15 mV     | extracted |
+| restart_error          | restart        | 0.47 mV at 20 mA                 | 0.87 mV, ss_cold               | at most 15 mV     | extracted |
+| restart_code           | restart        | 0 codes                          | 0 codes                        | at most 1 code    | extracted |
+| function_mismatch      | startup        | 0.05 to 0.59 mV, 8 samples       | (tt only)                      | at most 15 mV     | extracted |
+| startup_drift          | startup        | 0.001 mV per 10 us               | 0.040, ss_cold_low_passives    | at most 0.2       | extracted |
+| regulation_drift       | regulation     | 0.097 mV per 10 us               | 0.097, tt                      | at most 0.2       | extracted |
+| restart_drift          | restart        | 0.003 mV per 10 us               | 0.003, tt                      | at most 0.2       | extracted |
+| en_tied_drift          | en_tied        | 0 mV per 10 us                   | 0.053, ss_cold_low_passives    | at most 0.2       | extracted |
+| droop_reset            | droop          | 0 resets, input 1.5 V to 1.25 V  | 0                              | at most 0         | extracted |
+| droop_code             | droop          | 0 codes                          | 0                              | at most 0         | extracted |
+| follower_share         | buffer_loop    | 1.000 (50 uA), 1.000 (1 mA), 0.864 (20 mA) | (tt only)            | at least 0.5      | schematic |
+| follower_share_1v5     | buffer_loop    | 0.090 at 20 mA, 1.5 V input      | 0.0002, ss_cold_low_passives (out of reach) | at least 0.5 | schematic |
+| gate_pole_ratio        | buffer_loop    | 34.4 at 20 mA                    | 6.39, ss_cold_low_passives, 20 mA | at least 5     | schematic |
+| gate_pole_ratio_1v5    | buffer_loop    | 9.85 at 20 mA, 1.5 V input       | 9.85, tt (tt and ff_hot only)  | at least 5        | schematic |
+| latch_residual         | latch_residual | 0 wrong decisions                | 0                              | at most 0         | schematic |
+
+follower_share_1v5 is met at ff_hot (0.646) and missed at tt (0.090), ss_hot (0.042), ss_cold (0.0004) and
+ss_cold_low_passives (0.0002), where the GATE that the pass device needs lies below the EA_OUT floor plus the
+follower's VSG (gate-side table in blocks/bia_buffer.sp, design failure 33). Its three attempts are recorded in
+doc/attempts, and the row carries out_of_reach, so it is printed as unmet and may stand at a release. The
+replica-tailed floor assist carries the gate there, with the gate pole at 6.39 times the loop crossing or
+more. gate_pole_ratio_1v5 runs at tt and ff_hot only, because the other corners run at 1.5 V already.
 
 The run labels every figure of this configuration as schematic, because blocks other than the core stay
-schematic; the core in those runs is Magic's extraction, and the tt phase margin at 50 uA equals the one of
-signoff/core.toml (69.932 deg), where the label is layout. With no load at ff_hot the input current was 61 uA
-on b9a4386, because the ceiling pull-up holds the gate against the follower, and the output still rises
-(1.2077 V, 9.6 uA into the output capacitor), because the pass device leaks more than the divider draws
-(`signoff sim signoff/donbia.toml quiescent --corner ff_hot`). The specification's lightest load is 50 uA,
-and it sets the quiescent current at typical only.
+schematic; the core in those runs is Magic's extraction, and the phase margins equal those of
+signoff/core.toml, where the label is layout. With no load at ff_hot the input current was 61 uA on b9a4386,
+because the ceiling pull-up holds the gate against the follower, and the output still rises (1.2077 V,
+9.6 uA into the output capacitor), because the pass device leaks more than the divider draws. The
+specification's lightest load is 50 uA, and it sets the quiescent current at typical only.
+
+The load step's figures for the three steps at every corner are listed below (0.1 mA to the step, settling
+to 2 mV in us and peak deviation in mV, extracted core).
+
+| Corner               | 2 mA settle | 2 mA peak | 5 mA settle | 5 mA peak | 20 mA settle | 20 mA peak |
+|----------------------|-------------|-----------|-------------|-----------|--------------|------------|
+| tt                   |        12.4 |       7.2 |        10.6 |      10.8 |         11.8 |       20.8 |
+| ss_cold              |         8.4 |       4.8 |         7.6 |       6.2 |          9.0 |       10.2 |
+| ss_hot               |        14.8 |       8.0 |        13.4 |      12.2 |         13.9 |       19.2 |
+| ff_hot               |         5.6 |       3.3 |         6.3 |       6.2 |          8.4 |       16.2 |
+| ss_cold_low_passives |         4.9 |       3.5 |         4.0 |       4.7 |          4.8 |        8.0 |
 
 Each block's shortest bench was run once at the crossings of the specified ranges by `make crossings` on
-6d8fe9c (doc/crossings.md). The misses there are listed below. The phase margin on the extracted core is at
-least 49.99 deg at every other crossing and load (ss_cold_1v95, 20 mA).
-
-| Crossing              | Row                         | Figure                          | Cause                                             |
-|-----------------------|-----------------------------|---------------------------------|---------------------------------------------------|
-| ss_cold_low_passives  | phase_margin                | 42.6 deg at 5 mA                | floor assist's gain against the gate pole, Cb on inside the switch's hysteresis (design failure 38) |
-| ss_cold_low_passives  | gate_pole_ratio             | 3.36 at 5 mA                    | as above                                          |
-| ss_cold_low_passives  | zero_light                  | 2453 Hz at 50 uA                | Rz and Cz both at their low corner                |
-| sf_cold_1v5           | gate_pole_ratio             | 4.68 at 2 mA                    | floor assist carries the gate                     |
-| ff_cold_1v5, sf_cold_1v5, ss_cold_low_passives | follower_share | 0.28, 0.00002 and 0.0001 at 20 mA, 1.5 V | no headroom for the follower, as at the ss corners |
-| sf_cold_1v5           | startup_drift               | 0.297 mV per 10 us              | the 130 us start-up deck ends before the output has settled there |
-| fs_hot_1v95           | regulation_drift            | 0.372 mV per 10 us at 1.5 V     | the 760 us regulation deck's plateau ends before the output has settled there |
+dd37384 (doc/crossings.md; the load_step runs were made again with their drift printed as is, figures
+unchanged). Every row is met at every crossing except the follower's share at 20 mA at ff_cold_1v5,
+sf_cold_1v5 and ss_cold_1v95 (0.29, 0.00002 and 0.0003), where the follower has no headroom at 1.5 V and
+cold, as at the ss corners. The phase margin on the extracted core is at least 48.46 deg at every crossing (ss_cold_1v95, 20 mA, against 49.99 deg on 6d8fe9c) and
+load, startup_drift is at most 0.125 mV per 10 us (sf_cold_1v5) and every segment switches exactly twice,
+also after 10 ms at 20 mA at fs_hot_1v95.
 
 ## 3. Use
 
@@ -408,7 +426,21 @@ offsets.
 
 The figures of these benches at tt, from the sign-off run of section 2, are listed below.
 
-@@MODEL_TABLE@@
+| Figure                                     | Transistors | Model     | Limit                      |
+|--------------------------------------------|-------------|-----------|----------------------------|
+| load step peak deviation                   | 20.81 mV    | 19.48 mV  | model within 15 % (6.4 %)  |
+| settling to 2 mV of the 20 mA level        | 11.80 us    | 11.24 us  | model within 15 % (4.8 %)  |
+| output 10 us after the release             | +13.94 mV   | +13.61 mV |                            |
+| output 50 us after the release             | +13.93 mV   | +13.49 mV |                            |
+| output 200 us after the release            | +1.68 mV    | +1.35 mV  |                            |
+| within 15 mV after calibration, 20 samples |             | 20 of 20  | mean at least 0.95         |
+| worst calibrated error, 20 samples         |             | 1.19 mV   | 15 mV                      |
+| calibrated error, nominal blocks           |             | 0.42 mV   | 15 mV                      |
+| codes found, 20 samples                    |             | 26 to 37  |                            |
+| untrimmed error at code 100000, 3 sigma    |             | 7.79 mV   | 15 mV (stretch)            |
+
+The model's parameters come from the schematic blocks while model_step's transistors use the extracted
+core, whose wiring slows the gate a little, so the model's dip is 1.3 mV smaller than the transistors'.
 
 ## 7. Planted faults
 
