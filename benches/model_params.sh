@@ -388,14 +388,14 @@ echo "network_3k_open_im_$1 = \$&y_im"
 DECK
 }
 
-{
-  amp_deck "error amplifier, segments"
+# EA_OUT levels for 0.12 and 3 mA of pass current, the servo off
+load_levels() {
   cat <<'DECK'
 
 * servo off
 alter Vservo dc = 0
 
-* ends of the slow ramp
+* EA_OUT at 0.12 and 3 mA
 let value = $threshold - 0.6
 set deep = $&value
 alter @Vea[pwl] = [ 0 $threshold 100u $deep ]
@@ -405,6 +405,13 @@ meas tran light_level find v(ea_out) when pass_current=0.12m cross=1
 meas tran heavy_level find v(ea_out) when pass_current=3m cross=1
 set light = $&light_level
 set heavy = $&heavy_level
+DECK
+}
+
+{
+  amp_deck "error amplifier, segments"
+  load_levels
+  cat <<'DECK'
 
 * switch points, pass current where each segment opens and closes again
 * A DC sweep would lose the hysteresis wherever a point falls back to
@@ -518,19 +525,8 @@ start amp_segments
 # 10 mV of the plate. Simulated time 100 us, 45 us and 205 us.
 {
   amp_deck "segment follower" "$(printf '%-11s%-17s%-10s%s' Vplate xamp.cz_plate ea_out 'DC 0 PWL(0 0)')"
+  load_levels
   cat <<'DECK'
-
-* servo off
-alter Vservo dc = 0
-
-* EA_OUT at 3 mA
-let value = $threshold - 0.6
-set deep = $&value
-alter @Vea[pwl] = [ 0 $threshold 100u $deep ]
-tran 0.1u 100u 0 0.5u
-let pass_current = abs(i(Vout))
-meas tran heavy_level find v(ea_out) when pass_current=3m cross=1
-set heavy = $&heavy_level
 echo "follower_load_level = $heavy"
 alter Vea dc = $heavy
 alter @Vea[pwl] = [ 0 $heavy ]

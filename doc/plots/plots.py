@@ -500,7 +500,8 @@ def main():
         if bench not in args.only:
             continue
         if bench == "load_step":
-            generated = model is not None and args.model_step is None
+            generated = model is not None and (args.model_step is None or pathlib.Path(model).parts[
+                -len(MODEL_STEP_CURVE.parts):] == MODEL_STEP_CURVE.parts)
             draw(RUNS[bench], doc / png, model, MODEL_STEP_RELEASE_US if generated else DECK_RELEASE_US)
         else:
             draw(RUNS[bench], doc / png)

@@ -164,48 +164,48 @@ the parameters of every run with the figures quoted here.
 
 VOUT and GATE through a 0.1 to 20 mA step with 100 ns edges and its release, on the transistors with the
 extracted core, with the real-number model's VOUT under the same step drawn over it (section 7). Run:
-f3e96f1, load_step and model_step, tt.
+f60ac7f, load_step, tt, and model_step, tt, from `make test` on 8105080.
 
 ### 4.2 Loop gain
 
 ![Loop gain](curve_loop_gain.png)
 
 Loop gain and phase with the loop cut at EA_OUT by Middlebrook's double injection, at 50 uA and 20 mA. Run:
-f3e96f1, stability, tt, iload 50u and 20m.
+f60ac7f, stability, tt, iload 50u and 20m.
 
 ### 4.3 Supply rejection
 
 ![Supply rejection](curve_psrr.png)
 
-Rejection of a small signal on VIN at the output under a 20 mA load. Run: f3e96f1, psrr, tt.
+Rejection of a small signal on VIN at the output under a 20 mA load. Run: f60ac7f, psrr, tt.
 
 ### 4.4 Start-up
 
 ![Start-up](curve_startup.png)
 
 VIN, VOUT, READY and the trim code after a 10 us input ramp to 1.5 V with EN raised at its end and a 1 mA
-load. Run: f3e96f1, startup, tt, vdd 1.5.
+load. Run: f60ac7f, startup, tt, vdd 1.5.
 
 ### 4.5 Trim transfer
 
 ![Trim transfer](curve_trim.png)
 
 Input-referred offset of the amplifier at every trim code, read by a servo on FB that balances EA_OUT against
-THRESHOLD. Run: f3e96f1, trim, tt.
+THRESHOLD. Run: f60ac7f, trim, tt.
 
 ### 4.6 Dropout
 
 ![Dropout](curve_dropout.png)
 
 Input minus output where the output has fallen 12 mV below its value at 1.8 V input, against load. Run:
-f3e96f1, dropout, tt and ss_hot, iload 2m to 20m.
+f60ac7f, dropout, tt and ss_hot, iload 2m to 20m.
 
 ### 4.7 Output error over load
 
 ![Output error over load](curve_regulation.png)
 
 Output error at 1.5 V input from 50 uA to 20 mA with the code found at start-up held, at the four corners.
-Each point is the mean of the last 20 us of its plateau. Run: f3e96f1, regulation, tt, ss_cold, ss_hot and
+Each point is the mean of the last 20 us of its plateau. Run: f60ac7f, regulation, tt, ss_cold, ss_hot and
 ff_hot, vdd 1.5, with a 20 mA plateau added after the bench's five.
 
 ### 4.8 Output noise
@@ -214,8 +214,8 @@ ff_hot, vdd 1.5, with a 20 mA plateau added after the bench's five.
 
 Output noise density at 1 mA with the loop released, the code held at mid-scale and the latch clock low. The
 figure is an estimate from a small-signal .noise analysis, because ngspice has no periodic noise analysis and
-its devices are silent in transient. Integrated from 10 Hz to 100 kHz it gives 35.6 uV rms. The poly resistors
-were checked to make thermal noise in the same run. Run: f3e96f1, noise, tt.
+its devices are silent in transient. Integrated from 10 Hz to 100 kHz it gives 43.0 uV rms (35.6 uV on f3e96f1, before the segmented compensation). The poly resistors
+were checked to make thermal noise in the same run. Run: f60ac7f, noise, tt.
 
 ## 5. Operation
 
