@@ -85,23 +85,11 @@ sim: rtl layout
 # Sign-off of every configuration
 # ============================================================================
 
-# The configurations run side by side, because each leaves cores idle in its
-# serial parts (extraction, the flow, the last long runs). Their logs are
-# printed in order once both have ended, and a run with no exit status fails.
 test: rtl layout
-	@mkdir -p build/test
-	@for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
-	  rm -f build/test/$$name.log build/test/$$name.status; \
-	  ( $(SIGNOFF) run $$config > build/test/$$name.log 2>&1; echo $$? > build/test/$$name.status ) & \
-	done; \
-	wait; \
-	status=0; \
+	@status=0; \
 	for config in $(CONFIGS); do \
-	  name=$$(basename $$config .toml); \
 	  echo "== $(SIGNOFF) run $$config"; \
-	  cat build/test/$$name.log; \
-	  test "$$(cat build/test/$$name.status 2>/dev/null)" = 0 || status=1; \
+	  $(SIGNOFF) run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; \
 	cat signoff/pending; \

@@ -231,11 +231,11 @@ dc_start amp_transfer
 * output current limits with a large input either way, servo off
 alter Vservo dc = 0
 alter Vdiff dc = $high
-dc Vea 0.02 @VIN@ 0.02
+dc Vea 0.02 @VIN@ 0.04
 let current = -i(Vea)
 wrdata range_high.txt current
 alter Vdiff dc = $low
-dc Vea 0.02 @VIN@ 0.02
+dc Vea 0.02 @VIN@ 0.04
 let current = -i(Vea)
 wrdata range_low.txt current
 .endc

@@ -164,8 +164,8 @@ in signoff/ is run by
 make test
 ```
 
-which builds the controller and the core layout from source, runs `signoff run` on every configuration side
-by side, prints their logs in order and then signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog, a Python
+which builds the controller and the core layout from source, runs `signoff run` on each configuration and
+prints signoff/pending. Both need PDK_ROOT (the sky130A kit), ngspice with d_cosim, Icarus Verilog, a Python
 with the klayout module (PYTHON_EXE), the OpenROAD flow (FLOW_HOME) and the `signoff` command, and stop at
 once with a message naming whichever is missing. `.ci/run` calls `make test`.
 

@@ -472,3 +472,18 @@ stands beside XCU and CDRV is drawn as a quiet net, with the low tracks and wide
 degrees). When the plate follower of item 46 was taken out, the rows grew shorter and a comparator plate
 came 0.9 um from the VSS spine, against the 1.34 um of capm.11 (Magic DRC). The script now places each
 comparator plate over the spine or well clear of it.
+
+## 49. Sign-off over 20 minutes with the fifth corner
+
+The first whole sign-off of the segmented compensation (`make test` on 349f206) took 22.5 minutes on 8 cores,
+against 9.6 minutes before. The fifth corner adds a quarter to every bench, the segment-state row ran 90 more
+stability decks in each configuration, the model's new decks doubled the CPU time of each model_mismatch
+sample (21 of them), and the dropout sweep at the slow corners fell back to source stepping or the
+transient operating point at 14 of its points (246 s at ss_cold against 95 s before). The state row now runs
+on the drawn core alone (signoff/core.toml), dropout's coarse sweep starts at 1.8 V in 20 mV steps (the same
+figures to the digit), the regulation plateaus from 1 mA follow the segments' zero (640 us against 890 us a
+run), the part-load steps end 20 us after their release, the 20 mA plateau's drift row no longer repeats the
+locked row's run, gate_pole_ratio_1v5 runs only where the corner's input is not 1.5 V, and the model's
+segment ramps, follower level and output range are read on coarser grids with the same model figures to the
+printed digit. `make test` then took 18.5 minutes (8105080). Running the two configurations side by side
+was tried and took 19.7 minutes, because both then crowd the same cores, so they run one after the other.
