@@ -151,11 +151,11 @@ XD3P  drive      on3        seg3       VIN  sky130_fd_pr__pfet_01v8     w=0.42 l
 * segment follower
 * A five-transistor follower copies cz_plate onto drive, which holds every
 * open segment, so a segment closes onto the level of the plate. Its long
-* devices give it about 55 dB of gain, because a segment that closes a few
-* tens of millivolts off the plate moves EA_OUT and GATE with it, and at a
-* light-load threshold the pass device runs in weak inversion, where 10 mV
-* of GATE changes the replica current by a quarter and flips the comparator
-* back.
+* devices keep drive within 7 mV of the plate at every corner (stability,
+* schematic), because a segment that closes a few tens of millivolts off the
+* plate moves EA_OUT and GATE with it, and at a light-load threshold the pass
+* device runs in weak inversion, where 10 mV of GATE changes the replica
+* current by a quarter and flips the comparator back.
 XFT   ftail      IB         VIN        VIN  sky130_fd_pr__pfet_01v8_lvt w=8    l=2          ad=2.32  as=2.32  pd=16.58 ps=16.58 $ 1 uA, as XPB
 XF1   fdiode     cz_plate   ftail      ftail sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58  $ long for gain and matching
 XF2   drive      drive      ftail      ftail sky130_fd_pr__pfet_01v8_lvt w=4    l=4          ad=1.16  as=1.16  pd=8.58  ps=8.58
@@ -165,10 +165,11 @@ XFM2  drive      fdiode     VSS        VSS  sky130_fd_pr__nfet_01v8     w=4    l
 * segment thresholds
 * Each comparator node takes a mirror of the replica current from REPP
 * against a sink of 0.5 uA, plus 0.125 uA while its segment is on, so each
-* segment opens at its threshold and closes 20 % below it. The sinks have a
-* bias leg of their own. On bias_n, the folding sinks' line, a comparator
-* near its trip point coupled the replica current into the amplifier and
-* raised the crossing by half (42.6 deg at ss, 1.5 V, -20 C, 5 mA). The
+* segment opens at its threshold and closes about 15 % below it. The sinks
+* have a bias leg of their own. On bias_n, the folding sinks' line, a
+* comparator near its trip point coupled the replica current into the
+* amplifier and raised the crossing by half (42.6 deg at ss, 1.5 V, -20 C,
+* 5 mA). The
 * cascodes keep REPP and the sinks still while a node swings rail to rail,
 * and the MIM on each node keeps a kick at the switching from flipping it
 * back.

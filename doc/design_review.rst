@@ -342,7 +342,8 @@ the power-down mode, which is not built yet, and N4 and N5 the work of section 4
 
 The regulator with the single switched part of Cz was reviewed by reading and by runs outside CI (Donbia
 design review, section 6). Figures named "extracted" are from signoff/core.toml on 333ba48, and the others
-from ``signoff sim signoff/donbia.toml BENCH --schematic`` on the same circuit.
+from ``signoff sim signoff/core.toml stability --schematic`` and ``signoff sim signoff/donbia.toml BENCH
+--schematic`` on the same circuit, and the rows from ``make test`` on 8105080.
 
 .. list-table::
    :header-rows: 1
@@ -363,8 +364,8 @@ from ``signoff sim signoff/donbia.toml BENCH --schematic`` on the same circuit.
        XA1/XA2 are 12 um, so the gate pole rises with the load (design failure 47). Cz is 88 pF under light
        load.
      - phase_margin and phase_margin_states at five corners: 56.97 deg or more extracted (ff_hot, 2 mA),
-       57.05 deg or more on the schematic; gate_pole_ratio 6.43 or more (that corner, 10 mA);
-       zero_light 2225 Hz extracted and 2342 Hz on the schematic at that corner.
+       56.93 deg or more on the schematic (ss_hot, 800 uA, three segments open); gate_pole_ratio 6.39 or
+       more (that corner, 20 mA); zero_light 2225 Hz extracted and 2342 Hz on the schematic there.
    * - P2
      - medium
      - Both circuit faults were caught on transistor rows.
