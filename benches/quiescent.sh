@@ -93,15 +93,20 @@ echo "found_code = $code"
 # set by an initial condition, because the DC search leaves its set-reset
 # pair at mid-rail, where it draws about 30 uA.
 code_ties=""
+bit_levels=""
 for k in 0 1 2 3 4 5; do
   if [ $(( (code >> k) & 1 )) -eq 1 ]; then level=vin; else level=low; fi
-  code_ties="$code_ties -e s/^Rt$k\\([[:space:]]\\{1,\\}\\)[a-z]\\{1,\\}\\([[:space:]]\\)/Rt$k\\1$level\\2/"
+  code_ties="$code_ties -e s/^Rt$k\([[:space:]]\{1,\}\)[a-z]\{1,\}\([[:space:]]\)/Rt$k\1$level\2/"
+  bit_levels="$bit_levels $k:$level"
 done
-# shellcheck disable=SC2086
 sed -e '/^\.include blocks\/core.sp/d' \
     -e 's/^Resr\([[:space:]]\{1,\}\)esr\([[:space:]]\{1,\}\)0\([[:space:]]\)/Resr\1esr\2cout_meter\3/' \
     $code_ties benches/released.inc > "$dir/released.inc"
 grep -q '^Resr.*cout_meter' "$dir/released.inc" || fail "released.inc has no output capacitor to meter"
+for tie in $bit_levels; do
+  grep -Eq "^Rt${tie%%:*}[[:space:]]+${tie#*:}[[:space:]]+t${tie%%:*}[[:space:]]" "$dir/released.inc" \
+    || fail "released.inc does not tie bit ${tie%%:*} to ${tie#*:}"
+done
 {
   echo "* quiescent  regulated at no load with the found code"
   echo ".include \"$SIGNOFF_HEADER\""
@@ -122,12 +127,6 @@ meas tran supply     avg i(vsrc)  from=10u to=20u
 meas tran charge     avg i(vcout) from=10u to=20u
 meas tran vout_start find v(vout) at=10u
 meas tran vout_end   find v(vout) at=19u
-meas tran t0_level   find v(t0)   at=19u
-meas tran t1_level   find v(t1)   at=19u
-meas tran t2_level   find v(t2)   at=19u
-meas tran t3_level   find v(t3)   at=19u
-meas tran t4_level   find v(t4)   at=19u
-meas tran t5_level   find v(t5)   at=19u
 
 let input_current_ua  = -1e6*supply
 let charge_current_ua = 1e6*charge
@@ -136,20 +135,11 @@ echo "input_current_ua = $&input_current_ua"
 echo "charge_current_ua = $&charge_current_ua"
 echo "vout_v = $&vout_end"
 echo "vout_drift_mv = $&vout_drift_mv"
-echo "held_levels = $&t0_level $&t1_level $&t2_level $&t3_level $&t4_level $&t5_level"
 .endc
 .end
 DECK
 } > "$dir/regulated.sp"
 spice regulated
-
-held=$(awk '$1 == "held_levels" && $2 == "=" { $1 = ""; $2 = ""; print }' "$dir/regulated.log" \
-  | awk -v vdd="$SIGNOFF_VDD" '{
-      code = 0
-      for (k = 1; k <= NF; k++) if ($k > 0.5*vdd) code += 2^(k - 1)
-      print (NF == 6 ? code : "none")
-    }')
-[ "$held" = "$code" ] || fail "the regulated deck holds code $held, not the found $code"
 
 for name in input_current_ua charge_current_ua vout_v vout_drift_mv; do
   line=$(grep -E "^$name = " "$dir/regulated.log") || fail "no $name, see $dir/regulated.log"
