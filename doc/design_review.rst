@@ -178,8 +178,9 @@ the extracted core wherever the deck instantiates ``core``.
    * - L5
      - medium
      - The quiescent bench counted the charge of the output capacitor.
-     - The output capacitor is metered and its current subtracted, and the window is 280 to 300 us.
-     - quiescent tt: 35.7 uA with the charge current (-5.0 uA) taken out; row quiescent_current.
+     - The current is read in regulation with the found code held, not in the start-up's tail, where the
+       output capacitor fed the divider (design failure 50).
+     - quiescent tt: 40.2 uA; rows quiescent_current and quiescent_window.
    * - L6
      - medium
      - Benches that replaced or underloaded a block.

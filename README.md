@@ -64,7 +64,7 @@ figure over tt, ss_cold, ss_hot, ff_hot and ss_cold_low_passives.
 | phase_margin      | stability      | 66.0 deg (2 mA) to 83.3 deg      | 57.0 deg, ff_hot, 2 mA         | at least 45 deg | extracted   |
 | load_step         | load_step      | 20.8 mV                          | 20.8 mV, tt                    | at most 60 mV   | extracted   |
 | startup           | startup        | 47.6 us at 1.5 V input           | 51.9 us, ss_cold               | at most 80 us   | extracted   |
-| quiescent_current | quiescent      | 36.1 uA, output capacitor metered | (tt only)                     | at most 60 uA   | extracted   |
+| quiescent_current | quiescent      | 40.2 uA in regulation, code 31   | (tt only)                      | at most 60 uA   | extracted   |
 | psrr (stretch)    | psrr           | 42.8 dB at 100 kHz, 20 mA        | 35.1 dB, ss_cold_low_passives  | at least 30 dB  | extracted   |
 | trim_step         | trim           | 0.518 mV                         | 0.597 mV, ff_hot               | at most 0.8 mV  | schematic   |
 | trim_span         | model_mismatch | 0.086 sigma, 20 samples          | (tt only)                      | at most 0.2     | schematic   |
@@ -125,10 +125,14 @@ more. gate_pole_ratio_1v5 runs at tt and ff_hot only, because the other corners 
 
 The run labels every figure of this configuration as schematic, because blocks other than the core stay
 schematic; the core in those runs is Magic's extraction, and the phase margins equal those of
-signoff/core.toml, where the label is layout. With no load at ff_hot the input current was 61 uA on b9a4386,
-because the ceiling pull-up holds the gate against the follower, and the output still rises (1.2077 V,
-9.6 uA into the output capacitor), because the pass device leaks more than the divider draws. The
-specification's lightest load is 50 uA, and it sets the quiescent current at typical only.
+signoff/core.toml, where the label is layout.
+
+The quiescent figure comes from `signoff sim signoff/donbia.toml quiescent --corner tt` on commit 58e4ab7.
+The bench reads the input current with the loop regulating and the code found at start-up held (code 31,
+output capacitor current below 1e-7 uA, row quiescent_window). The specification sets the quiescent current
+at typical only. With no load the output is not regulated at the fast, hot corners, because the pass device
+leaks more than the divider's 5 uA, so the output rises toward VIN. At least 50 uA, the specification's
+lightest load, must be drawn at every corner.
 
 The load step's figures for the three steps at every corner are listed below (0.1 mA to the step, settling
 to 2 mV in us and peak deviation in mV, extracted core).

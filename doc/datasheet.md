@@ -51,21 +51,21 @@ The block diagram is shown below. The amplifier, trim DAC and buffer form the co
 
 The top subcircuit `ldo` has the pins listed below.
 
-| Pin   | Direction | Description                                                        |
-|-------|-----------|--------------------------------------------------------------------|
-| VIN   | supply    | input, 1.5 to 1.95 V, also supplies the controller and its drivers |
-| VSS   | ground    |                                                                    |
-| VOUT  | output    | 1.2 V, external 1 uF capacitor with 20 mOhm ESR                    |
-| VREF  | input     | 0.6 V reference, high impedance                                    |
-| CLK   | input     | 1 MHz clock at VIN levels                                          |
-| EN    | input     | asserted high, starts the calibration and then releases the loop   |
-| READY | output    | asserted once the loop is released with its code held              |
-| T0    | output    | trim code bit 0 (LSB), for observation                             |
-| T1    | output    | trim code bit 1                                                    |
-| T2    | output    | trim code bit 2                                                    |
-| T3    | output    | trim code bit 3                                                    |
-| T4    | output    | trim code bit 4                                                    |
-| T5    | output    | trim code bit 5 (MSB)                                              |
+| Pin   | Direction | Description                                                          |
+|-------|-----------|----------------------------------------------------------------------|
+| VIN   | supply    | input, 1.5 to 1.95 V, also supplies the controller and its drivers   |
+| VSS   | ground    |                                                                      |
+| VOUT  | output    | 1.2 V, 50 uA to 20 mA load, external 1 uF capacitor with 20 mOhm ESR |
+| VREF  | input     | 0.6 V reference, high impedance                                      |
+| CLK   | input     | 1 MHz clock at VIN levels                                            |
+| EN    | input     | asserted high, starts the calibration and then releases the loop     |
+| READY | output    | asserted once the loop is released with its code held                |
+| T0    | output    | trim code bit 0 (LSB), for observation                               |
+| T1    | output    | trim code bit 1                                                      |
+| T2    | output    | trim code bit 2                                                      |
+| T3    | output    | trim code bit 3                                                      |
+| T4    | output    | trim code bit 4                                                      |
+| T5    | output    | trim code bit 5 (MSB)                                                |
 
 ## 3. Electrical characteristics
 
@@ -520,8 +520,8 @@ the user.
 |---------------------------|------------------------------------------------------------------------------------------------------------|
 | follower share at 20 mA   | below 0.5 at the 1.5 V cold crossings, where the floor assist carries the gate (Donbia crossings record) |
 | segment hysteresis        | inside a segment's hysteresis band (about 15 % of its threshold) the state depends on the load's history; both states are stable and their margins are held by phase_margin_states |
-| release after a step      | after a release from 20 mA the segments close onto the plate's level, so the last of the plate's travel takes the light-load zero: 13.8, 13.8 and 1.4 mV above the final value 10, 50 and 200 us after the release at tt (load_step, extracted core) |
-| no load at ff_hot         | input current about 60 uA and VOUT above 1.2 V, because the pass device leaks more than the divider draws; the lightest specified load is 50 uA |
+| release after a step      | after a release from 20 mA the segments close onto the plate's level, so the last of the plate's travel takes the light-load zero: 13.9, 13.9 and 1.7 mV above the final value 10, 50 and 200 us after the release at tt on the transistors with the extracted core, and 13.6, 13.5 and 1.4 mV in the model (model_step, section 7) |
+| no load                   | the output is not regulated at the fast, hot corners and rises toward VIN, because the pass device leaks more than the divider's 5 uA. At least 50 uA, the lightest specified load, must be drawn at every corner |
 | model off its fitting input | every table but the residue is taken at one input, so the model is compared with the transistors at that input only (model_step at the corner's input, model_mismatch at 1.5 V) |
 | model_mismatch inputs     | each sample's offset and trim table come from a DC deck at the corner's 1.8 V while the model runs at 1.5 V; the trim table differs by up to 0.27 mV between those inputs at the ends of the code range and by under 0.01 mV near mid-scale |
 | model input source        | the model's testbenches drive VIN from an ideal source, while the transistor benches have 0.1 Ohm in series with the input |

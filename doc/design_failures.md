@@ -487,3 +487,15 @@ locked row's run, gate_pole_ratio_1v5 runs only where the corner's input is not 
 segment ramps, follower level and output range are read on coarser grids with the same model figures to the
 printed digit. `make test` then took 18.5 minutes (8105080). Running the two configurations side by side
 was tried and took 19.7 minutes, because both then crowd the same cores, so they run one after the other.
+
+## 50. Quiescent current read outside regulation
+
+The quiescent bench read the input current 280 to 300 us after a no-load start-up at tt and took the output
+capacitor's current out of it. The output was then 7.9 mV above its regulated value and the capacitor fed the
+divider's 5.0 uA, so the pass device carried almost nothing, and subtracting the capacitor's current does not
+give back the regulated operating point. The bench read 36.1 uA against 40.2 uA in regulation. It now runs
+the start-up only to READY, holds the found code in the released regulator and reads the current from its DC
+point, with the latch's output set by an initial condition, because the DC search left its set-reset pair at
+mid-rail (69.5 uA in a trial deck). The project row quiescent_window holds the output capacitor's current in
+the read window within 0.5 uA (`signoff sim signoff/donbia.toml quiescent --corner tt`: -5.01 uA on 94bc3e0,
+-2.6e-8 uA on 58e4ab7).
