@@ -5,12 +5,12 @@
 # A start-up ends about 8 mV above the regulated output at tt, and with no
 # load only the divider's 5 uA brings it down, which takes about 1.6 ms. Until
 # then the output capacitor feeds the divider and the pass device carries
-# almost nothing, so the current is read from the regulated state. The start-up deck runs the
-# whole regulator with its controller to READY and reads the code that it
-# found. The regulated deck holds that code in the released regulator of
-# released.inc, with CAL, EQ, HOLD and the latch clock low, and reads the
-# input current from its DC point. Simulated time 80 us for the start-up and
-# 20 us for the regulated deck, one run at tt.
+# almost nothing, so the current is read from the regulated state. The
+# start-up deck runs the whole regulator with its controller to READY and
+# reads the code that it found. The regulated deck holds that code in the
+# released regulator of released.inc, with CAL, EQ, HOLD and the latch clock
+# low, and reads the input current from its DC point. Simulated time 80 us
+# for the start-up and 20 us for the regulated deck, one run at tt.
 set -eu
 
 dir=$SIGNOFF_DIR
